@@ -1,0 +1,41 @@
+"""Conversion error and power from the conv deck's measures."""
+
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from radmote.measure import (MeasureError, conversion_error_pct, decode_count, need,
+                             packet_charges, parse_values, ramp_capacitance)
+
+ACQUISITION_S = 400e-6
+RAMP_A, RAMP_S = 100e-12, 40e-6
+TRIM_DEADLINE_US = 80.0
+
+
+def main():
+    values = parse_values((pathlib.Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text())
+    vdd, current, trim_done, supply = need(values, "vdd_v", "iin_na", "trim_done_us", "supply_a")
+    current *= 1e-9
+    if trim_done * 1e6 > TRIM_DEADLINE_US:
+        raise MeasureError(f"trim ended at {trim_done * 1e6:.1f} us, after the settling cycles began")
+    need(values, "valid_us")
+    count = decode_count(need(values, *(f"bit{n}" for n in range(19, -1, -1))), vdd)
+    cint = ramp_capacitance(RAMP_A, RAMP_S, *need(values, "ramp0", "ramp1"))
+    q_plus, q_minus = packet_charges(need(values, *(f"r{n}" for n in range(7))), cint)
+    error, expected = conversion_error_pct(count, current, ACQUISITION_S, q_plus, q_minus)
+    print(f"count = {count}")
+    print(f"expected_count = {expected:.3f}")
+    print(f"cint_pf = {cint * 1e12:.4f}")
+    print(f"q_plus_fc = {q_plus * 1e15:.4f}")
+    print(f"q_minus_fc = {q_minus * 1e15:.4f}")
+    print(f"error_pct = {error:.3f}")
+    print(f"power_uw = {abs(supply) * vdd * 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError, OSError) as error:
+        print(f"conv_post: {error}", file=sys.stderr)
+        sys.exit(1)

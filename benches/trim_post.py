@@ -1,0 +1,41 @@
+"""Trim residues and trim time from the trim deck's measures."""
+
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from radmote.measure import MeasureError, need, parse_values, slope, trim_residues, trip_point
+
+PERIOD_S = 1e-6
+LIMIT_V = 3e-3
+
+
+def main():
+    values = parse_values((pathlib.Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text())
+    bias_us, done_s = need(values, "bias_95_us", "trim_done_us")
+    reset, th_hi, th_lo, vref = need(values, "reset_v", "vth_hi", "vth_lo", "vref_v")
+    down = slope(*need(values, "down0", "down1"), 10e-6)
+    up = slope(*need(values, "up0", "up1"), 10e-6)
+    if down >= 0 or up <= 0:
+        raise MeasureError(f"the walk went the wrong way: {down:.3g} and {up:.3g} V/s")
+    trip_lo = trip_point(need(values, "trip_lo_v")[0], down, PERIOD_S)
+    trip_hi = trip_point(need(values, "trip_hi_v")[0], up, PERIOD_S)
+    residue_hi, residue_lo = trim_residues(reset, trip_hi, trip_lo, th_hi, th_lo, vref)
+    cycles = (done_s * 1e6 - bias_us) / (PERIOD_S * 1e6)
+    if cycles <= 0:
+        raise MeasureError("trim ended before the bias started")
+    print(f"residue_hi_mv = {residue_hi * 1e3:.3f}")
+    print(f"residue_lo_mv = {residue_lo * 1e3:.3f}")
+    print(f"vth_hi_mv = {(th_hi - vref) * 1e3:.3f}")
+    print(f"vth_lo_mv = {(vref - th_lo) * 1e3:.3f}")
+    print(f"within_3mv = {int(max(abs(residue_hi), abs(residue_lo)) <= LIMIT_V)}")
+    print(f"cycles = {cycles:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError, OSError) as error:
+        print(f"trim_post: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,110 @@
+* Radmote packet driver
+
+* Gates (hand-sized for this block)
+.subckt radmote_pktdrv_inv a y vdd vss wn=0.42 wp=0.84 l=0.15
+XMn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends radmote_pktdrv_inv
+
+.subckt radmote_pktdrv_nand2 a b y vdd vss
+XMna y a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends radmote_pktdrv_nand2
+
+.subckt radmote_pktdrv_nand3 a b c y vdd vss
+XMna y a m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends radmote_pktdrv_nand3
+
+.subckt radmote_pktdrv_nor2 a b y vdd vss
+XMna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMpb y b mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+.ends radmote_pktdrv_nor2
+
+.subckt radmote_pktdrv vdd vss vref clk pkt_p pkt_n pkt_2 pkt pre bot_a bot_b
+
+* Input buffers
+Xclk1 clk clkb vdd vss radmote_pktdrv_inv
+Xp1 pkt_p pb vdd vss radmote_pktdrv_inv
+Xp2 pb p vdd vss radmote_pktdrv_inv
+Xn1 pkt_n nb vdd vss radmote_pktdrv_inv
+Xt1 pkt_2 twob vdd vss radmote_pktdrv_inv
+Xt2 twob two vdd vss radmote_pktdrv_inv
+
+* Precharge time after the falling edge
+* About 45 ns at tt. It only has to cover the logic's clock-to-output delay and the
+* bottom plates' fast settling, so a 2x spread over corners is harmless.
+Xd1 clkb d0 vdd vss radmote_pktdrv_inv
+Xd2 d0 d1 vdd vss radmote_pktdrv_inv
+XRd d1 d2 vss sky130_fd_pr__res_high_po w=0.35 l=500 mult=1
+XCd d2 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 mult=1
+* slow input edge, so the first stage is starved to limit crowbar current
+Xd3 d2 d3 vdd vss radmote_pktdrv_inv wn=0.42 wp=0.42 l=2
+Xd4 d3 late vdd vss radmote_pktdrv_inv
+
+* Transfer request
+Xany pb nb any vdd vss radmote_pktdrv_nand2
+Xreq clkb late any req_b vdd vss radmote_pktdrv_nand3
+Xreq1 req_b req vdd vss radmote_pktdrv_inv
+
+* Non-overlapping pre and pkt
+* Long-channel stages in the cross-coupling give a few ns of dead time, which
+* covers the gate buffers inside the core.
+Xno1 req pkt_late pre_raw vdd vss radmote_pktdrv_nor2
+Xno2 req_b pre_late pkt_raw vdd vss radmote_pktdrv_nor2
+Xpr1 pre_raw pre_i1 vdd vss radmote_pktdrv_inv wn=0.42 wp=0.84 l=1
+Xpr2 pre_i1 pre_late vdd vss radmote_pktdrv_inv wn=0.42 wp=0.84 l=1
+Xpk1 pkt_raw pkt_i1 vdd vss radmote_pktdrv_inv wn=0.42 wp=0.84 l=1
+Xpk2 pkt_i1 pkt_late vdd vss radmote_pktdrv_inv wn=0.42 wp=0.84 l=1
+Xpre1 pre_late preb vdd vss radmote_pktdrv_inv
+Xpre2 preb pre vdd vss radmote_pktdrv_inv wn=0.84 wp=1.68
+Xpkt1 pkt_late pktb vdd vss radmote_pktdrv_inv
+Xpkt2 pktb pkt vdd vss radmote_pktdrv_inv wn=0.84 wp=1.68
+
+* Bottom plate path enables
+* The fast path lets go only after pre has opened in the core, and takes hold only
+* after pkt has opened, so a moving bottom plate never meets a closed switch.
+Xf1 pre_late f1 vdd vss radmote_pktdrv_inv wn=0.42 wp=0.84 l=1
+Xf2 f1 f2 vdd vss radmote_pktdrv_inv wn=0.42 wp=0.84 l=1
+Xf3 f2 f3 vdd vss radmote_pktdrv_inv wn=0.42 wp=0.84 l=1
+Xf4 f3 fast_a vdd vss radmote_pktdrv_inv
+Xsb pkt_late two slow_bb vdd vss radmote_pktdrv_nand2
+Xsb1 slow_bb slow_b vdd vss radmote_pktdrv_inv
+Xfb pkt_late twob hold_bb vdd vss radmote_pktdrv_nand2
+Xfb1 f3 hold_bb fast_b vdd vss radmote_pktdrv_nand2
+
+* Start and end levels
+* +Q starts at vss and ends at vref, -Q the other way. nfet switches pass both levels
+* with at least 1 V of drive.
+XMs0 start p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs1 start pb vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMe0 end pb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMe1 end p vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Fast paths
+XMfa bot_a fast_a start vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMfb bot_b fast_b start vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Slow paths
+* 1.2 MOhm against the 17 fF plate and the resistor's own capacitance gives a ramp of
+* about 50 ns, slow enough for the packet T-switch at 0.6 V of drive.
+XRa end ra vss sky130_fd_pr__res_high_po w=0.35 l=1290 mult=1
+XRb end rb vss sky130_fd_pr__res_high_po w=0.35 l=1290 mult=1
+XMsa bot_a pkt_late ra vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMsb bot_b slow_b rb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Wire estimates to the core
+Cw_bot_a bot_a vss 3f
+Cw_bot_b bot_b vss 3f
+Cw_pkt pkt vss 3f
+Cw_pre pre vss 3f
+
+.ends radmote_pktdrv

@@ -1,0 +1,1 @@
+"""Radmote bench measurements and channel model."""

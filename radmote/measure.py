@@ -1,0 +1,187 @@
+"""Figures computed from the bench decks' printed measures."""
+
+import math
+import re
+
+LINE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+
+
+class MeasureError(ValueError):
+    """A bench result that is missing, garbled or physically impossible."""
+
+
+def parse_values(text):
+    """Every `name = number` line of a log. A name printed twice keeps its last value."""
+    values = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if match:
+            values[match[1].lower()] = float(match[2])
+    return values
+
+
+def need(values, *names):
+    missing = [name for name in names if name not in values or not math.isfinite(values[name])]
+    if missing:
+        raise MeasureError("missing or not finite: " + ", ".join(missing))
+    return [values[name] for name in names]
+
+
+def decode_count(levels, vdd):
+    """Two's complement count from bit levels in volts, most significant bit first."""
+    if not levels:
+        raise MeasureError("no count bits")
+    value = 0
+    for level in levels:
+        if 0.3 * vdd < level < 0.7 * vdd or not -0.1 * vdd < level < 1.1 * vdd:
+            raise MeasureError(f"count bit at {level:.3g} V is neither 0 nor 1")
+        value = 2 * value + (level > 0.5 * vdd)
+    if levels[0] > 0.5 * vdd:
+        value -= 1 << len(levels)
+    return value
+
+
+def ramp_capacitance(current, seconds, v_start, v_end):
+    """Integrating capacitance from the output ramp of a known input current.
+
+    Current into the integrating node drives the output down, so the output must
+    fall for a positive current.
+    """
+    drop = v_start - v_end
+    if current == 0 or seconds <= 0 or drop * current <= 0:
+        raise MeasureError(f"ramp of {drop:.3g} V does not match a current of {current:.3g} A")
+    return current * seconds / drop
+
+
+def packet_charges(levels, cint, removes=3, adds=3):
+    """Mean charge of the removing (-Q) and adding (+Q) packets from output samples.
+
+    levels holds the output before the first packet and after each one, removing
+    packets first. A removing packet moves the output up and an adding one down;
+    both charges are returned positive.
+    """
+    if len(levels) != removes + adds + 1:
+        raise MeasureError(f"expected {removes + adds + 1} output samples, got {len(levels)}")
+    steps = [after - before for before, after in zip(levels, levels[1:])]
+    up, down = steps[:removes], steps[removes:]
+    if min(up) <= 0 or max(down) >= 0:
+        raise MeasureError(f"packet steps have the wrong sign: {steps}")
+    q_minus = cint * sum(up) / removes
+    q_plus = -cint * sum(down) / adds
+    return q_plus, q_minus
+
+
+def conversion_error_pct(count, current, seconds, q_plus, q_minus):
+    """Error of a count against I*T/Q, with Q of the packets that the sign calls for.
+
+    A positive current is balanced by removing packets (-Q), which count up.
+    """
+    if current == 0:
+        raise MeasureError("no input current")
+    charge = q_minus if current > 0 else q_plus
+    if charge <= 0:
+        raise MeasureError("packet charge must be positive")
+    expected = current * seconds / charge
+    return 100.0 * abs(count - expected) / abs(expected), expected
+
+
+def trip_point(v_detect, slope, period):
+    """Trip level of a clocked comparator seen on a ramp.
+
+    The comparator was found tripped at v_detect, one clock period after it last
+    saw the input on the other side, so the trip lies half a period of ramp back.
+    """
+    if period <= 0:
+        raise MeasureError("clock period must be positive")
+    return v_detect - 0.5 * slope * period
+
+
+def trim_residues(reset, trip_hi, trip_lo, th_hi, th_lo, vref):
+    """Threshold errors after trim, in volts: trip point less reset level less intended threshold."""
+    intended_hi, intended_lo = th_hi - vref, vref - th_lo
+    if intended_hi <= 0 or intended_lo <= 0:
+        raise MeasureError(f"thresholds do not straddle vref: {th_lo:.4f} {vref:.4f} {th_hi:.4f}")
+    return (trip_hi - reset) - intended_hi, (reset - trip_lo) - intended_lo
+
+
+def slope(v_start, v_end, seconds):
+    if seconds <= 0:
+        raise MeasureError("slope window must be positive")
+    return (v_end - v_start) / seconds
+
+
+def leakage(v_start, v_end, seconds, cint):
+    """Current into the integrating node from the output drift, positive into the node."""
+    if cint <= 0:
+        raise MeasureError("capacitance must be positive")
+    return -cint * slope(v_start, v_end, seconds)
+
+
+def read_columns(path, columns):
+    """Numeric columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    import numpy as np
+
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if data.shape[1] != columns or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} does not hold {columns} finite columns")
+    return data
+
+
+def tian_loop_gain(tv, ti):
+    """Loop gain from the voltage and current injections of a Tian probe."""
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_margin(frequency, gain):
+    """Phase margin and crossover of a complex loop gain at its first unity crossing.
+
+    The phase is unwrapped from the lowest frequency and the crossing is found by
+    interpolation in log frequency.
+    """
+    import numpy as np
+
+    frequency, gain = np.asarray(frequency, float), np.asarray(gain, complex)
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must rise")
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    below = np.nonzero((magnitude[1:] <= 1) & (magnitude[:-1] > 1))[0]
+    if len(below) == 0:
+        raise MeasureError("the loop gain never crosses unity")
+    k = below[0]
+    x = np.log(magnitude[k]) / (np.log(magnitude[k]) - np.log(magnitude[k + 1]))
+    crossover = np.exp(np.log(frequency[k]) + x * (np.log(frequency[k + 1]) - np.log(frequency[k])))
+    return 180.0 + phase[k] + x * (phase[k + 1] - phase[k]), crossover
+
+
+def settle_time(time, current, ramp_end, band=0.05):
+    """Time from the end of the ramp until the current stays within band of its final value.
+
+    A current that has settled before the ramp ends gives 0.
+    """
+    import numpy as np
+
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if len(time) < 2 or np.any(np.diff(time) < 0) or time[-1] <= ramp_end:
+        raise MeasureError("the run must go on past the end of the ramp")
+    final = current[-1]
+    if final == 0:
+        raise MeasureError("the final current is zero")
+    outside = np.nonzero(np.abs(current - final) > band * abs(final))[0]
+    if len(outside) == 0:
+        return 0.0
+    return max(0.0, time[outside[-1]] - ramp_end)
+
+
+def rise_level(supply, signal):
+    """Lowest supply at which a logic signal is high (above half the supply)."""
+    import numpy as np
+
+    supply, signal = np.asarray(supply, float), np.asarray(signal, float)
+    high = (signal > 0.5 * supply) & (supply > 0.5)
+    if not np.any(high):
+        raise MeasureError("the signal never rose")
+    return float(np.min(supply[high]))

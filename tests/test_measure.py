@@ -1,0 +1,189 @@
+import pytest
+
+from radmote.measure import (MeasureError, conversion_error_pct, decode_count,
+                             packet_charges, parse_values, ramp_capacitance)
+
+
+def test_parse_values_keeps_numbers_and_last_value():
+    text = "trim_done_us  =  4.2e-05 from= 0\nnoise line\nr0 = 0.6\nr0 = 0.61\n"
+    values = parse_values(text)
+    assert values == {"trim_done_us": 4.2e-05, "r0": 0.61}
+
+
+def test_decode_count_positive_and_negative():
+    vdd = 1.8
+    bits = lambda text: [vdd if c == "1" else 0.0 for c in text]
+    assert decode_count(bits("00000000000000101000"), vdd) == 40
+    assert decode_count(bits("11111111111111011000"), vdd) == -40
+    assert decode_count(bits("01111111111111111111"), vdd) == (1 << 19) - 1
+
+
+def test_decode_count_rejects_a_level_between_rails():
+    with pytest.raises(MeasureError):
+        decode_count([0.0] * 19 + [0.9], 1.8)
+    with pytest.raises(MeasureError):
+        decode_count([], 1.8)
+
+
+def test_ramp_capacitance_known_answer_and_sign():
+    assert ramp_capacitance(100e-12, 40e-6, 0.602, 0.598) == pytest.approx(1e-12)
+    with pytest.raises(MeasureError):
+        ramp_capacitance(100e-12, 40e-6, 0.598, 0.602)
+    with pytest.raises(MeasureError):
+        ramp_capacitance(100e-12, 0.0, 0.602, 0.598)
+
+
+def test_packet_charges_unequal_in_both_orders():
+    cint = 1e-12
+    levels = [0.600, 0.611, 0.622, 0.633, 0.624, 0.615, 0.606]
+    q_plus, q_minus = packet_charges(levels, cint)
+    assert q_minus == pytest.approx(11e-15)
+    assert q_plus == pytest.approx(9e-15)
+    levels = [0.600, 0.609, 0.618, 0.627, 0.616, 0.605, 0.594]
+    q_plus, q_minus = packet_charges(levels, cint)
+    assert q_minus == pytest.approx(9e-15)
+    assert q_plus == pytest.approx(11e-15)
+
+
+def test_packet_charges_rejects_swapped_signs_and_short_input():
+    with pytest.raises(MeasureError):
+        packet_charges([0.6, 0.59, 0.58, 0.57, 0.58, 0.59, 0.6], 1e-12)
+    with pytest.raises(MeasureError):
+        packet_charges([0.6, 0.61], 1e-12)
+
+
+def test_conversion_error_uses_the_packet_of_the_right_sign():
+    error, expected = conversion_error_pct(40, 1e-9, 400e-6, 12e-15, 10e-15)
+    assert expected == pytest.approx(40.0)
+    assert error == pytest.approx(0.0)
+    error, expected = conversion_error_pct(-40, -1e-9, 400e-6, 12e-15, 10e-15)
+    assert expected == pytest.approx(-400 / 12)
+    assert error == pytest.approx(100 * (40 - 400 / 12) / (400 / 12))
+    error, _ = conversion_error_pct(20, 1e-9, 400e-6, 10e-15, 10e-15)
+    assert error == pytest.approx(50.0)
+
+
+def test_conversion_error_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        conversion_error_pct(40, 0.0, 400e-6, 10e-15, 10e-15)
+    with pytest.raises(MeasureError):
+        conversion_error_pct(40, 1e-9, 400e-6, 10e-15, 0.0)
+
+
+def test_trip_point_steps_back_half_a_period():
+    from radmote.measure import trip_point
+    assert trip_point(0.585, -300.0, 1e-6) == pytest.approx(0.58515)
+    assert trip_point(0.615, 300.0, 1e-6) == pytest.approx(0.61485)
+    with pytest.raises(MeasureError):
+        trip_point(0.6, 300.0, 0.0)
+
+
+def test_trim_residues_known_answer_both_orders():
+    from radmote.measure import trim_residues
+    hi, lo = trim_residues(0.602, 0.619, 0.586, 0.615, 0.585, 0.6)
+    assert hi == pytest.approx(0.002)
+    assert lo == pytest.approx(0.001)
+    hi, lo = trim_residues(0.602, 0.618, 0.585, 0.615, 0.585, 0.6)
+    assert hi == pytest.approx(0.001)
+    assert lo == pytest.approx(0.002)
+    with pytest.raises(MeasureError):
+        trim_residues(0.6, 0.62, 0.58, 0.585, 0.615, 0.6)
+
+
+def test_leakage_sign_and_size():
+    from radmote.measure import leakage
+    assert leakage(0.6, 0.5995, 100e-6, 1e-12) == pytest.approx(5e-12)
+    assert leakage(0.6, 0.6005, 100e-6, 1e-12) == pytest.approx(-5e-12)
+    assert leakage(0.6, 0.599, 100e-6, 1e-12) == pytest.approx(10e-12)
+    with pytest.raises(MeasureError):
+        leakage(0.6, 0.599, 100e-6, 0.0)
+
+
+def two_pole_loop(frequency, dc_gain, pole1, pole2):
+    import numpy as np
+    s = 1j * np.asarray(frequency) / 1.0
+    return dc_gain / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    import numpy as np
+    from radmote.measure import phase_margin
+    frequency = np.logspace(0, 9, 2000)
+    gain = two_pole_loop(frequency, 1e4, 100.0, 2e6)
+    margin, crossover = phase_margin(frequency, gain)
+    # |T| = 1 near 1 MHz, where the phase is -90 - atan(fc/2e6)
+    fc = crossover
+    assert abs(np.abs(two_pole_loop([fc], 1e4, 100.0, 2e6))[0] - 1) < 0.01
+    assert margin == pytest.approx(90 - np.degrees(np.arctan(fc / 2e6)), abs=0.2)
+    assert 6e5 < fc < 1.1e6
+
+
+def test_phase_margin_sees_the_closer_second_pole():
+    import numpy as np
+    from radmote.measure import phase_margin
+    frequency = np.logspace(0, 9, 2000)
+    wide, _ = phase_margin(frequency, two_pole_loop(frequency, 1e4, 100.0, 4e6))
+    narrow, _ = phase_margin(frequency, two_pole_loop(frequency, 1e4, 100.0, 5e5))
+    assert wide > 70 and narrow < 45
+
+
+def test_phase_margin_rejects_no_crossing_and_bad_frequencies():
+    import numpy as np
+    from radmote.measure import phase_margin
+    with pytest.raises(MeasureError):
+        phase_margin([1, 10, 100], [0.5, 0.4, 0.3])
+    with pytest.raises(MeasureError):
+        phase_margin([10, 1], [2, 0.5])
+
+
+def test_tian_loop_gain_recovers_a_unilateral_loop():
+    from radmote.measure import tian_loop_gain
+    # where one injection sees an ideal source, its ratio is unbounded and the
+    # combination returns the other injection's ratio
+    for loop in (50.0, 3 - 4j, 0.5):
+        assert tian_loop_gain(loop, 1e12) == pytest.approx(loop, rel=1e-6)
+        assert tian_loop_gain(1e12, loop) == pytest.approx(loop, rel=1e-6)
+    assert tian_loop_gain(10.0, 1e12) != pytest.approx(5.0, rel=0.1)
+
+
+def test_read_columns_rejects_a_garbled_file(tmp_path):
+    from radmote.measure import read_columns
+    path = tmp_path / "loop.txt"
+    path.write_text("frequency tv tv ti ti\n1 2 3 4\n")
+    with pytest.raises(MeasureError):
+        read_columns(path, 5)
+    with pytest.raises(MeasureError):
+        read_columns(tmp_path / "missing.txt", 5)
+
+
+def test_settle_time_known_answer_and_zero_when_early():
+    import numpy as np
+    from radmote.measure import settle_time
+    time = np.linspace(0, 100e-6, 1001)
+    current = 1e-6 * (1 - np.exp(-time / 10e-6))
+    # within 5% once exp(-t/10us) < 0.05 (about 30 us), final value taken at 100 us
+    assert settle_time(time, current, 10e-6) == pytest.approx(20e-6, abs=0.3e-6)
+    assert settle_time(time, current, 50e-6) == 0.0
+    slower = 1e-6 * (1 - np.exp(-time / 20e-6))
+    final = 1 - np.exp(-5.0)
+    expected = -20e-6 * np.log(1 - 0.95 * final) - 10e-6
+    assert settle_time(time, slower, 10e-6) == pytest.approx(expected, abs=0.2e-6)
+
+
+def test_settle_time_rejects_short_runs_and_zero_current():
+    import numpy as np
+    from radmote.measure import settle_time
+    time = np.linspace(0, 10e-6, 11)
+    with pytest.raises(MeasureError):
+        settle_time(time, np.ones(11), 20e-6)
+    with pytest.raises(MeasureError):
+        settle_time(time, np.zeros(11), 1e-6)
+
+
+def test_rise_level_finds_the_lowest_supply():
+    from radmote.measure import rise_level
+    supply = [0.0, 0.5, 1.0, 1.5, 1.6, 1.8, 1.8]
+    signal = [0.0, 0.0, 0.0, 0.0, 1.6, 1.8, 1.8]
+    assert rise_level(supply, signal) == pytest.approx(1.6)
+    with pytest.raises(MeasureError):
+        rise_level(supply, [0.0] * 7)
