@@ -22,6 +22,9 @@ Rclk clk_src clk 100
 Iin 0 elec pwl(0 0 11u 0 11.1u {iin})
 Celec elec 0 2p
 Relec elec inm 50
+* iin in nA, for the post script
+Vmon_iin iin_mon 0 {iin*1e9}
+Rmon_iin iin_mon 0 1meg
 
 * Channel
 Xafe vdd 0 vref inm out clk integ_rst sel_trim th4 th3 th2 th1 th0 tl4 tl3 tl2 tl1 tl0
@@ -32,7 +35,7 @@ Xlogic vdd 0 clk rst_n bias_ok cmp_hi cmp_lo acq trim_req integ_rst sel_trim
 + count_valid trim_done ovr radmote_logic
 
 * Logic controls
-Vrstn rst_n 0 pwl(0 0 12.25u 0 12.252u {vdd})
+Vrstn rst_n 0 pwl(0 0 2.25u 0 2.252u {vdd})
 Vreq trim_req 0 0
 Vacq acq 0 pwl(0 0 120.75u 0 120.752u {vdd} 520.75u {vdd} 520.752u 0)
 
@@ -59,14 +62,17 @@ Vpp_r pp_rs 0 pwl(0 0 82.003u 0 82.005u {vdd} 83.003u {vdd} 83.005u 0
 Rpp_r pp_rs pp_r 1k
 Vp2_r p2_r 0 0
 
-.options reltol=1e-4 method=gear
+* XSPICE parts cut trtol to 1, which doubles the time points for no gain here
+.options reltol=1e-4 method=gear xtrtol=7
 .control
-save v(out) v(out_r) v(c19) v(c18) v(c17) v(c16) v(c15) v(c14) v(c13) v(c12) v(c11) v(c10)
+save v(out) v(out_r) v(iin_mon) v(vdd) v(c19) v(c18) v(c17) v(c16) v(c15) v(c14) v(c13) v(c12) v(c11) v(c10)
 + v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(trim_done) v(count_valid) i(vsup)
-tran 5n 525u
-meas tran trim_done_us when v(trim_done)=0.9 rise=1
-meas tran valid_us when v(count_valid)=0.9 rise=1 from=500u
+tran 10n 525u 0 200n
+meas tran trim_done_s when v(trim_done)=0.9 rise=1
+meas tran valid_s when v(count_valid)=0.9 rise=1 from=500u
 meas tran supply_a avg i(vsup) from=121u to=521u
+meas tran vdd_v find v(vdd) at=300u
+meas tran iin_na find v(iin_mon) at=300u
 meas tran r0 find v(out_r) at=69.9u
 meas tran r1 find v(out_r) at=73.9u
 meas tran r2 find v(out_r) at=77.9u

@@ -15,11 +15,11 @@ TRIM_DEADLINE_US = 80.0
 
 def main():
     values = parse_values((pathlib.Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text())
-    vdd, current, trim_done, supply = need(values, "vdd_v", "iin_na", "trim_done_us", "supply_a")
+    vdd, current, trim_done, supply = need(values, "vdd_v", "iin_na", "trim_done_s", "supply_a")
     current *= 1e-9
     if trim_done * 1e6 > TRIM_DEADLINE_US:
         raise MeasureError(f"trim ended at {trim_done * 1e6:.1f} us, after the settling cycles began")
-    need(values, "valid_us")
+    need(values, "valid_s")
     count = decode_count(need(values, *(f"bit{n}" for n in range(19, -1, -1))), vdd)
     cint = ramp_capacitance(RAMP_A, RAMP_S, *need(values, "ramp0", "ramp1"))
     q_plus, q_minus = packet_charges(need(values, *(f"r{n}" for n in range(7))), cint)

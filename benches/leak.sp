@@ -26,16 +26,16 @@ Xlogic vdd 0 clk rst_n bias_ok cmp_hi cmp_lo acq trim_req integ_rst sel_trim
 + th4 th3 th2 th1 th0 tl4 tl3 tl2 tl1 tl0 pkt_p pkt_n pkt_2
 + c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 + count_valid trim_done ovr radmote_logic
-Vrstn rst_n 0 pwl(0 0 12.25u 0 12.252u {vdd})
+Vrstn rst_n 0 pwl(0 0 2.25u 0 2.252u {vdd})
 Vreq trim_req 0 0
 Vacq acq 0 0
 
-* Tight tolerances, so that 10 uV of slope over 100 us is resolved
-.options reltol=1e-6 vntol=1e-9 abstol=1e-16 method=gear
+* Tight tolerances, so that 10 uV of drift over 100 us is resolved
+.options reltol=1e-5 vntol=1e-8 abstol=1e-15 method=gear xtrtol=7
 .control
 save v(out) v(trim_done) v(pkt_p) v(pkt_n)
-tran 5n 255u
-meas tran trim_done_us when v(trim_done)=0.9 rise=1
+tran 10n 255u 0 200n
+meas tran trim_done_s when v(trim_done)=0.9 rise=1
 meas tran leak0 find v(out) at=90.4u
 meas tran leak1 find v(out) at=190.4u
 meas tran step0 find v(out) at=205.4u

@@ -13,7 +13,7 @@ TRIM_DEADLINE_US = 85.0
 
 def main():
     values = parse_values((pathlib.Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text())
-    done, p, n = need(values, "trim_done_us", "packets", "packets_n")
+    done, p, n = need(values, "trim_done_s", "packets", "packets_n")
     if done * 1e6 > TRIM_DEADLINE_US:
         raise MeasureError(f"trim ended at {done * 1e6:.1f} us, inside the drift window")
     if p > 1e-9 or n > 1e-9:

@@ -7,13 +7,15 @@
 + count_valid trim_done ovr
 
 .model radmote_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl.vvp"]
-.model logic_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd}
+* One threshold at half the supply: a band between two thresholds hands the logic an
+* unknown, which would pass for a high bias_ok during the supply ramp.
+.model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 Ain [clk rst_n bias_ok cmp_hi cmp_lo acq trim_req] [dclk drst dbias dhi dlo dacq dreq] logic_in
 Actrl [dclk drst dbias dhi dlo dacq dreq]
-+ [drst_i dsel dth4 dth3 dth2 dth1 dth0 dtl4 dtl3 dtl2 dtl1 dtl0 dpp dpn dp2 dcv dtd dov]
-+ [dc19 dc18 dc17 dc16 dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
++ [drst_i dsel dth4 dth3 dth2 dth1 dth0 dtl4 dtl3 dtl2 dtl1 dtl0 dpp dpn dp2 dcv dtd dov
++ dc19 dc18 dc17 dc16 dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
 + radmote_ctrl_vvp
 Aout [drst_i dsel dth4 dth3 dth2 dth1 dth0 dtl4 dtl3 dtl2 dtl1 dtl0 dpp dpn dp2]
 + [rst_d sel_d th4_d th3_d th2_d th1_d th0_d tl4_d tl3_d tl2_d tl1_d tl0_d pp_d pn_d p2_d] logic_out

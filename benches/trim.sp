@@ -16,9 +16,10 @@ Vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
 Rclk clk_src clk 100
 
 * Electrode and walking current
-* 0.3 nA from 80 us takes the output 24 mV down, 5 nA for 6 us brings it back over
-* the reset level, and 0.3 nA the other way walks it up across the high threshold.
-Iin 0 elec pwl(0 0 80u 0 80.05u 0.3n 160u 0.3n 160.05u -5n 166u -5n 166.05u -0.3n)
+* From 60 us, 3 nA for 2 us and then 0.3 nA take the output 24 mV down, 6 nA the other
+* way for 5 us brings it back over the reset level, and 0.3 nA walks it up across the
+* high threshold. Over the thresholds the output moves 0.3 mV a cycle.
+Iin 0 elec pwl(0 0 60u 0 60.05u 3n 62u 3n 62.05u 0.3n 122u 0.3n 122.05u -6n 127u -6n 127.05u -0.3n)
 Celec elec 0 2p
 Relec elec inm 50
 
@@ -40,31 +41,31 @@ Vpre pre_s 0 {vdd}
 Rpre pre_s pre 1k
 Vbota bot_a 0 0
 Vbotb bot_b 0 0
-Vrstn rst_n 0 pwl(0 0 12.25u 0 12.252u {vdd})
+Vrstn rst_n 0 pwl(0 0 2.25u 0 2.252u {vdd})
 Vreq trim_req 0 0
 Vacq acq 0 0
 
-.options reltol=1e-4 method=gear
+* XSPICE parts cut trtol to 1, which doubles the time points for no gain here
+.options reltol=1e-4 method=gear xtrtol=7
 .control
 save v(out) v(vref) v(xwin.th_hi) v(xwin.th_lo) v(cmp_hi) v(cmp_lo) v(trim_done) i(vib_ota)
-tran 5n 232u
-meas tran ib_final find i(vib_ota) at=75u
-let ib = abs(i(vib_ota))
-let above = ib gt (0.95 * abs(ib_final))
-let bias_95_us = 1e6 * vecmin(time + (1 - above))
-print bias_95_us
-meas tran trim_done_us when v(trim_done)=0.9 rise=1
+tran 10n 192u 0 200n
+meas tran ib_final find i(vib_ota) at=58u
+let ib95 = 0.95 * ib_final
+meas tran bias_95_s when i(vib_ota)=$&ib95 cross=1
+meas tran trim_done_s when v(trim_done)=0.9 rise=1
 meas tran reset_v find v(out) when v(trim_done)=0.9 rise=1
-meas tran vth_hi find v(xwin.th_hi) at=79u
-meas tran vth_lo find v(xwin.th_lo) at=79u
-meas tran vref_v find v(vref) at=79u
-meas tran down0 find v(out) at=85u
-meas tran down1 find v(out) at=95u
-meas tran up0 find v(out) at=168u
-meas tran up1 find v(out) at=178u
-meas tran lo_us when v(cmp_lo)=0.9 rise=1 from=80u
-meas tran trip_lo_v find v(out) when v(cmp_lo)=0.9 rise=1 from=80u
-meas tran hi_us when v(cmp_hi)=0.9 rise=1 from=166u
-meas tran trip_hi_v find v(out) when v(cmp_hi)=0.9 rise=1 from=166u
+meas tran vth_hi find v(xwin.th_hi) at=59u
+meas tran vth_lo find v(xwin.th_lo) at=59u
+meas tran vref_v find v(vref) at=59u
+meas tran down0 find v(out) at=65u
+meas tran down1 find v(out) at=75u
+meas tran up0 find v(out) at=129u
+meas tran up1 find v(out) at=139u
+meas tran lo_s when v(cmp_lo)=0.9 rise=1 from=60u
+meas tran trip_lo_v find v(out) when v(cmp_lo)=0.9 rise=1 from=60u
+meas tran hi_s when v(cmp_hi)=0.9 rise=1 from=127u
+meas tran trip_hi_v find v(out) when v(cmp_hi)=0.9 rise=1 from=127u
+
 .endc
 .end

@@ -9,11 +9,14 @@ from radmote.measure import MeasureError, need, parse_values, slope, trim_residu
 
 PERIOD_S = 1e-6
 LIMIT_V = 3e-3
+WALK_START_S = 60e-6
 
 
 def main():
     values = parse_values((pathlib.Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text())
-    bias_us, done_s = need(values, "bias_95_us", "trim_done_us")
+    bias_s, done_s = need(values, "bias_95_s", "trim_done_s")
+    if done_s >= WALK_START_S:
+        raise MeasureError(f"trim ended at {done_s * 1e6:.1f} us, after the walk began")
     reset, th_hi, th_lo, vref = need(values, "reset_v", "vth_hi", "vth_lo", "vref_v")
     down = slope(*need(values, "down0", "down1"), 10e-6)
     up = slope(*need(values, "up0", "up1"), 10e-6)
@@ -22,7 +25,7 @@ def main():
     trip_lo = trip_point(need(values, "trip_lo_v")[0], down, PERIOD_S)
     trip_hi = trip_point(need(values, "trip_hi_v")[0], up, PERIOD_S)
     residue_hi, residue_lo = trim_residues(reset, trip_hi, trip_lo, th_hi, th_lo, vref)
-    cycles = (done_s * 1e6 - bias_us) / (PERIOD_S * 1e6)
+    cycles = (done_s - bias_s) / PERIOD_S
     if cycles <= 0:
         raise MeasureError("trim ended before the bias started")
     print(f"residue_hi_mv = {residue_hi * 1e3:.3f}")

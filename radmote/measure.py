@@ -185,3 +185,10 @@ def rise_level(supply, signal):
     if not np.any(high):
         raise MeasureError("the signal never rose")
     return float(np.min(supply[high]))
+
+
+def input_noise(output_rms, gain):
+    """Input-referred rms noise from integrated output noise and the low-frequency gain."""
+    if gain <= 0 or output_rms < 0:
+        raise MeasureError(f"cannot refer {output_rms:.3g} V through a gain of {gain:.3g}")
+    return output_rms / gain

@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 // Vector wrapper of radmote_ctrl for ngspice d_cosim
-// d_cosim with Icarus passes at most 32 bits a port, so the count has its own port.
+// d_cosim with Icarus hangs on a port wider than 32 bits, so the count has its own port.
 
 module radmote_ctrl_cosim (
   input  logic [6:0]  din,

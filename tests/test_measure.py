@@ -187,3 +187,11 @@ def test_rise_level_finds_the_lowest_supply():
     assert rise_level(supply, signal) == pytest.approx(1.6)
     with pytest.raises(MeasureError):
         rise_level(supply, [0.0] * 7)
+
+
+def test_input_noise_divides_by_gain():
+    from radmote.measure import input_noise
+    assert input_noise(496e-6, 7.0) == pytest.approx(70.86e-6, rel=1e-3)
+    assert input_noise(496e-6, 3.5) == pytest.approx(2 * 70.86e-6, rel=1e-3)
+    with pytest.raises(MeasureError):
+        input_noise(496e-6, 0.0)

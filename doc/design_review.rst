@@ -1,0 +1,98 @@
+Design review
+=============
+
+The channel plan was reviewed before any circuit was drawn. The reviewers had only the
+specification, the plan and the locked rows, and they worked concrete cases by hand and
+against the kit's model files. Every finding below was fixed in the plan, and no limit of
+the specification was eased. The last column names the bench or recorded run that covers
+the finding. Where that run does not exist yet, the finding's key stands in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A pfet_01v8 input pair at a 0.6 V gate needs about 1.08 V of Vsg at ss and 0 C, so
+       the tail would sit above a 1.62 V supply. The OTA and both preamps have no
+       operating point at slow_cold.
+     - blocks rows
+     - Input pairs and T-switch inner devices are pfet_01v8_lvt, sized for its larger
+       mismatch.
+     - loop bench at every corner, which prints ``tail_margin_mv``; conv at slow_cold.
+   * - DR2
+     - On a 1 ms supply ramp the bias settles near 1.2 V and the trim finishes before
+       vdd reaches 1.62 V, with the OTA and preamps starved. A brown-out does the same.
+     - blocks rows
+     - ``bias_ok`` needs a settled current and vdd above a supply-good level
+       (1.45 to 1.58 V). Headroom is budgeted at that level, and a fall of ``bias_ok``
+       trims again.
+     - startup bench prints ``bias_ok_vdd`` at both ramps and every corner. The recorded
+       1 ms ramp of the whole channel at slow_cold is not run yet
+       (``run_ramp_1ms_slow_cold``).
+   * - DR3
+     - A -Q packet with a fast bottom-plate edge pulls the top plate to about 0.1 V and
+       the 0.6 V-driven switch saturates, so the transfer is unfinished. A Q bench that
+       holds ``inm`` at vref measures a packet the loop never gets.
+     - blocks rows
+     - The packet switch is sized by its transfer, the bottom plates ramp through
+       1.2 MOhm over about 50 ns, and Q is measured on a replica core closed around its
+       own OTA.
+     - conv at slow_cold with its replica core. The agreement bench is not built yet
+       (``radmote:spec:agreement``).
+   * - DR4
+     - In reset the reset switch across Cint and the 2.2 pF input form a pole-zero pair
+       near crossover that can cost 32 degrees. The planned bench measured integration
+       only.
+     - blocks rows
+     - A 430 kOhm poly resistor in the reset path puts the zero near 340 kHz, far below
+       crossover.
+     - loop bench prints ``pm_deg`` in integration and in reset, and the phase_margin
+       row judges both.
+   * - DR5
+     - The kit's MIM corners give Q from 8.35 to 11.9 fC, so the single-packet full scale
+       at fast_hot is 8.35 nA and slow_cold allows only 1.68 counts of error.
+     - erodes margin
+     - A double packet when one comparator asserts in two consecutive cycles gives at
+       least 16.7 nA of full scale. Q is stated per corner.
+     - conv uses Q measured at its own corner. The recorded 15 nA run at fast_hot
+       (``run_15na_fast_hot``) and the model's full scale (``model``) are not done yet.
+   * - DR6
+     - With ``inm`` at vref plus the OTA offset, Q+ and Q- differ by 1.2 % at one sigma
+       of a 3.7 mV offset, which a run without mismatch never sees.
+     - erodes margin
+     - OTA offset sigma at most 2 mV (lvt pair of 120 um2 each).
+     - The recorded run of ten mismatch samples of Q+ and Q- at tt
+       (``run_mismatch_q_tt``) and the model's offset input are not done yet.
+   * - DR7
+     - At ss, 1.62 V and 0 C with res low the bias currents are 1.3 to 1.8 times those at
+       slow_cold, and the tail loses about 50 mV of margin.
+     - erodes margin
+     - Headroom is budgeted at ss and 0 C with both resistor corners, at the supply-good
+       level.
+     - The crossing runs of each block's shortest bench are not done yet
+       (``run_crossings``).
+   * - DR8
+     - A 5-bit offset-binary DAC at a 0.9 mV LSB reaches only +13.5 mV, and the trim bench
+       fed the comparators from a source, so the OTA offset never met the trim.
+     - minor
+     - LSB between 1.0 and 2.0 mV at every corner, and the trim bench feeds the
+       comparators from the core's OTA in reset.
+     - trim bench, with trim_yield at slow_cold over 20 mismatch samples.
+   * - DR9
+     - Latching the count with ``acq`` low for a cycle loses that cycle's packet.
+     - minor
+     - The cycle in which ``acq`` falls latches the count and starts the next window.
+     - The logic's own bench, which must check that back-to-back windows add up to the
+       total, is not built yet (``logic_bench``).
+   * - DR10
+     - On the 1 ms ramp the current settles before the ramp ends, so the time after the
+       ramp is negative and a lone maximum rejects it.
+     - minor
+     - ``settle_us`` is 0 when the current settled before the ramp ended.
+     - startup row at ``tramp = 1m``; the rule is tested in tests/test_measure.py.
