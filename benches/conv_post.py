@@ -1,12 +1,11 @@
 """Conversion error and power from the conv deck's measures."""
 
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from radmote.measure import (MeasureError, conversion_error_pct, decode_count, need,
-                             packet_charges, parse_values, ramp_capacitance)
+from radmote.measure import (bench_values, conversion_error_pct, decode_count, MeasureError,
+                             need, packet_charges, ramp_capacitance, run_post)
 
 ACQUISITION_S = 400e-6
 RAMP_A, RAMP_S = 100e-12, 40e-6
@@ -14,7 +13,7 @@ TRIM_DEADLINE_US = 80.0
 
 
 def main():
-    values = parse_values((pathlib.Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text())
+    values = bench_values()
     vdd, current, trim_done, supply = need(values, "vdd_v", "iin_na", "trim_done_s", "supply_a")
     current *= 1e-9
     if trim_done * 1e6 > TRIM_DEADLINE_US:
@@ -34,8 +33,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError, OSError) as error:
-        print(f"conv_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main)

@@ -1,18 +1,17 @@
 """Leakage into the integrating node from the leak deck's measures."""
 
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from radmote.measure import MeasureError, leakage, need, parse_values, ramp_capacitance
+from radmote.measure import bench_values, leakage, MeasureError, need, ramp_capacitance, run_post
 
 STEP_A, STEP_S, DRIFT_S = 100e-12, 40e-6, 100e-6
 TRIM_DEADLINE_US = 85.0
 
 
 def main():
-    values = parse_values((pathlib.Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text())
+    values = bench_values()
     done, p, n = need(values, "trim_done_s", "packets", "packets_n")
     if done * 1e6 > TRIM_DEADLINE_US:
         raise MeasureError(f"trim ended at {done * 1e6:.1f} us, inside the drift window")
@@ -21,13 +20,9 @@ def main():
     cint = ramp_capacitance(STEP_A, STEP_S, *need(values, "step0", "step1"))
     current = leakage(*need(values, "leak0", "leak1"), DRIFT_S, cint)
     print(f"cint_pf = {cint * 1e12:.4f}")
-    print(f"i_signed_pa = {current * 1e12:.4f}")
-    print(f"i_pa = {abs(current) * 1e12:.4f}")
+    print(f"i_signed_pa = {current * 1e12:.4g}")
+    print(f"i_pa = {abs(current) * 1e12:.4g}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError, OSError) as error:
-        print(f"leak_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main)

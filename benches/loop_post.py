@@ -1,19 +1,19 @@
 """Phase margin in integration and reset from the loop deck's Tian probe data."""
 
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from radmote.measure import MeasureError, need, parse_values, phase_margin, read_columns, tian_loop_gain
+from radmote.measure import (bench_folder, bench_values, need, phase_margin, read_columns,
+                             run_post, tian_loop_gain)
 
 # Largest tail Vdsat seen in the operating points over the three corners
 TAIL_VDSAT_V = 0.13
 
 
 def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    vdd, tail = need(parse_values((folder / "run.log").read_text()), "vdd_v", "tail_v")
+    folder = bench_folder()
+    vdd, tail = need(bench_values(), "vdd_v", "tail_v")
     print(f"tail_margin_mv = {(vdd - tail - TAIL_VDSAT_V) * 1e3:.1f}")
     for mode in ("integration", "reset"):
         data = read_columns(folder / f"loop_mode{int(mode == 'reset')}.txt", 5)
@@ -24,8 +24,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError, OSError) as error:
-        print(f"loop_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main)

@@ -1,16 +1,16 @@
 """Start-up figures of the bias block from the startup deck's waveforms."""
 
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from radmote.measure import MeasureError, need, parse_values, read_columns, rise_level, settle_time
+from radmote.measure import (bench_folder, bench_values, need, read_columns, rise_level,
+                             run_post, settle_time)
 
 
 def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    (ramp_end,) = need(parse_values((folder / "run.log").read_text()), "ramp_end_s")
+    folder = bench_folder()
+    (ramp_end,) = need(bench_values(), "ramp_end_s")
     data = read_columns(folder / "startup.txt", 6)
     time, vdd, ok, iref, iout, isup = data.T
     settle = settle_time(time, iref, ramp_end)
@@ -21,8 +21,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError, OSError) as error:
-        print(f"startup_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main)

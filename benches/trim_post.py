@@ -1,11 +1,11 @@
 """Trim residues and trim time from the trim deck's measures."""
 
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from radmote.measure import MeasureError, need, parse_values, slope, trim_residues, trip_point
+from radmote.measure import (bench_values, MeasureError, need, run_post, slope, trim_residues,
+                             trip_point)
 
 PERIOD_S = 1e-6
 LIMIT_V = 3e-3
@@ -13,7 +13,7 @@ WALK_START_S = 60e-6
 
 
 def main():
-    values = parse_values((pathlib.Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text())
+    values = bench_values()
     bias_s, done_s = need(values, "bias_95_s", "trim_done_s")
     if done_s >= WALK_START_S:
         raise MeasureError(f"trim ended at {done_s * 1e6:.1f} us, after the walk began")
@@ -37,8 +37,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError, OSError) as error:
-        print(f"trim_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main)

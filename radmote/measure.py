@@ -192,3 +192,27 @@ def input_noise(output_rms, gain):
     if gain <= 0 or output_rms < 0:
         raise MeasureError(f"cannot refer {output_rms:.3g} V through a gain of {gain:.3g}")
     return output_rms / gain
+
+
+def bench_folder():
+    """The run folder that signoff gives a post script."""
+    import os
+    import pathlib
+
+    return pathlib.Path(os.environ["SIGNOFF_DIR"])
+
+
+def bench_values():
+    """The `name = number` lines of the deck's log in the run folder."""
+    return parse_values((bench_folder() / "run.log").read_text())
+
+
+def run_post(main):
+    """Run a post script, turning a missing or garbled input into a non-zero exit."""
+    import sys
+
+    try:
+        main()
+    except (MeasureError, KeyError, OSError) as error:
+        print(f"{sys.argv[0]}: {error}", file=sys.stderr)
+        sys.exit(1)

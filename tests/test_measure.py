@@ -195,3 +195,13 @@ def test_input_noise_divides_by_gain():
     assert input_noise(496e-6, 3.5) == pytest.approx(2 * 70.86e-6, rel=1e-3)
     with pytest.raises(MeasureError):
         input_noise(496e-6, 0.0)
+
+
+def test_run_post_fails_on_a_missing_log(tmp_path, monkeypatch):
+    from radmote.measure import bench_values, run_post
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        run_post(bench_values)
+    assert stop.value.code == 1
+    (tmp_path / "run.log").write_text("r0 = 0.6\n")
+    assert bench_values() == {"r0": 0.6}
