@@ -15,8 +15,8 @@ Rref vref_src vref 100
 Vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
 Rclk clk_src clk 100
 
-* Electrode, with the Cint step from 200 us
-Iin 0 elec pwl(0 0 200u 0 200.05u 100p 250.05u 100p 250.1u 0)
+* Electrode, with the Cint step from 165 us
+Iin 0 elec pwl(0 0 165u 0 165.05u 100p 212.05u 100p 212.1u 0)
 Celec elec 0 2p
 Relec elec inm 50
 
@@ -30,17 +30,18 @@ Vrstn rst_n 0 pwl(0 0 2.25u 0 2.252u {vdd})
 Vreq trim_req 0 0
 Vacq acq 0 0
 
-* Tight tolerances, so that 10 uV of drift over 100 us is resolved
-.options reltol=1e-5 vntol=1e-8 abstol=1e-15 method=gear xtrtol=7
+* A tight vntol, so that 10 uV of drift over 100 us is resolved. At fast_hot, reltol 1e-4
+* and 1e-5 gave the same Cint to 0.1 % and drifts below 0.1 uV.
+.options reltol=1e-4 vntol=1e-8 abstol=1e-15 method=gear xtrtol=7
 .control
 save v(out) v(trim_done) v(pkt_p) v(pkt_n)
-tran 10n 255u 0 200n
+tran 10n 216u 0 200n
 meas tran trim_done_s when v(trim_done)=0.9 rise=1
-meas tran leak0 find v(out) at=90.4u
-meas tran leak1 find v(out) at=190.4u
-meas tran step0 find v(out) at=205.4u
-meas tran step1 find v(out) at=245.4u
-meas tran packets integ v(pkt_p) from=85u to=250u
-meas tran packets_n integ v(pkt_n) from=85u to=250u
+meas tran leak0 find v(out) at=62.4u
+meas tran leak1 find v(out) at=162.4u
+meas tran step0 find v(out) at=170.4u
+meas tran step1 find v(out) at=210.4u
+meas tran packets integ v(pkt_p) from=60u to=214u
+meas tran packets_n integ v(pkt_n) from=60u to=214u
 .endc
 .end

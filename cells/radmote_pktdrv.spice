@@ -41,8 +41,10 @@ Xt2 twob two vdd vss radmote_pktdrv_inv
 
 * Precharge time after the falling edge
 * About 45 ns at tt. It only has to cover the logic's clock-to-output delay and the
-* bottom plates' fast settling, so a 2x spread over corners is harmless.
-Xd1 clkb d0 vdd vss radmote_pktdrv_inv
+* bottom plates' fast settling, so a 2x spread over corners is harmless. The delay line
+* runs only in cycles with a packet, which keeps idle cycles quiet.
+Xany pb nb any vdd vss radmote_pktdrv_nand2
+Xd1 clkb any d0 vdd vss radmote_pktdrv_nand2
 Xd2 d0 d1 vdd vss radmote_pktdrv_inv
 XRd d1 d2 vss sky130_fd_pr__res_high_po w=0.35 l=500 mult=1
 XCd d2 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 mult=1
@@ -51,7 +53,6 @@ Xd3 d2 d3 vdd vss radmote_pktdrv_inv wn=0.42 wp=0.42 l=2
 Xd4 d3 late vdd vss radmote_pktdrv_inv
 
 * Transfer request
-Xany pb nb any vdd vss radmote_pktdrv_nand2
 Xreq clkb late any req_b vdd vss radmote_pktdrv_nand3
 Xreq1 req_b req vdd vss radmote_pktdrv_inv
 

@@ -121,3 +121,14 @@ Twice the time points with the logic in the deck
   ngspice cuts trtol to 1 when XSPICE parts are present. The co-simulated benches set
   ``xtrtol=7``. At tt this took the trim bench from 6.3 to 4.0 minutes, and the trip
   points and reset level moved by less than 5 uV.
+
+Packet driver busy in idle cycles
+  The precharge delay line toggled on every clock edge, even without a packet, which
+  cost the packet driver alone 214 time points a microsecond. The line is now started
+  by the packet request, which cut that to 69, and the first 100 us of the conv bench
+  at tt from 12 to 7.4 minutes.
+
+Conversion bench over its time-out
+  The first conv run at tt, with the ungated packet driver, had not finished after the
+  40 minutes it was given. The bench now has 90 minutes, to leave room when eight runs
+  share the cores.
