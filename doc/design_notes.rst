@@ -132,3 +132,12 @@ Conversion bench over its time-out
   The first conv run at tt, with the ungated packet driver, had not finished after the
   40 minutes it was given. The bench now has 90 minutes, to leave room when eight runs
   share the cores.
+
+Q+ and Q- apart by 7 % at fast_hot (open)
+  The replica core measures Q+ = 7.75 fC and Q- = 8.92 fC at fast_hot, and 9.69 and
+  10.36 fC at tt. Each packet cycle therefore adds a charge of its own, whatever the
+  packet's sign, of about -0.59 fC at fast_hot and -0.34 fC at tt, against a budget of
+  0.2 fC. The T-switch alone was measured at -0.08 fC (tt) to +0.13 fC (fast_hot), so
+  the rest comes from the precharge switch or the bottom-plate sequence of the packet
+  driver, which has not been isolated yet. The conversion rows hold because each sign is
+  judged with its own measured Q.

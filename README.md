@@ -33,7 +33,48 @@ with Icarus. Nothing is drawn yet, so every figure below comes from the schemati
 benches, the logic's own bench and flow, and the other open items are listed in
 `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+Every figure in this table comes from one CI run (`bash .ci/run` in a fresh clone with an
+empty HOME, whole `signoff run signoff/radmote.toml`, 2026-12-20, verdict SIGNOFF OPEN,
+47.8 minutes on 8 cores). All are schematic simulations with junction areas and estimated
+wire loads; none comes from an extracted layout or the model yet.
+
+| Row of the specification | Limit | Result | Worst case |
+|---|---|---|---|
+| Conversion at tt, +1 nA and -1 nA over 400 cycles | at most 5 % | 1.05 % | tt, +1 nA (count 39 against 38.6) |
+| Conversion at every corner | at most 5 % | 2.33 % | slow_cold, -1 nA (count -33 against -33.8) |
+| Power while converting, tt | at most 200 uW | 38.3 uW | tt |
+| Trim yield, 20 mismatch samples at slow_cold | at least 19 of 20 within 3 mV | 20 of 20 | largest residue 1.34 mV |
+| Trim time from bias start-up | at most 64 cycles | 48.2 cycles | slow_cold |
+| Leakage into the integrating node, fast_hot | at most 5 pA | below 0.001 pA | fast_hot (0.1 uV over 100 us, the bench's resolution) |
+| OTA phase margin, integration and reset | at least 55 deg | 76.7 deg | fast_hot, reset |
+| Bias start-up, 1 us and 1 ms ramps | at most 20 us | 8.9 us | slow_cold, 1 us ramp |
+| Bias current after start-up | at least 0.5 uA | 0.77 uA | slow_cold |
+| Noise at 100 ms and 1 nA (model) | at most 100 fA | not built | `signoff/pending` |
+| Model against transistors | at most 2 counts | not built | `signoff/pending` |
+| Logic bench, reset test and flow | no failure, no negative slack | not built | `signoff/pending` |
+| Noise floor and dynamic range (stretch, model) | 40 fA, 100 dB | not built | |
+
+Other figures of the same run, per corner (tt, slow_cold, fast_hot):
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Q+ (adding packet) from the replica core | 9.69 fC | 11.84 fC | 7.75 fC |
+| Q- (removing packet) from the replica core | 10.36 fC | 12.00 fC | 8.92 fC |
+| Cint from the 100 pA step | 1.00 pF | 1.12 pF | 0.883 pF |
+| Window threshold Vth (high, low) | 14.8, 15.0 mV | 12.4, 12.5 mV | 18.1, 18.4 mV |
+| Loop crossover | 2.24 MHz | 2.04 MHz | 2.42 MHz |
+| OTA tail margin above Vdsat | 495 mV | 212 mV | 793 mV |
+| Vdd at which `bias_ok` rises on the 1 ms ramp | 1.533 V | 1.521 V | 1.544 V |
+
+The comparators' input-referred noise, estimated from `.noise` with the integrator in
+reset as their source (devices are silent in transient), is 193 uV rms at tt, 166 uV at
+slow_cold and 233 uV at fast_hot. These come from `signoff sim signoff/radmote.toml
+cmpnoise` at each corner, because `signoff run` skips a bench that no row uses.
+
+Q+ and Q- differ by more than the plan allows: each packet cycle injects a charge of
+its own, independent of the packet's sign, of about -0.34 fC at tt and -0.59 fC at
+fast_hot against a budget of 0.2 fC. The conversion rows hold because each sign is
+judged with its own measured Q. This stands in `signoff/pending` as `packet_injection`.
 
 ## Tools
 
@@ -47,6 +88,9 @@ The project needs these tools on the PATH:
 | Python 3 with numpy and pytest | bench measurements and their tests |
 | SKY130 PDK at `$PDK_ROOT` | device models |
 
+The Python packages are listed in `requirements.txt` (`python3 -m pip install -r
+requirements.txt`).
+
 ## Running
 
 On a fresh machine with the tools above, the main job (the channel converting at the
@@ -58,7 +102,9 @@ make test
 ```
 
 `make bench BENCH=trim CORNER=slow_cold` runs one bench at one corner, and
-`make signoff` runs the whole sign-off. `.ci/run` is what CI runs.
+`make signoff` runs the whole sign-off. `.ci/run` is what CI runs. A conv run takes
+about 37 minutes of one core, so the whole of CI took 48 minutes on 8 cores, over the
+30 minutes that CI aims at.
 
 ## Repository
 
