@@ -35,7 +35,7 @@ benches, the logic's own bench and flow, and the other open items are listed in
 
 Every figure in this table comes from one CI run (`bash .ci/run` in a fresh clone with an
 empty HOME, whole `signoff run signoff/radmote.toml`, 2026-12-20, verdict SIGNOFF OPEN,
-47.8 minutes on 8 cores). All are schematic simulations with junction areas and estimated
+47.8 minutes on 8 cores; a second such run gave the same table in 48.7 minutes). All are schematic simulations with junction areas and estimated
 wire loads; none comes from an extracted layout or the model yet.
 
 | Row of the specification | Limit | Result | Worst case |
