@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while designing the first cut, with its cause and the fix
-that went in. Figures come from schematic simulations at the corner named.
+that went in. Figures come from schematic simulations at the corner named. Unless a
+project bench is named, they come from scratch decks run while each block was designed,
+which are not kept in the repository.
 
 Integrating core
 ----------------
