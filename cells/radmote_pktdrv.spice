@@ -1,11 +1,14 @@
 * Radmote packet driver
 
-* Gates (hand-sized for this block)
+* Gates
+* Minimum inverters by default, because each drives one or two gates of a few fF. The
+* delay and dead-time stages pass a longer l to slow themselves down.
 .subckt radmote_pktdrv_inv a y vdd vss wn=0.42 wp=0.84 l=0.15
 XMn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends radmote_pktdrv_inv
 
+* stacked NMOS at twice the inverter width for even edges
 .subckt radmote_pktdrv_nand2 a b y vdd vss
 XMna y a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -13,6 +16,7 @@ XMpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 p
 XMpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends radmote_pktdrv_nand2
 
+* three stacked NMOS at three times the inverter width
 .subckt radmote_pktdrv_nand3 a b c y vdd vss
 XMna y a m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XMnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
@@ -22,6 +26,7 @@ XMpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 p
 XMpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends radmote_pktdrv_nand3
 
+* stacked PMOS at twice the inverter width
 .subckt radmote_pktdrv_nor2 a b y vdd vss
 XMna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -100,6 +100,17 @@ Co-simulation hanging at the first step
   vector ngspice hung, and a 33-bit test dropped its top bit. The count now has its own
   20-bit port.
 
+Trim runs voided by a co-simulation warning
+  The count first went to d_cosim as a third bracket of nodes, which ngspice reads as
+  inouts, so it warned of mismatched output counts and signoff voided the run. The
+  control and count bits now share the output bracket, 38 nodes over two Verilog ports.
+
+Comparator noise run inside the trim bench
+  A .noise run after the transient needs the supply at its full value, and an
+  ``alterparam`` with ``reset`` restarted the co-simulation wrongly, so the operating point
+  failed and the preamp gain read 0.0015. The estimate now has its own static deck,
+  cmpnoise, with the integrator held in reset.
+
 Racy count in the first co-simulation check
   The stimulus moved ``acq`` at the same instant as the falling clock edge that samples
   it. Bench edges on ``acq`` and the packet requests now sit a quarter cycle or more
