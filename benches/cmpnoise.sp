@@ -40,5 +40,6 @@ echo "hi_onoise_v = $&hi_onoise"
 noise v(xlo.pa_i, xlo.pa_r) vprobe dec 10 10 1g
 let lo_onoise = onoise_total
 echo "lo_onoise_v = $&lo_onoise"
+rusage all
 .endc
 .end

@@ -4,7 +4,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from radmote.measure import bench_values, input_noise, need, run_post
+from radmote.measure import print_run_cost, bench_values, input_noise, need, run_post
 
 
 def main():
@@ -12,6 +12,8 @@ def main():
     for side in ("hi", "lo"):
         onoise, gain = need(values, f"{side}_onoise_v", f"{side}_gain")
         print(f"noise_{side}_uv_est = {input_noise(onoise, gain) * 1e6:.1f}")
+
+    print_run_cost()
 
 
 if __name__ == "__main__":

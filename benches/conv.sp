@@ -102,5 +102,6 @@ meas tran bit3 find v(c3) at=523u
 meas tran bit2 find v(c2) at=523u
 meas tran bit1 find v(c1) at=523u
 meas tran bit0 find v(c0) at=523u
+rusage all
 .endc
 .end

@@ -4,7 +4,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from radmote.measure import (bench_values, conversion_error_pct, decode_count, MeasureError,
+from radmote.measure import (print_run_cost, bench_values, conversion_error_pct, decode_count, MeasureError,
                              need, packet_charges, ramp_capacitance, run_post)
 
 ACQUISITION_S = 400e-6
@@ -30,6 +30,8 @@ def main():
     print(f"q_minus_fc = {q_minus * 1e15:.4f}")
     print(f"error_pct = {error:.3f}")
     print(f"power_uw = {abs(supply) * vdd * 1e6:.2f}")
+
+    print_run_cost()
 
 
 if __name__ == "__main__":

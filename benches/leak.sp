@@ -43,5 +43,6 @@ meas tran step0 find v(out) at=170.4u
 meas tran step1 find v(out) at=210.4u
 meas tran packets integ v(pkt_p) from=60u to=214u
 meas tran packets_n integ v(pkt_n) from=60u to=214u
+rusage all
 .endc
 .end

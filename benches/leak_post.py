@@ -4,7 +4,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from radmote.measure import bench_values, leakage, MeasureError, need, ramp_capacitance, run_post
+from radmote.measure import print_run_cost, bench_values, leakage, MeasureError, need, ramp_capacitance, run_post
 
 STEP_A, STEP_S, DRIFT_S = 100e-12, 40e-6, 100e-6
 TRIM_DEADLINE_US = 60.0
@@ -22,6 +22,8 @@ def main():
     print(f"cint_pf = {cint * 1e12:.4f}")
     print(f"i_signed_pa = {current * 1e12:.4g}")
     print(f"i_pa = {abs(current) * 1e12:.4g}")
+
+    print_run_cost()
 
 
 if __name__ == "__main__":

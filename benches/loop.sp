@@ -74,5 +74,6 @@ foreach mode 0 1
   set loopfile = loop_mode{$mode}.txt
   wrdata $loopfile tv ti
 end
+rusage all
 .endc
 .end

@@ -4,7 +4,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from radmote.measure import (bench_folder, bench_values, need, phase_margin, read_columns,
+from radmote.measure import (print_run_cost, bench_folder, bench_values, need, phase_margin, read_columns,
                              run_post, tian_loop_gain)
 
 # Largest tail Vdsat seen in the operating points over the three corners
@@ -21,6 +21,8 @@ def main():
         margin, crossover = phase_margin(data[:, 0], gain)
         print(f"crossover_{mode}_mhz = {crossover / 1e6:.3f}")
         print(f"pm_deg = {margin:.2f}")
+
+    print_run_cost()
 
 
 if __name__ == "__main__":

@@ -34,5 +34,6 @@ let iref = i(vm_ota)
 let iout = i(vm_ota) + i(vm_hi) + i(vm_lo) + i(vm_th)
 let isup = -i(vsup)
 wrdata startup.txt v(vdd) v(ok) iref iout isup
+rusage all
 .endc
 .end

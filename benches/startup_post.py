@@ -4,7 +4,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from radmote.measure import (bench_folder, bench_values, need, read_columns, rise_level,
+from radmote.measure import (print_run_cost, bench_folder, bench_values, need, read_columns, rise_level,
                              run_post, settle_time)
 
 
@@ -18,6 +18,8 @@ def main():
     print(f"iref_ua = {abs(iref[-1]) * 1e6:.4f}")
     print(f"bias_idd_ua = {(isup[-1] - iout[-1]) * 1e6:.3f}")
     print(f"bias_ok_vdd = {rise_level(vdd, ok):.3f}")
+
+    print_run_cost()
 
 
 if __name__ == "__main__":

@@ -67,5 +67,6 @@ meas tran trip_lo_v find v(out) when v(cmp_lo)=0.9 rise=1 from=60u
 meas tran hi_s when v(cmp_hi)=0.9 rise=1 from=127u
 meas tran trip_hi_v find v(out) when v(cmp_hi)=0.9 rise=1 from=127u
 
+rusage all
 .endc
 .end

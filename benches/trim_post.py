@@ -4,7 +4,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from radmote.measure import (bench_values, MeasureError, need, run_post, slope, trim_residues,
+from radmote.measure import (print_run_cost, bench_values, MeasureError, need, run_post, slope, trim_residues,
                              trip_point)
 
 PERIOD_S = 1e-6
@@ -34,6 +34,8 @@ def main():
     print(f"vth_lo_mv = {(vref - th_lo) * 1e3:.3f}")
     print(f"within_3mv = {int(max(abs(residue_hi), abs(residue_lo)) <= LIMIT_V)}")
     print(f"cycles = {cycles:.1f}")
+
+    print_run_cost()
 
 
 if __name__ == "__main__":

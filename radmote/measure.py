@@ -194,6 +194,39 @@ def input_noise(output_rms, gain):
     return output_rms / gain
 
 
+RUSAGE = re.compile(r"^(Transient iterations|Total iterations|Accepted timepoints|Rejected timepoints)"
+                    r"\s*=\s*(\d+)\s*$", re.MULTILINE)
+
+
+def run_cost(text):
+    """Newton iterations and time points from the last `rusage all` print of an ngspice log.
+
+    A transient deck is charged its transient iterations, any other deck its total.
+    """
+    found = {}
+    for name, number in RUSAGE.findall(text):
+        found[name] = int(number)
+    if "Total iterations" not in found:
+        raise MeasureError("no rusage print in the log")
+    transient = found.get("Transient iterations", 0)
+    if transient > 0:
+        if "Accepted timepoints" not in found or "Rejected timepoints" not in found:
+            raise MeasureError("rusage print without time points")
+        return transient, found["Accepted timepoints"], found["Rejected timepoints"]
+    return found["Total iterations"], 0, 0
+
+
+def print_run_cost(text=None):
+    """Print a bench's iterations and time points, from its own log unless text is given."""
+    if text is None:
+        text = (bench_folder() / "run.log").read_text()
+    iterations, accepted, rejected = run_cost(text)
+    print(f"iterations = {iterations}")
+    if accepted:
+        print(f"timepoints = {accepted}")
+        print(f"rejected_timepoints = {rejected}")
+
+
 def bench_folder():
     """The run folder that signoff gives a post script."""
     import os

@@ -205,3 +205,36 @@ def test_run_post_fails_on_a_missing_log(tmp_path, monkeypatch):
     assert stop.value.code == 1
     (tmp_path / "run.log").write_text("r0 = 0.6\n")
     assert bench_values() == {"r0": 0.6}
+
+
+RUSAGE_TRAN = """Total iterations = 2251
+Transient iterations = 2248
+Transient timepoints = 1125
+Accepted timepoints = 1125
+Rejected timepoints = 7
+Transient iterations for the last time point = 0
+"""
+
+
+def test_run_cost_reads_the_transient_counts():
+    from radmote.measure import run_cost
+    assert run_cost(RUSAGE_TRAN) == (2248, 1125, 7)
+    # a second print (a later analysis) wins over the first
+    later = RUSAGE_TRAN.replace("2248", "9000").replace("= 7", "= 70")
+    assert run_cost(RUSAGE_TRAN + later) == (9000, 1125, 70)
+
+
+def test_run_cost_of_a_deck_without_transient():
+    from radmote.measure import run_cost
+    text = "Total iterations = 340\nTransient iterations = 0\nAccepted timepoints = 0\n"
+    assert run_cost(text) == (340, 0, 0)
+
+
+def test_run_cost_fails_without_rusage():
+    from radmote.measure import run_cost
+    with pytest.raises(MeasureError):
+        run_cost("Note: Simulation executed from .control section\n")
+    with pytest.raises(MeasureError):
+        run_cost("Total iterations = 12\nTransient iterations = 10\n")
+    with pytest.raises(MeasureError):
+        run_cost("Total iterations = twelve\n")
