@@ -4,7 +4,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from radmote.measure import print_run_cost, bench_values, input_noise, need, run_post
+from radmote.measure import bench_values, input_noise, need, print_run_cost, run_post
 
 
 def main():

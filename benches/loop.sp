@@ -1,14 +1,11 @@
 Radmote integrator loop stability, integration and reset
+.include cells/radmote_window.spice
 
 * supplies and bias
 vdd vdd 0 {vdd}
 vrefsrc vref_ideal 0 {vref}
 rref vref_ideal vref 100
-* real bias block; its other outputs see diode loads like the blocks they feed
 xbias vdd 0 ib_ota ib_hi ib_lo ib_th bias_ok radmote_bias
-xlhi ib_hi ib_hi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xllo ib_lo ib_lo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlth ib_th ib_th vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * controls, held for the small-signal runs
 vrst rst 0 0
@@ -25,9 +22,22 @@ relec inm elec 50
 celec elec 0 2p
 iin 0 elec 0
 
-* stand-in for the two comparator inputs on out
-ccmp_hi out 0 10f
-ccmp_lo out 0 10f
+* window on out
+* Its clock is held low, so both preamps load out as they do between decisions.
+vclk clk_src 0 0
+rclk clk_src clk 100
+vsel sel_trim 0 0
+vcode1 code1 0 {vdd}
+vcode0 code0 0 0
+xwin vdd 0 vref out clk sel_trim code1 code0 code0 code0 code0 code1 code0 code0 code0 code0
++ ib_hi ib_lo ib_th cmp_hi cmp_lo radmote_window
+
+* tail saturation voltage
+* A copy of the OTA's tail unit at the tail's own gate voltage gives its Vdsat.
+* Devices inside the core are renumbered in its extracted netlist, so the copy sits
+* here, where its name holds on both netlists.
+xtailcopy tailcopy ib_ota vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vtailcopy tailcopy 0 {0.5*vdd}
 
 * Tian probe, series voltage from out to fb and current into fb
 vprobe out fb dc 0 ac 1
@@ -56,9 +66,10 @@ foreach mode 0 1
   if $mode = 0
     let vdd_v = v(vdd)
     let tail_v = v(xcore.xota.tail)
-    let ib_ota_v = v(ib_ota)
+    let tail_vdsat_v = abs(@m.xtailcopy.msky130_fd_pr__pfet_01v8[vdsat])
     echo "vdd_v = $&vdd_v"
     echo "tail_v = $&tail_v"
+    echo "tail_vdsat_v = $&tail_vdsat_v"
   end
 
   alter @vprobe[acmag] = 1

@@ -4,17 +4,13 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from radmote.measure import (print_run_cost, bench_folder, bench_values, need, phase_margin, read_columns,
-                             run_post, tian_loop_gain)
-
-# Largest tail Vdsat seen in the operating points over the three corners
-TAIL_VDSAT_V = 0.13
-
+from radmote.measure import (bench_folder, bench_values, need, phase_margin, print_run_cost,
+                             read_columns, run_post, tail_margin, tian_loop_gain)
 
 def main():
     folder = bench_folder()
-    vdd, tail = need(bench_values(), "vdd_v", "tail_v")
-    print(f"tail_margin_mv = {(vdd - tail - TAIL_VDSAT_V) * 1e3:.1f}")
+    vdd, tail, vdsat = need(bench_values(), "vdd_v", "tail_v", "tail_vdsat_v")
+    print(f"tail_margin_mv = {tail_margin(vdd, tail, vdsat) * 1e3:.1f}")
     for mode in ("integration", "reset"):
         data = read_columns(folder / f"loop_mode{int(mode == 'reset')}.txt", 5)
         gain = tian_loop_gain(data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4])

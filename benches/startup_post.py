@@ -4,8 +4,8 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from radmote.measure import (print_run_cost, bench_folder, bench_values, need, read_columns, rise_level,
-                             run_post, settle_time)
+from radmote.measure import (bench_folder, bench_values, need, print_run_cost, read_columns,
+                             rise_level, run_post, settle_time)
 
 
 def main():

@@ -104,6 +104,13 @@ def trim_residues(reset, trip_hi, trip_lo, th_hi, th_lo, vref):
     return (trip_hi - reset) - intended_hi, (reset - trip_lo) - intended_lo
 
 
+def tail_margin(vdd, tail, vdsat):
+    """Drain-source voltage of a PMOS tail above its saturation voltage."""
+    if vdsat <= 0 or not 0 < tail < vdd:
+        raise MeasureError(f"no tail margin from vdd {vdd:.4g}, tail {tail:.4g}, vdsat {vdsat:.4g}")
+    return vdd - tail - vdsat
+
+
 def slope(v_start, v_end, seconds):
     if seconds <= 0:
         raise MeasureError("slope window must be positive")

@@ -238,3 +238,13 @@ def test_run_cost_fails_without_rusage():
         run_cost("Total iterations = 12\nTransient iterations = 10\n")
     with pytest.raises(MeasureError):
         run_cost("Total iterations = twelve\n")
+
+
+def test_tail_margin_known_answer_and_bad_input():
+    from radmote.measure import tail_margin
+    assert tail_margin(1.62, 1.28, 0.12) == pytest.approx(0.22)
+    assert tail_margin(1.62, 1.28, 0.24) == pytest.approx(0.10)
+    with pytest.raises(MeasureError):
+        tail_margin(1.62, 1.70, 0.12)
+    with pytest.raises(MeasureError):
+        tail_margin(1.62, 1.28, -0.12)
