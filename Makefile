@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 RTL := rtl/radmote_ctrl.sv rtl/radmote_ctrl_cosim.sv
 
-.PHONY: all build venv test conv bench signoff clean
+.PHONY: all build venv test conv bench signoff crossings clean
 
 all: build
 
@@ -40,6 +40,18 @@ bench: build venv
 
 signoff: build venv
 	$(SIGNOFF) run $(CONFIG)
+
+# Recorded runs, outside CI; results go into doc/recorded_runs.rst
+CROSSINGS := recorded/crossings.toml
+CROSSING_CORNERS := ss_cold_low_rc ff_hot_low_supply ff_hot_high_rc
+
+crossings: build venv
+	mkdir -p build/recorded
+	for bench in startup loop trim; do \
+	  for corner in $(CROSSING_CORNERS); do \
+	    $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner || exit 1; \
+	  done; \
+	done 2>&1 | tee build/recorded/crossings.log
 
 clean:
 	rm -rf build
