@@ -32,3 +32,8 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# Drawn integrating core, GDS and .mag under build/layout
+.PHONY: layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/radmote_core.tcl

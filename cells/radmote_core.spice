@@ -43,10 +43,4 @@ xtspkt vdd vss vref inm top pkt_on radmote_tswitch
 xnpre top pre_on vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xppre top preb vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* wire estimates
-cw_inm inm vss 5f
-cw_out out vss 5f
-cw_fb fb vss 3f
-cw_top top vss 2f
-
 .ends radmote_core
