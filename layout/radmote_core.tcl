@@ -533,15 +533,17 @@ via2 $x_vref $dev(xpin2a,Gb)
 stack13 $dev(xtsrst_xnout,L) $y_ts
 hwire m2 $y_ts $x_rmid $dev(xtsrst_xnout,L)
 
-# substrate guard ring around the switches and inm, sized to its contact centers
+# substrate guard ring around the switches and inm up to the Cint via, sized to its contact centers
 set x_guard_left 0.285
 set x_guard_right 25.115
-set guard_height 4.96
+set y_guard_bottom [expr {$y_ts - 2.48}]
+set y_guard_top [expr {$y_inm_via + 0.85}]
 set x [expr {($x_guard_left + $x_guard_right) / 2.0}]
-box values ${x}um ${y_ts}um ${x}um ${y_ts}um
-sky130::guard_ring [expr {$x_guard_right - $x_guard_left}] $guard_height [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub guard_sub_type psub full_metal 1}]
+set y [expr {($y_guard_bottom + $y_guard_top) / 2.0}]
+box values ${x}um ${y}um ${x}um ${y}um
+sky130::guard_ring [expr {$x_guard_right - $x_guard_left}] [expr {$y_guard_top - $y_guard_bottom}] [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub guard_sub_type psub full_metal 1}]
 # The ring fills its inside with p-well, which the inner devices' n-wells must not overlap.
-box values 0um [expr {$y_ts - 3.0}]um [expr {$x_guard_right + 1.0}]um [expr {$y_ts + 3.0}]um
+box values 0um [expr {$y_guard_bottom - 0.5}]um [expr {$x_guard_right + 1.0}]um [expr {$y_guard_top + 0.5}]um
 erase pwell
 
 # switch NMOS rings to the guard ring
@@ -703,7 +705,7 @@ to_rail [expr {$dev(tr_p,x) + $dev(tr_p,rx) - 0.085}] $y_buf_p $x_vdd
 
 # guard ring and precharge wells to the buffer rings
 set x_buf_ring [expr {$dev(pre1_n,x) - $dev(pre1_n,rx) + 0.085}]
-set y_bottom_tie [expr {$y_ts - $guard_height / 2.0 + 0.085}]
+set y_bottom_tie [expr {$y_guard_bottom + 0.085}]
 mcon $x_guard_right $y_bottom_tie
 mcon $x_buf_ring $y_bottom_tie
 gate_line $y_bottom_tie $x_guard_right $x_buf_ring
