@@ -10,15 +10,21 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 RTL := rtl/radmote_ctrl.sv rtl/radmote_ctrl_cosim.sv
 
-.PHONY: all build venv test conv bench signoff crossings clean
+.PHONY: all build layout venv test conv bench signoff crossings clean
 
 all: build
 
-build: build/ctrl.vvp
+build: build/ctrl.vvp layout
 
 build/ctrl.vvp: $(RTL)
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# Drawn integrating core, GDS and .mag under build/layout
+layout: build/layout/radmote_core.gds
+
+build/layout/radmote_core.gds: layout/radmote_core.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/radmote_core.tcl
 
 venv: $(VENV)/.installed
 
@@ -55,8 +61,3 @@ crossings: build venv
 
 clean:
 	rm -rf build
-
-# Drawn integrating core, GDS and .mag under build/layout
-.PHONY: layout
-layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/radmote_core.tcl
