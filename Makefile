@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 RTL := rtl/radmote_ctrl.sv rtl/radmote_ctrl_cosim.sv
 
-.PHONY: all build layout venv test conv bench signoff crossings clean
+.PHONY: all build layout venv test conv bench signoff crossings conv-schematic clean
 
 all: build
 
@@ -58,6 +58,13 @@ crossings: build venv
 	    $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner || exit 1; \
 	  done; \
 	done 2>&1 | tee build/recorded/crossings.log
+
+# Conversion on the core's schematic, beside the extracted core that sign-off uses
+conv-schematic: build venv
+	mkdir -p build/recorded
+	for corner in tt slow_cold fast_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) conv --corner $$corner --schematic || exit 1; \
+	done 2>&1 | tee build/recorded/conv_schematic.log
 
 clean:
 	rm -rf build
