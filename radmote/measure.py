@@ -249,3 +249,48 @@ def run_post(main):
     except (MeasureError, KeyError, OSError) as error:
         print(f"{sys.argv[0]}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def charge_injection(q_plus, q_minus):
+    """Charge into the integrating node per packet cycle that does not depend on the sign.
+
+    It adds to a +Q packet and takes from a -Q packet, so it is half their difference.
+    """
+    if q_plus <= 0 or q_minus <= 0:
+        raise MeasureError(f"packet charges must be positive: {q_plus:.3g} {q_minus:.3g}")
+    return (q_plus - q_minus) / 2
+
+
+def charge_asymmetry_pct(q_plus, q_minus):
+    """Difference of the two packet charges against their mean, in percent, unsigned."""
+    injection = charge_injection(q_plus, q_minus)
+    return 100.0 * abs(2 * injection) / ((q_plus + q_minus) / 2)
+
+
+def drift_corrected_capacitance(current, seconds, ramp_start, ramp_end, idle_seconds, idle_start, idle_end):
+    """Integrating capacitance from a current step, less the output drift measured before it.
+
+    The drift comes from leakage into the node, which also flows during the ramp.
+    """
+    if idle_seconds <= 0:
+        raise MeasureError("drift window must be positive")
+    drift = (idle_end - idle_start) * seconds / idle_seconds
+    return ramp_capacitance(current, seconds, ramp_start, ramp_end - drift)
+
+
+def worst_deviation(values, reference):
+    """Largest distance of any value from a reference, for steps compared with a quiet cycle."""
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values + [reference]):
+        raise MeasureError("no finite values to compare")
+    return max(abs(value - reference) for value in values)
+
+
+def spread(values):
+    """Mean, sample standard deviation, lowest and highest of a set of samples."""
+    values = list(values)
+    if len(values) < 2 or not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"need at least two finite samples, got {values}")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return mean, sigma, min(values), max(values)

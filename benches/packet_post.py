@@ -1,0 +1,88 @@
+"""Packet charges, Cint, injection and the switch-off step from the packet deck's measures."""
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from radmote.measure import (MeasureError, bench_values, charge_asymmetry_pct, charge_injection,
+                             drift_corrected_capacitance, need, packet_charges, parse_values, print_run_cost,
+                             run_post, spread, worst_deviation)
+
+RAMP_A, RAMP_S, DRIFT_S = 100e-12, 10e-6, 2e-6
+PACKET_CYCLES = range(1, 7)
+PREAMP_CYCLES = (1, 3, 5, 6)
+
+
+def main():
+    values = bench_values()
+    levels = need(values, *(f"level{n}" for n in range(7)))
+    cint = drift_corrected_capacitance(RAMP_A, RAMP_S, *need(values, "ramp0", "ramp1"),
+                                       DRIFT_S, *need(values, "drift0", "drift1"))
+
+    # two -Q, two +Q, then one double of each sign
+    q_plus, q_minus = packet_charges(levels[:5], cint, removes=2, adds=2)
+    q2_plus, q2_minus = packet_charges(levels[4:], cint, removes=1, adds=1)
+
+    # residual at the latching edge, and the switch-off step in the latch window
+    edges = need(values, *(f"edge{n}" for n in range(7)))
+    latches = need(values, *(f"latch{n}" for n in range(7)))
+    settle = worst_deviation([edges[n] - levels[n] for n in PACKET_CYCLES], 0.0)
+    steps = [latch - edge for edge, latch in zip(edges, latches)]
+    switch_off = worst_deviation(steps[1:], steps[0])
+    openings = [switch - clock for clock, switch in
+                (need(values, f"clock_rise{n}", f"switch_open{n}") for n in (1, 6))]
+    if not all(0 < opening < 50e-9 for opening in openings):
+        raise MeasureError(f"packet switch opened {openings} s after the clock edge")
+    opening = max(openings)
+    preamp = 0.0
+    for side in ("hi", "lo"):
+        edge0, latch0 = need(values, f"{side}_edge0", f"{side}_latch0")
+        side_steps = [latch - edge for edge, latch in
+                      (need(values, f"{side}_edge{n}", f"{side}_latch{n}") for n in PREAMP_CYCLES)]
+        preamp = max(preamp, worst_deviation(side_steps, latch0 - edge0))
+
+    print(f"q_plus_fc = {q_plus * 1e15:.4f}")
+    print(f"q_minus_fc = {q_minus * 1e15:.4f}")
+    print(f"q2_plus_fc = {q2_plus * 1e15:.4f}")
+    print(f"q2_minus_fc = {q2_minus * 1e15:.4f}")
+    print(f"cint_pf = {cint * 1e12:.4f}")
+    print(f"injection_fc = {charge_injection(q_plus, q_minus) * 1e15:.4f}")
+    print(f"injection_double_fc = {charge_injection(q2_plus, q2_minus) * 1e15:.4f}")
+    print(f"asymmetry_pct = {charge_asymmetry_pct(q_plus, q_minus):.3f}")
+    print(f"asymmetry_double_pct = {charge_asymmetry_pct(q2_plus, q2_minus):.3f}")
+    print(f"settle_mv = {settle * 1e3:.4f}")
+    print(f"switch_open_ns = {opening * 1e9:.3f}")
+    print(f"switch_off_uv = {switch_off * 1e6:.2f}")
+    print(f"preamp_step_uv = {preamp * 1e6:.2f}")
+
+    print_run_cost()
+
+
+def mismatch(folder):
+    """Q+ and Q- over the mismatch samples of a signoff sim run, read from each sample's post log."""
+    logs = sorted(pathlib.Path(folder).glob("spec/packet/*_sample_*/post.log"),
+                  key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
+    if len(logs) < 2:
+        raise MeasureError(f"fewer than two sample logs under {folder}")
+    rows = []
+    for log in logs:
+        q_plus, q_minus = need(parse_values(log.read_text()), "q_plus_fc", "q_minus_fc")
+        rows.append((log.parent.name, q_plus, q_minus))
+        print(f"{log.parent.name}: q_plus_fc = {q_plus:.4f}  q_minus_fc = {q_minus:.4f}  "
+              f"injection_fc = {(q_plus - q_minus) / 2:+.4f}")
+    for name, column in (("q_plus", 1), ("q_minus", 2)):
+        mean, sigma, low, high = spread(row[column] for row in rows)
+        print(f"{name}_mean_fc = {mean:.4f}")
+        print(f"{name}_sigma_fc = {sigma:.4f}")
+        print(f"{name}_range_fc = {high - low:.4f}")
+    mean, sigma, low, high = spread((row[1] - row[2]) / 2 for row in rows)
+    print(f"injection_mean_fc = {mean:.4f}")
+    print(f"injection_sigma_fc = {sigma:.4f}")
+    print(f"asymmetry_worst_pct = {max(charge_asymmetry_pct(row[1], row[2]) for row in rows):.3f}")
+
+
+if __name__ == "__main__":
+    if sys.argv[1:2] == ["--mismatch"] and len(sys.argv) == 3:
+        run_post(lambda: mismatch(sys.argv[2]))
+    else:
+        run_post(main)

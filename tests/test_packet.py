@@ -1,0 +1,147 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from radmote.measure import (MeasureError, charge_asymmetry_pct, charge_injection, drift_corrected_capacitance,
+                             spread, worst_deviation)
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_charge_injection_known_answer_and_sign():
+    assert charge_injection(9.69e-15, 10.36e-15) == pytest.approx(-0.335e-15)
+    assert charge_injection(10.36e-15, 9.69e-15) == pytest.approx(0.335e-15)
+    assert charge_injection(10e-15, 10e-15) == 0
+
+
+def test_charge_injection_rejects_non_positive_charges():
+    with pytest.raises(MeasureError):
+        charge_injection(-10e-15, 10e-15)
+    with pytest.raises(MeasureError):
+        charge_injection(10e-15, 0.0)
+
+
+def test_charge_asymmetry_is_unsigned_percent_of_mean():
+    assert charge_asymmetry_pct(11e-15, 9e-15) == pytest.approx(20.0)
+    assert charge_asymmetry_pct(9e-15, 11e-15) == pytest.approx(20.0)
+    assert charge_asymmetry_pct(10.1e-15, 9.9e-15) == pytest.approx(2.0)
+
+
+def test_drift_corrected_capacitance():
+    # no drift: 100 pA for 10 us over 1 mV
+    assert drift_corrected_capacitance(100e-12, 10e-6, 0.601, 0.600, 2e-6, 0.6, 0.6) == pytest.approx(1e-12)
+    # a leak pulling the output down 0.2 mV in 2 us doubles the drop over 10 us
+    assert drift_corrected_capacitance(100e-12, 10e-6, 0.601, 0.599, 2e-6, 0.6, 0.5998) == pytest.approx(1e-12)
+    # a leak the other way shrinks the drop
+    assert drift_corrected_capacitance(100e-12, 10e-6, 0.601, 0.6005, 2e-6, 0.6, 0.6001) == pytest.approx(1e-12)
+
+
+def test_drift_corrected_capacitance_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        drift_corrected_capacitance(100e-12, 10e-6, 0.601, 0.600, 0.0, 0.6, 0.6)
+    with pytest.raises(MeasureError):
+        drift_corrected_capacitance(100e-12, 10e-6, 0.600, 0.601, 2e-6, 0.6, 0.6)
+
+
+def test_worst_deviation_in_both_orders_and_signs():
+    assert worst_deviation([1.0, 5.0, 2.0], 0.0) == 5.0
+    assert worst_deviation([5.0, 1.0], 0.0) == 5.0
+    assert worst_deviation([-7.0, 3.0], 0.0) == 7.0
+    assert worst_deviation([3.0, -7.0], 0.0) == 7.0
+    assert worst_deviation([1.0, 2.0], 3.0) == 2.0
+
+
+def test_worst_deviation_rejects_empty_or_not_finite():
+    with pytest.raises(MeasureError):
+        worst_deviation([], 0.0)
+    with pytest.raises(MeasureError):
+        worst_deviation([1.0, math.nan], 0.0)
+
+
+def test_spread_known_answer():
+    assert spread([1.0, 2.0, 3.0]) == pytest.approx((2.0, 1.0, 1.0, 3.0))
+    assert spread([3.0, 1.0]) == pytest.approx((2.0, math.sqrt(2), 1.0, 3.0))
+
+
+def test_spread_rejects_short_or_not_finite():
+    with pytest.raises(MeasureError):
+        spread([1.0])
+    with pytest.raises(MeasureError):
+        spread([1.0, math.inf])
+
+
+def packet_log(levels, drop=1e-3):
+    lines = [f"level{n} = {level}" for n, level in enumerate(levels)]
+    for n, level in enumerate(levels):
+        lines += [f"edge{n} = {level}", f"latch{n} = {level + 20e-6 * (n > 0)}"]
+    for side in ("hi", "lo"):
+        for n in (0, 1, 3, 5, 6):
+            lines += [f"{side}_edge{n} = 0.1", f"{side}_latch{n} = {0.1 + 50e-6 * (n > 0)}"]
+    lines += ["clock_rise1 = 1.501e-6", "switch_open1 = 1.5035e-6", "clock_rise6 = 6.501e-6", "switch_open6 = 6.504e-6"]
+    lines += ["drift0 = 0.6", "drift1 = 0.6", "ramp0 = 0.6", f"ramp1 = {0.6 - drop}"]
+    lines += ["Transient iterations = 9000", "Accepted timepoints = 2000", "Rejected timepoints = 500",
+              "Total iterations = 9100"]
+    return "\n".join(lines) + "\n"
+
+
+def run_post(tmp_path, text):
+    (tmp_path / "run.log").write_text(text)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    return subprocess.run([sys.executable, str(ROOT / "benches/packet_post.py")], env=env,
+                          capture_output=True, text=True)
+
+
+def test_post_script_figures(tmp_path):
+    # -Q steps of 10.4 mV, +Q steps of 9.6 mV, then 20.8 and 19.2 mV doubles, Cint 1 pF
+    levels = [0.6, 0.6104, 0.6208, 0.6112, 0.6016, 0.6224, 0.6032]
+    result = run_post(tmp_path, packet_log(levels))
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["q_minus_fc"]) == pytest.approx(10.4, abs=1e-3)
+    assert float(figures["q_plus_fc"]) == pytest.approx(9.6, abs=1e-3)
+    assert float(figures["q2_minus_fc"]) == pytest.approx(20.8, abs=1e-3)
+    assert float(figures["q2_plus_fc"]) == pytest.approx(19.2, abs=1e-3)
+    assert float(figures["cint_pf"]) == pytest.approx(1.0, abs=1e-4)
+    assert float(figures["injection_fc"]) == pytest.approx(-0.4, abs=1e-3)
+    assert float(figures["asymmetry_pct"]) == pytest.approx(8.0, abs=1e-2)
+    assert float(figures["switch_off_uv"]) == pytest.approx(20.0, abs=0.01)
+    assert float(figures["preamp_step_uv"]) == pytest.approx(50.0, abs=0.01)
+    assert float(figures["switch_open_ns"]) == pytest.approx(3.0)
+    assert figures["iterations"] == "9000"
+
+
+def test_post_script_fails_on_missing_or_garbled_measure(tmp_path):
+    levels = [0.6, 0.6104, 0.6208, 0.6112, 0.6016, 0.6224, 0.6032]
+    text = packet_log(levels)
+    assert run_post(tmp_path, text.replace("level3 = ", "levelx = ")).returncode != 0
+    assert run_post(tmp_path, text.replace("ramp1 = ", "ramp1 = nan\nxx = ")).returncode != 0
+    # a switch that opens before the clock edge
+    assert run_post(tmp_path, text.replace("switch_open6 = 6.504e-6", "switch_open6 = 6.4e-6")).returncode != 0
+    # packets the wrong way round
+    swapped = [0.6, 0.5896, 0.5792, 0.5888, 0.5984, 0.5776, 0.5968]
+    assert run_post(tmp_path, packet_log(swapped)).returncode != 0
+
+
+def test_mismatch_summary(tmp_path):
+    for sample, (q_plus, q_minus) in enumerate([(9.9, 10.1), (10.1, 10.1), (10.0, 10.4)], start=1):
+        folder = tmp_path / f"spec/packet/tt_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"q_plus_fc = {q_plus}\nq_minus_fc = {q_minus}\n")
+    result = subprocess.run([sys.executable, str(ROOT / "benches/packet_post.py"), "--mismatch", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if ":" not in line)
+    assert float(figures["q_plus_mean_fc"]) == pytest.approx(10.0)
+    assert float(figures["q_minus_mean_fc"]) == pytest.approx(10.2)
+    assert float(figures["q_plus_sigma_fc"]) == pytest.approx(0.1)
+    assert float(figures["injection_mean_fc"]) == pytest.approx(-0.1)
+    assert float(figures["asymmetry_worst_pct"]) == pytest.approx(100 * 0.4 / 10.2, abs=1e-3)
+
+    (tmp_path / "spec/packet/tt_sample_2/post.log").write_text("q_plus_fc = 10.1\n")
+    result = subprocess.run([sys.executable, str(ROOT / "benches/packet_post.py"), "--mismatch", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
