@@ -62,30 +62,36 @@ Xreq clkb late any req_b vdd vss radmote_pktdrv_nand3
 Xreq1 req_b req vdd vss radmote_pktdrv_inv
 
 * Non-overlapping pre and pkt
-* Long-channel stages in the cross-coupling give a few ns of dead time, which
-* covers the gate buffers inside the core.
+* Long-channel stages in the cross-coupling give about 0.5 ns of dead time, which
+* covers the gate buffers inside the core. At l=1 the dead time was twice as long and
+* every packet cost the benches 10% more Newton iterations for no gain in charge.
 Xno1 req pkt_late pre_raw vdd vss radmote_pktdrv_nor2
 Xno2 req_b pre_late pkt_raw vdd vss radmote_pktdrv_nor2
-Xpr1 pre_raw pre_i1 vdd vss radmote_pktdrv_inv wn=0.42 wp=0.84 l=1
-Xpr2 pre_i1 pre_late vdd vss radmote_pktdrv_inv wn=0.42 wp=0.84 l=1
-Xpk1 pkt_raw pkt_i1 vdd vss radmote_pktdrv_inv wn=0.42 wp=0.84 l=1
-Xpk2 pkt_i1 pkt_late vdd vss radmote_pktdrv_inv wn=0.42 wp=0.84 l=1
+Xpr1 pre_raw pre_i1 vdd vss radmote_pktdrv_inv wn=0.42 wp=0.84 l=0.5
+Xpr2 pre_i1 pre_late vdd vss radmote_pktdrv_inv wn=0.42 wp=0.84 l=0.5
+Xpk1 pkt_raw pkt_i1 vdd vss radmote_pktdrv_inv wn=0.42 wp=0.84 l=0.5
+Xpk2 pkt_i1 pkt_late vdd vss radmote_pktdrv_inv wn=0.42 wp=0.84 l=0.5
 Xpre1 pre_late preb vdd vss radmote_pktdrv_inv
 Xpre2 preb pre vdd vss radmote_pktdrv_inv wn=0.84 wp=1.68
 Xpkt1 pkt_late pktb vdd vss radmote_pktdrv_inv
 Xpkt2 pktb pkt vdd vss radmote_pktdrv_inv wn=0.84 wp=1.68
 
 * Bottom plate path enables
-* The fast path lets go only after pre has opened in the core, and takes hold only
-* after pkt has opened, so a moving bottom plate never meets a closed switch.
-Xf1 pre_late f1 vdd vss radmote_pktdrv_inv wn=0.42 wp=0.84 l=1
-Xf2 f1 f2 vdd vss radmote_pktdrv_inv wn=0.42 wp=0.84 l=1
-Xf3 f2 f3 vdd vss radmote_pktdrv_inv wn=0.42 wp=0.84 l=1
-Xf4 f3 fast_a vdd vss radmote_pktdrv_inv
-Xsb pkt_late two slow_bb vdd vss radmote_pktdrv_nand2
+* Both follow pkt through long-channel stages. The fast path lets go three stages after
+* pkt rises, when pre has long opened, and the slow path takes over one stage later, so
+* the ramp begins after the packet switch has closed in the core. At the end the fast
+* path takes hold three stages after pkt falls, when the switch has opened, and a plate
+* never floats while the switch moves. A floating plate there left the switch's
+* turn-off charge on a top plate of a few fF, and an early ramp stepped the top plate
+* before it met inm.
+Xs1 pkt s1 vdd vss radmote_pktdrv_inv wn=0.42 wp=0.84 l=0.5
+Xs2 s1 s2 vdd vss radmote_pktdrv_inv wn=0.42 wp=0.84 l=0.5
+Xs3 s2 fast_a vdd vss radmote_pktdrv_inv wn=0.42 wp=0.84 l=0.5
+Xs4 fast_a slow_a vdd vss radmote_pktdrv_inv
+Xsb slow_a two slow_bb vdd vss radmote_pktdrv_nand2
 Xsb1 slow_bb slow_b vdd vss radmote_pktdrv_inv
-Xfb pkt_late twob hold_bb vdd vss radmote_pktdrv_nand2
-Xfb1 f3 hold_bb fast_b vdd vss radmote_pktdrv_nand2
+* plate b stays on its fast path through a single packet
+Xfb s2 two fast_b vdd vss radmote_pktdrv_nand2
 
 * Start and end levels
 * +Q starts at vss and ends at vref, -Q the other way. nfet switches pass both levels
@@ -100,12 +106,16 @@ XMfa bot_a fast_a start vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 XMfb bot_b fast_b start vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Slow paths
-* 1.2 MOhm against the 17 fF plate and the resistor's own capacitance gives a ramp of
-* about 50 ns, slow enough for the packet T-switch at 0.6 V of drive.
-XRa end ra vss sky130_fd_pr__res_high_po w=0.35 l=1290 mult=1
-XRb end rb vss sky130_fd_pr__res_high_po w=0.35 l=1290 mult=1
-XMsa bot_a pkt_late ra vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsb bot_b slow_b rb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 600 kOhm against the 17 fF plate and the resistor's own capacitance on the plate side
+* (about 12 fF) gives a time constant of about 20 ns. The top plate then stays within
+* 30 mV of vref at slow_cold, and the ramp ends early enough for the integrator to settle
+* before the rising edge. The switch sits at the end level side, because the resistor's
+* capacitance, charged to the end level, gave the plate a step of 130 mV when the switch
+* stood between resistor and plate.
+XMsa ra slow_a end vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMsb rb slow_b end vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRa ra bot_a vss sky130_fd_pr__res_high_po w=0.35 l=645 mult=1
+XRb rb bot_b vss sky130_fd_pr__res_high_po w=0.35 l=645 mult=1
 
 * Wire estimates to the core
 Cw_bot_a bot_a vss 3f

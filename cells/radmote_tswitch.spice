@@ -2,8 +2,12 @@
 .subckt radmote_tswitch vdd vss vref a b on
 
 * gate inverter
-* minimum devices, since it only drives the inner gate and the tie gate
-xpinv onb on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* The pull-up is weak and long, so onb rises over a few ns and the inner device opens
+* slowly. Its channel charge then drains back into side a instead of being split with
+* the small midpoint, which the tie then clears to vref. With a minimum pull-up that
+* split left a net charge per packet cycle that changed by about 0.25 fC from
+* slow_cold to fast_hot.
+xpinv onb on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xninv onb on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * inner device
@@ -12,8 +16,10 @@ xninv onb on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 xpin a onb mid vref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * outer device
-* 0.65/0.15 balances its turn-on charge against the turn-off charge of the inner device,
-* which leaves under 0.2 fC net per packet cycle at every corner.
+* 0.65/0.15. Its turn-on charge, drawn from side b, and the half of its channel that
+* leaves through mid at turn-off nearly cancel. A wider device makes the net charge per
+* packet cycle more positive, most at fast_hot. The packet bench reports the sum with
+* the precharge pair as injection_fc.
 xnout mid on b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 
 * midpoint tie to vref while off
