@@ -27,6 +27,12 @@ conv: build
 bench: build
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# Ten fixed-seed mismatch samples of the packet charges at tt, two runs at a time
+.PHONY: mismatch
+mismatch:
+	$(SIGNOFF) sim $(CONFIG) packet --corner tt --samples 10 -j 2 --out build/mismatch
+	$(PYTHON) benches/packet_post.py --mismatch build/mismatch
+
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
