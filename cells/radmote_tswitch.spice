@@ -3,10 +3,10 @@
 
 * gate inverter
 * The pull-up is weak and long, so onb rises over a few ns and the inner device opens
-* slowly. Its channel charge then drains back into side a instead of being split with
-* the small midpoint, which the tie then clears to vref. With a minimum pull-up that
-* split left a net charge per packet cycle that changed by about 0.25 fC from
-* slow_cold to fast_hot.
+* slowly. Its channel charge, drawn from side a at turn-on, then drains back into side a
+* instead of being split with the small midpoint, which the tie clears to vref. With a
+* minimum pull-up that loss grew with the lvt device's gate drive from slow_cold to
+* fast_hot and set most of the corner spread of the packet charge.
 xpinv onb on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xninv onb on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
