@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from radmote.measure import (MeasureError, bench_values, charge_asymmetry_pct, charge_injection,
-                             drift_corrected_capacitance, need, packet_charges, parse_values, print_run_cost,
+                             drift_corrected_capacitance, incremental_gain, need, packet_charges, parse_values, print_run_cost,
                              run_post, spread, worst_deviation)
 
 RAMP_A, RAMP_S, DRIFT_S = 100e-12, 10e-6, 2e-6
@@ -34,12 +34,16 @@ def main():
     if not all(0 < opening < 50e-9 for opening in openings):
         raise MeasureError(f"packet switch opened {openings} s after the clock edge")
     opening = max(openings)
-    preamp = 0.0
+    # preamp steps referred to out with the gain between cycles 0 and 1
+    preamp = preamp_in = 0.0
     for side in ("hi", "lo"):
         edge0, latch0 = need(values, f"{side}_edge0", f"{side}_latch0")
         side_steps = [latch - edge for edge, latch in
                       (need(values, f"{side}_edge{n}", f"{side}_latch{n}") for n in PREAMP_CYCLES)]
-        preamp = max(preamp, worst_deviation(side_steps, latch0 - edge0))
+        step = worst_deviation(side_steps, latch0 - edge0)
+        gain = incremental_gain(edges[0], edges[1], edge0, need(values, f"{side}_edge1")[0])
+        preamp = max(preamp, step)
+        preamp_in = max(preamp_in, step / abs(gain))
 
     print(f"q_plus_fc = {q_plus * 1e15:.4f}")
     print(f"q_minus_fc = {q_minus * 1e15:.4f}")
@@ -54,6 +58,7 @@ def main():
     print(f"switch_open_ns = {opening * 1e9:.3f}")
     print(f"switch_off_uv = {switch_off * 1e6:.2f}")
     print(f"preamp_step_uv = {preamp * 1e6:.2f}")
+    print(f"preamp_step_in_uv = {preamp_in * 1e6:.2f}")
 
     print_run_cost()
 

@@ -294,3 +294,10 @@ def spread(values):
     mean = sum(values) / len(values)
     sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
     return mean, sigma, min(values), max(values)
+
+
+def incremental_gain(in_start, in_end, out_start, out_end, least_step=1e-3):
+    """Gain between two operating points, from the change of output over the change of input."""
+    if abs(in_end - in_start) < least_step:
+        raise MeasureError(f"input step of {in_end - in_start:.3g} is too small for a gain")
+    return (out_end - out_start) / (in_end - in_start)

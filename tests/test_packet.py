@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from radmote.measure import (MeasureError, charge_asymmetry_pct, charge_injection, drift_corrected_capacitance,
-                             spread, worst_deviation)
+                             incremental_gain, spread, worst_deviation)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -74,13 +74,22 @@ def test_spread_rejects_short_or_not_finite():
         spread([1.0, math.inf])
 
 
+def test_incremental_gain_sign_and_size():
+    assert incremental_gain(0.600, 0.610, 0.10, 0.04) == pytest.approx(-6.0)
+    assert incremental_gain(0.610, 0.600, 0.04, 0.10) == pytest.approx(-6.0)
+    assert incremental_gain(0.600, 0.610, 0.04, 0.10) == pytest.approx(6.0)
+    with pytest.raises(MeasureError):
+        incremental_gain(0.600, 0.6001, 0.10, 0.04)
+
+
 def packet_log(levels, drop=1e-3):
     lines = [f"level{n} = {level}" for n, level in enumerate(levels)]
     for n, level in enumerate(levels):
         lines += [f"edge{n} = {level}", f"latch{n} = {level + 20e-6 * (n > 0)}"]
-    for side in ("hi", "lo"):
+    for side, gain in (("hi", -5.0), ("lo", 5.0)):
         for n in (0, 1, 3, 5, 6):
-            lines += [f"{side}_edge{n} = 0.1", f"{side}_latch{n} = {0.1 + 50e-6 * (n > 0)}"]
+            edge = 0.1 + gain * (levels[n] - levels[0])
+            lines += [f"{side}_edge{n} = {edge}", f"{side}_latch{n} = {edge + 50e-6 * (n > 0)}"]
     lines += ["clock_rise1 = 1.501e-6", "switch_open1 = 1.5035e-6", "clock_rise6 = 6.501e-6", "switch_open6 = 6.504e-6"]
     lines += ["drift0 = 0.6", "drift1 = 0.6", "ramp0 = 0.6", f"ramp1 = {0.6 - drop}"]
     lines += ["Transient iterations = 9000", "Accepted timepoints = 2000", "Rejected timepoints = 500",
@@ -110,6 +119,7 @@ def test_post_script_figures(tmp_path):
     assert float(figures["asymmetry_pct"]) == pytest.approx(8.0, abs=1e-2)
     assert float(figures["switch_off_uv"]) == pytest.approx(20.0, abs=0.01)
     assert float(figures["preamp_step_uv"]) == pytest.approx(50.0, abs=0.01)
+    assert float(figures["preamp_step_in_uv"]) == pytest.approx(10.0, abs=0.01)
     assert float(figures["switch_open_ns"]) == pytest.approx(3.0)
     assert figures["iterations"] == "9000"
 
