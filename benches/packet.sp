@@ -9,7 +9,7 @@ Rsup vdd_src vdd 2
 Vrefs vref_src 0 {vref}
 Rref vref_src vref 100
 
-* Clock, rising at k+0.5 us and falling at k+1 us, for the seven packet cycles
+* Clock, rising at k+0.5 us and falling at k+1 us, for cycle 0 and the six packet cycles
 * It stops low after 7 us, because the Cint ramp needs no clock and each idle edge costs
 * time points. The drift that the ramp is corrected for is taken with the clock stopped too.
 Vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u 7)

@@ -5,8 +5,8 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from radmote.measure import (MeasureError, bench_values, charge_asymmetry_pct, charge_injection,
-                             drift_corrected_capacitance, incremental_gain, need, packet_charges, parse_values, print_run_cost,
-                             run_post, spread, worst_deviation)
+                             drift_corrected_capacitance, incremental_gain, need, packet_charges, parse_values,
+                             print_run_cost, run_post, spread, worst_deviation)
 
 RAMP_A, RAMP_S, DRIFT_S = 100e-12, 10e-6, 2e-6
 PACKET_CYCLES = range(1, 7)
@@ -34,6 +34,7 @@ def main():
     if not all(0 < opening < 50e-9 for opening in openings):
         raise MeasureError(f"packet switch opened {openings} s after the clock edge")
     opening = max(openings)
+
     # preamp steps referred to out with the gain between cycles 0 and 1
     preamp = preamp_in = 0.0
     for side in ("hi", "lo"):
