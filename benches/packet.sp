@@ -76,8 +76,15 @@ meas tran level4 find v(out) at=4.95u
 meas tran level5 find v(out) at=5.95u
 meas tran level6 find v(out) at=6.95u
 
-* Output at the rising edge, where the comparators latch, and 5 ns later
-* The packet switch opens in between. Cycle 0 has no packet and is the reference.
+* Output 5 ns before the rising edge, at the edge where the comparators latch, and 5 ns
+* after it. Cycle 0 has no packet and is the reference.
+meas tran before0 find v(out) at=0.496u
+meas tran before1 find v(out) at=1.496u
+meas tran before2 find v(out) at=2.496u
+meas tran before3 find v(out) at=3.496u
+meas tran before4 find v(out) at=4.496u
+meas tran before5 find v(out) at=5.496u
+meas tran before6 find v(out) at=6.496u
 meas tran edge0 find v(out) at=0.501u
 meas tran edge1 find v(out) at=1.501u
 meas tran edge2 find v(out) at=2.501u
@@ -99,25 +106,35 @@ meas tran switch_open1 when v(xcore.pkt_on)=0.9 fall=1 from=1.4u
 meas tran clock_rise6 when v(clk)=0.9 rise=1 from=6.4u
 meas tran switch_open6 when v(xcore.pkt_on)=0.9 fall=1 from=6.4u
 
-* preamp outputs, which the latches compare, over the same window
+* preamp outputs, which the latches compare, at the same times
+meas tran hi_before0 find hi_diff at=0.496u
 meas tran hi_edge0 find hi_diff at=0.501u
 meas tran hi_latch0 find hi_diff at=0.506u
+meas tran lo_before0 find lo_diff at=0.496u
 meas tran lo_edge0 find lo_diff at=0.501u
 meas tran lo_latch0 find lo_diff at=0.506u
+meas tran hi_before1 find hi_diff at=1.496u
 meas tran hi_edge1 find hi_diff at=1.501u
 meas tran hi_latch1 find hi_diff at=1.506u
+meas tran lo_before1 find lo_diff at=1.496u
 meas tran lo_edge1 find lo_diff at=1.501u
 meas tran lo_latch1 find lo_diff at=1.506u
+meas tran hi_before3 find hi_diff at=3.496u
 meas tran hi_edge3 find hi_diff at=3.501u
 meas tran hi_latch3 find hi_diff at=3.506u
+meas tran lo_before3 find lo_diff at=3.496u
 meas tran lo_edge3 find lo_diff at=3.501u
 meas tran lo_latch3 find lo_diff at=3.506u
+meas tran hi_before5 find hi_diff at=5.496u
 meas tran hi_edge5 find hi_diff at=5.501u
 meas tran hi_latch5 find hi_diff at=5.506u
+meas tran lo_before5 find lo_diff at=5.496u
 meas tran lo_edge5 find lo_diff at=5.501u
 meas tran lo_latch5 find lo_diff at=5.506u
+meas tran hi_before6 find hi_diff at=6.496u
 meas tran hi_edge6 find hi_diff at=6.501u
 meas tran hi_latch6 find hi_diff at=6.506u
+meas tran lo_before6 find lo_diff at=6.496u
 meas tran lo_edge6 find lo_diff at=6.501u
 meas tran lo_latch6 find lo_diff at=6.506u
 

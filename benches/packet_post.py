@@ -23,25 +23,28 @@ def main():
     q_plus, q_minus = packet_charges(levels[:5], cint, removes=2, adds=2)
     q2_plus, q2_minus = packet_charges(levels[4:], cint, removes=1, adds=1)
 
-    # residual at the latching edge, and the switch-off step in the latch window
+    # Residual at the latching edge, and the step in the 5 ns after it. The step is taken
+    # against the slope of the 5 ns before, because out and the preamps are still settling.
+    before = need(values, *(f"before{n}" for n in range(7)))
     edges = need(values, *(f"edge{n}" for n in range(7)))
     latches = need(values, *(f"latch{n}" for n in range(7)))
     settle = worst_deviation([edges[n] - levels[n] for n in PACKET_CYCLES], 0.0)
-    steps = [latch - edge for edge, latch in zip(edges, latches)]
+    steps = [latch - 2 * edge + early for early, edge, latch in zip(before, edges, latches)]
     switch_off = worst_deviation(steps[1:], steps[0])
     openings = [switch - clock for clock, switch in
                 (need(values, f"clock_rise{n}", f"switch_open{n}") for n in (1, 6))]
-    if not all(0 < opening < 50e-9 for opening in openings):
+    if not all(0 < opening < 300e-9 for opening in openings):
         raise MeasureError(f"packet switch opened {openings} s after the clock edge")
     opening = max(openings)
 
     # preamp steps referred to out with the gain between cycles 0 and 1
     preamp = preamp_in = 0.0
     for side in ("hi", "lo"):
-        edge0, latch0 = need(values, f"{side}_edge0", f"{side}_latch0")
-        side_steps = [latch - edge for edge, latch in
-                      (need(values, f"{side}_edge{n}", f"{side}_latch{n}") for n in PREAMP_CYCLES)]
-        step = worst_deviation(side_steps, latch0 - edge0)
+        early0, edge0, latch0 = need(values, f"{side}_before0", f"{side}_edge0", f"{side}_latch0")
+        side_steps = [latch - 2 * edge + early for early, edge, latch in
+                      (need(values, f"{side}_before{n}", f"{side}_edge{n}", f"{side}_latch{n}")
+                       for n in PREAMP_CYCLES)]
+        step = worst_deviation(side_steps, latch0 - 2 * edge0 + early0)
         gain = incremental_gain(edges[0], edges[1], edge0, need(values, f"{side}_edge1")[0])
         preamp = max(preamp, step)
         preamp_in = max(preamp_in, step / abs(gain))

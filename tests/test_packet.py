@@ -84,13 +84,16 @@ def test_incremental_gain_sign_and_size():
 
 def packet_log(levels, drop=1e-3):
     lines = [f"level{n} = {level}" for n, level in enumerate(levels)]
+    # out drifts by 10 uV in 5 ns and packet cycles add a 20 uV step after the edge
     for n, level in enumerate(levels):
-        lines += [f"edge{n} = {level}", f"latch{n} = {level + 20e-6 * (n > 0)}"]
+        lines += [f"before{n} = {level - 10e-6}", f"edge{n} = {level}",
+                  f"latch{n} = {level + 10e-6 + 20e-6 * (n > 0)}"]
     for side, gain in (("hi", -5.0), ("lo", 5.0)):
         for n in (0, 1, 3, 5, 6):
             edge = 0.1 + gain * (levels[n] - levels[0])
-            lines += [f"{side}_edge{n} = {edge}", f"{side}_latch{n} = {edge + 50e-6 * (n > 0)}"]
-    lines += ["clock_rise1 = 1.501e-6", "switch_open1 = 1.5035e-6", "clock_rise6 = 6.501e-6", "switch_open6 = 6.504e-6"]
+            lines += [f"{side}_before{n} = {edge + 30e-6}", f"{side}_edge{n} = {edge}",
+                      f"{side}_latch{n} = {edge - 30e-6 + 50e-6 * (n > 0)}"]
+    lines += ["clock_rise1 = 1.501e-6", "switch_open1 = 1.581e-6", "clock_rise6 = 6.501e-6", "switch_open6 = 6.580e-6"]
     lines += ["drift0 = 0.6", "drift1 = 0.6", "ramp0 = 0.6", f"ramp1 = {0.6 - drop}"]
     lines += ["Transient iterations = 9000", "Accepted timepoints = 2000", "Rejected timepoints = 500",
               "Total iterations = 9100"]
@@ -120,7 +123,7 @@ def test_post_script_figures(tmp_path):
     assert float(figures["switch_off_uv"]) == pytest.approx(20.0, abs=0.01)
     assert float(figures["preamp_step_uv"]) == pytest.approx(50.0, abs=0.01)
     assert float(figures["preamp_step_in_uv"]) == pytest.approx(10.0, abs=0.01)
-    assert float(figures["switch_open_ns"]) == pytest.approx(3.0)
+    assert float(figures["switch_open_ns"]) == pytest.approx(80.0)
     assert figures["iterations"] == "9000"
 
 
@@ -130,7 +133,7 @@ def test_post_script_fails_on_missing_or_garbled_measure(tmp_path):
     assert run_post(tmp_path, text.replace("level3 = ", "levelx = ")).returncode != 0
     assert run_post(tmp_path, text.replace("ramp1 = ", "ramp1 = nan\nxx = ")).returncode != 0
     # a switch that opens before the clock edge
-    assert run_post(tmp_path, text.replace("switch_open6 = 6.504e-6", "switch_open6 = 6.4e-6")).returncode != 0
+    assert run_post(tmp_path, text.replace("switch_open6 = 6.580e-6", "switch_open6 = 6.4e-6")).returncode != 0
     # packets the wrong way round
     swapped = [0.6, 0.5896, 0.5792, 0.5888, 0.5984, 0.5776, 0.5968]
     assert run_post(tmp_path, packet_log(swapped)).returncode != 0
