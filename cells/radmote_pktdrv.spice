@@ -62,19 +62,16 @@ Xreq clkb late any req_b vdd vss radmote_pktdrv_nand3
 Xreq1 req_b req vdd vss radmote_pktdrv_inv
 
 * Non-overlapping pre and pkt
-* Long-channel stages in the cross-coupling give about 0.5 ns of dead time, which
-* covers the gate buffers inside the core. At l=1 the dead time was twice as long and
-* every packet cost the benches 10% more Newton iterations for no gain in charge.
-Xno1 req pkt_late pre_raw vdd vss radmote_pktdrv_nor2
-Xno2 req_b pre_late pkt_raw vdd vss radmote_pktdrv_nor2
+* Long-channel stages in the cross-coupling give 0.3 to 0.6 ns of dead time in the core,
+* which covers its gate buffers. pre and pkt leave straight from these stages, because
+* the core buffers them anyway. Longer stages and a second buffer pair here cost the
+* benches 15% more Newton iterations a packet for no gain in charge.
+Xno1 req pkt pre_raw vdd vss radmote_pktdrv_nor2
+Xno2 req_b pre pkt_raw vdd vss radmote_pktdrv_nor2
 Xpr1 pre_raw pre_i1 vdd vss radmote_pktdrv_inv wn=0.42 wp=0.84 l=0.5
-Xpr2 pre_i1 pre_late vdd vss radmote_pktdrv_inv wn=0.42 wp=0.84 l=0.5
+Xpr2 pre_i1 pre vdd vss radmote_pktdrv_inv wn=0.42 wp=0.84 l=0.5
 Xpk1 pkt_raw pkt_i1 vdd vss radmote_pktdrv_inv wn=0.42 wp=0.84 l=0.5
-Xpk2 pkt_i1 pkt_late vdd vss radmote_pktdrv_inv wn=0.42 wp=0.84 l=0.5
-Xpre1 pre_late preb vdd vss radmote_pktdrv_inv
-Xpre2 preb pre vdd vss radmote_pktdrv_inv wn=0.84 wp=1.68
-Xpkt1 pkt_late pktb vdd vss radmote_pktdrv_inv
-Xpkt2 pktb pkt vdd vss radmote_pktdrv_inv wn=0.84 wp=1.68
+Xpk2 pkt_i1 pkt vdd vss radmote_pktdrv_inv wn=0.42 wp=0.84 l=0.5
 
 * Bottom plate path enables
 * Both follow pkt through long-channel stages. The fast path lets go three stages after
