@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 RTL := rtl/radmote_ctrl.sv rtl/radmote_ctrl_cosim.sv
 
-.PHONY: all build layout venv test conv bench signoff crossings conv-schematic clean
+.PHONY: all build layout venv test conv bench signoff crossings conv-schematic mismatch clean
 
 all: build
 
@@ -58,6 +58,11 @@ crossings: build venv
 	    $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner || exit 1; \
 	  done; \
 	done 2>&1 | tee build/recorded/crossings.log
+
+# Ten fixed-seed mismatch samples of the packet charges at tt, two runs at a time
+mismatch: build venv
+	$(SIGNOFF) sim $(CONFIG) packet --corner tt --samples 10 -j 2 --out build/mismatch
+	$(PYTHON) benches/packet_post.py --mismatch build/mismatch
 
 # Conversion on the core's schematic, beside the extracted core that sign-off uses
 conv-schematic: build venv
