@@ -32,18 +32,18 @@ set size(xppre1)            {w 0.84 l 0.15}
 set size(xnpre1)            {w 0.42 l 0.15}
 set size(xppre2)            {w 0.84 l 0.15}
 set size(xnpre2)            {w 0.42 l 0.15}
-set size(xtsrst.xpinv)      {w 0.84 l 0.15}
+set size(xtsrst.xpinv)      {w 0.42 l 4}
 set size(xtsrst.xninv)      {w 0.42 l 0.15}
 set size(xtsrst.xpin)       {w 1 l 0.35}
 set size(xtsrst.xnout)      {w 0.65 l 0.15}
 set size(xtsrst.xntie)      {w 0.42 l 0.15}
-set size(xtspkt.xpinv)      {w 0.84 l 0.15}
+set size(xtspkt.xpinv)      {w 0.42 l 4}
 set size(xtspkt.xninv)      {w 0.42 l 0.15}
 set size(xtspkt.xpin)       {w 1 l 0.35}
 set size(xtspkt.xnout)      {w 0.65 l 0.15}
 set size(xtspkt.xntie)      {w 0.42 l 0.15}
 set size(xnpre)             {w 0.42 l 0.15}
-set size(xppre)             {w 0.42 l 0.15}
+set size(xppre)             {w 3.6 l 0.15}
 set size(xrrst)             {l 431 segments 19}
 set size(xcint)             {w 22.21 l 22.21}
 set size(xcpa)              {w 2.74 l 2.74}
@@ -558,8 +558,11 @@ gate_line $y_sub [expr {$dev(xtspkt_xnout,x) + $dev(xtspkt_xnout,rx) - 0.085}] $
 # --------------------------------------------------------------------------
 # top-plate precharge pair
 
+# The PMOS sits higher than the NMOS so that its tall well keeps 1.27 um from the
+# input pair's tail well below it.
+set y_ppre [expr {$y_ts + 0.835}]
 nfet xnpre 28.0 $y_ts $size(xnpre)
-pfet xppre 31.0 $y_ts $size(xppre)
+pfet xppre 31.0 $y_ppre $size(xppre)
 
 # packet top plate column
 set x_top 27.0
@@ -574,11 +577,10 @@ hwire m2 $y_top_jog $x_top $dev(xppre,R)
 via2 $x_top $y_top_jog
 
 # vref to the precharge sources
-hwire m2 $y_vref $dev(xtsrst_xpin,x) $dev(xppre,L)
-foreach strip [list $dev(xnpre,R) $dev(xppre,L)] {
-    vwire m2 $strip $y_vref $dev(xnpre,y)
-    via1v $strip $dev(xnpre,y)
-}
+hwire m2 $y_vref $dev(xtsrst_xpin,x) $dev(xnpre,R)
+vwire m2 $dev(xnpre,R) $y_vref $dev(xnpre,y)
+via1v $dev(xnpre,R) $dev(xnpre,y)
+gate_line $dev(xnpre,y) $dev(xnpre,R) $dev(xppre,L)
 
 # --------------------------------------------------------------------------
 # gate buffers, far from inm
@@ -586,23 +588,41 @@ foreach strip [list $dev(xnpre,R) $dev(xppre,L)] {
 set buffers {pre1 pre2 pkt1 pkt2 tp rst1 rst2 tr}
 set instances {xppre1 xnpre1 xppre2 xnpre2 xppkt1 xnpkt1 xppkt2 xnpkt2 xtspkt.xpinv xtspkt.xninv
     xprst1 xnrst1 xprst2 xnrst2 xtsrst.xpinv xtsrst.xninv}
+set y_link [snap5 [expr {($y_buf_n + $y_buf_p) / 2.0}]]
+set pull_ups {}
 set x 34.475
 foreach name $buffers {pmos nmos} $instances {
-    pfet ${name}_p $x $y_buf_p $size($pmos)
     nfet ${name}_n $x $y_buf_n $size($nmos)
-    tie ${name}_p L
     tie ${name}_n L
-    # gate from the NMOS top contact to the PMOS bottom contact
-    rect m1 [expr {$x - 0.145}] $dev(${name}_n,Gt) [expr {$x + 0.145}] $dev(${name}_p,Gb)
-    # output from drain to drain
-    via1 $dev(${name}_p,R) $y_buf_p
     via1 $dev(${name}_n,R) $y_buf_n
-    vwire m2 $dev(${name}_p,R) $y_buf_n $y_buf_p
+    # The long pull-ups of the switch drivers do not fit the row pitch, so
+    # they go to a row of their own above the tracks, and their columns here
+    # hold the NMOS alone.
+    if {[dict get $size($pmos) l] > 0.5} {
+        lappend pull_ups $name $pmos
+        rect m1 [expr {$x - 0.145}] $dev(${name}_n,Gt) [expr {$x + 0.145}] $y_link
+    } else {
+        pfet ${name}_p $x $y_buf_p $size($pmos)
+        tie ${name}_p L
+        # gate from the NMOS top contact to the PMOS bottom contact
+        rect m1 [expr {$x - 0.145}] $dev(${name}_n,Gt) [expr {$x + 0.145}] $dev(${name}_p,Gb)
+        via1 $dev(${name}_p,R) $y_buf_p
+    }
+    # output from drain to drain
+    vwire m2 $dev(${name}_n,R) $y_buf_n $y_buf_p
     set x [expr {$x + [abut 0.15 0.15]}]
 }
 
+# PMOS groups either side of the tp column: one well, rings joined on metal1
+set y_well_half [expr {$dev(pkt2_p,ry) + 0.18}]
+rect nwell [expr {$dev(pkt2_p,x) + $dev(pkt2_p,rx)}] [expr {$y_buf_p - $y_well_half}] [expr {$dev(rst1_p,x) - $dev(rst1_p,rx)}] [expr {$y_buf_p + $y_well_half}]
+set x_left_ring [expr {$dev(pkt2_p,x) + $dev(pkt2_p,rx) - 0.085}]
+set x_right_ring [expr {$dev(rst1_p,x) - $dev(rst1_p,rx) + 0.085}]
+mcon $x_left_ring $y_buf_p
+mcon $x_right_ring $y_buf_p
+gate_line $y_buf_p $x_left_ring $x_right_ring
+
 # chain links between neighbours
-set y_link [snap5 [expr {($y_buf_n + $y_buf_p) / 2.0}]]
 # The via sits left of the gate, clear of the buffer's own output.
 foreach {from to} {pre1 pre2 pkt1 pkt2 pkt2 tp rst1 rst2 rst2 tr} {
     set x_via [expr {$dev(${to}_n,x) - 0.25}]
@@ -611,32 +631,51 @@ foreach {from to} {pre1 pre2 pkt1 pkt2 pkt2 tp rst1 rst2 rst2 tr} {
     hwire m2 $y_link $dev(${from}_p,R) $x_via
 }
 
+# preb straight across into the bottom gate contact of the precharge PMOS
+via1 $dev(xppre,x) $dev(xppre,Gb)
+hwire m2 $dev(xppre,Gb) $dev(xppre,x) $dev(pre1_n,R)
+
 # Each drive leaves its buffer upwards and runs on its own track above the rows.
 proc channel {from_x y to_x} {
     global y_buf_p
     vwire m2 $from_x $y_buf_p $y
     hwire m2 $y $to_x $from_x
 }
-# precharge gates, then the switch drives
-set y_preb 68.5
+# precharge gate, then the switch drives
 set y_pre_on 69.1
 set y_pkt_on 69.7
 set y_onb_p 70.3
 set y_rst_on 70.9
 set y_onb_r 71.5
 
-channel $dev(pre1_p,R) $y_preb $dev(xppre,x)
-gate_stub xppre Gt $y_preb
-via1 $dev(xppre,x) $y_preb
-
-channel $dev(pre2_p,R) $y_pre_on $dev(xnpre,x)
+channel $dev(pre2_n,R) $y_pre_on $dev(xnpre,x)
 gate_stub xnpre Gt $y_pre_on
 via1 $dev(xnpre,x) $y_pre_on
 
-channel $dev(pkt2_p,R) $y_pkt_on $dev(xtspkt_xnout,x)
-channel $dev(tp_p,R) $y_onb_p [expr {$x_vref + 1.3}]
-channel $dev(rst2_p,R) $y_rst_on 2.2
-channel $dev(tr_p,R) $y_onb_r 1.6
+channel $dev(pkt2_n,R) $y_pkt_on $dev(xtspkt_xnout,x)
+channel $dev(tp_n,R) $y_onb_p [expr {$x_vref + 1.3}]
+channel $dev(rst2_n,R) $y_rst_on 2.2
+channel $dev(tr_n,R) $y_onb_r 1.6
+
+# pull-up row, in its own vdd well
+set y_pull_up 74.0
+set x 36.0
+foreach {name pmos} $pull_ups {
+    set l [dict get $size($pmos) l]
+    pfet ${name}_p $x $y_pull_up $size($pmos)
+    tie ${name}_p L
+    set x [expr {$x + [abut $l $l]}]
+}
+
+# gates from the on tracks and drains to the onb tracks, across the other tracks on metal3
+foreach {name y_on y_onb} [list tp $y_pkt_on $y_onb_p tr $y_rst_on $y_onb_r] {
+    stack13 $dev(${name}_p,x) $dev(${name}_p,Gb)
+    vwire m3 $dev(${name}_p,x) $y_on $dev(${name}_p,Gb) 0.3
+    via2 $dev(${name}_p,x) $y_on
+    stack13 $dev(${name}_p,R) $y_pull_up
+    vwire m3 $dev(${name}_p,R) $y_onb $y_pull_up 0.3
+    via2 $dev(${name}_p,R) $y_onb
+}
 
 # packet switch gates
 set y_gate_stub 67.0
@@ -688,7 +727,7 @@ vwire m3 $x_top $y_ts $y_top_via 0.3
 # --------------------------------------------------------------------------
 # supplies
 
-vwire m3 $x_vdd 0.2 $y_cint_bottom 0.3
+vwire m3 $x_vdd 0.2 [expr {$y_pull_up + 0.4}] 0.3
 vwire m3 $x_vss 0.2 $y_cint_bottom 0.3
 
 proc to_rail {x y rail} {
@@ -701,7 +740,13 @@ to_rail [expr {[lindex $x_sink end] + 4.715}] $y_n1 $x_vss
 to_rail [expr {$dev(xptop2,x) + $dev(xptop2,rx) - 0.085}] $y_p $x_vdd
 to_rail [expr {$dev(xncas2,x) + $dev(xncas2,rx) - 0.085}] $y_in $x_vss
 to_rail [expr {$dev(tr_n,x) + $dev(tr_n,rx) - 0.085}] $y_buf_n $x_vss
-to_rail [expr {$dev(tr_p,x) + $dev(tr_p,rx) - 0.085}] $y_buf_p $x_vdd
+to_rail [expr {$dev(tr_p,x) + $dev(tr_p,rx) - 0.085}] $y_pull_up $x_vdd
+
+# The buffer PMOS ring reaches vdd on metal1, under the outputs of the tr column.
+set x_ring [expr {$dev(rst2_p,x) + $dev(rst2_p,rx) - 0.085}]
+mcon $x_ring $y_buf_p
+gate_line $y_buf_p $x_ring $x_vdd
+stack13 $x_vdd $y_buf_p
 
 # guard ring and precharge wells to the buffer rings
 set x_buf_ring [expr {$dev(pre1_n,x) - $dev(pre1_n,rx) + 0.085}]
