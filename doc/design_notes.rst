@@ -32,8 +32,10 @@ Offset sigma of 2.08 mV
   giving 1.90 mV over 160 samples at tt.
 
 Charge injection of 0.56 fC per packet cycle
-  The outer NMOS of the T-switch was 1 um wide. At 0.65 um its turn-on charge balances
-  the turn-off charge of the inner PMOS, and the net is under 0.2 fC at every corner.
+  The outer NMOS of the T-switch was 1 um wide. At 0.65 um its turn-on charge and the
+  half of its channel that leaves through the midpoint nearly cancel. The T-switch alone
+  was measured at -0.08 fC (tt) to +0.13 fC (fast_hot) in a scratch deck, which did not
+  hold the whole packet cycle (see the packet injector below).
 
 Bias and thresholds
 -------------------
@@ -146,11 +148,108 @@ Conversion bench over its time-out
   40 minutes it was given. The bench now has 90 minutes, to leave room when eight runs
   share the cores.
 
-Q+ and Q- apart by 7 % at fast_hot (open)
-  The replica core measures Q+ = 7.75 fC and Q- = 8.92 fC at fast_hot, and 9.69 and
-  10.36 fC at tt. Each packet cycle therefore adds a charge of its own, whatever the
-  packet's sign, of about -0.59 fC at fast_hot and -0.34 fC at tt, against a budget of
-  0.2 fC. The T-switch alone was measured at -0.08 fC (tt) to +0.13 fC (fast_hot), so
-  the rest comes from the precharge switch or the bottom-plate sequence of the packet
-  driver, which has not been isolated yet. The conversion rows hold because each sign is
-  judged with its own measured Q.
+Packet injector
+---------------
+
+Q+ and Q- apart by 7 % at tt and 14 % at fast_hot
+  The conv replica measured Q+ = 9.69 fC and Q- = 10.36 fC at tt, a charge of its own in
+  every packet cycle of about -0.34 fC whatever the sign. The packet bench, with series
+  probes added in scratch copies of the cells that are not kept, split it into three parts at tt. The precharge NMOS
+  left its channel charge on the floating top plate when ``pre`` opened (-0.25 fC). The
+  T-switch drew 0.17 fC from ``inm`` at turn-on and gave back 0.09 fC at turn-off. The
+  packet driver closed the slow path four gate delays before the T-switch, so the
+  resistor's end capacitance stepped ``bot_a`` by 130 mV and the floating top plate by
+  80 mV before it met ``inm``, and at turn-off both plates floated, so the slow-path
+  switch's charge landed on a top plate of a few fF. The fixes are in the next entries.
+  The packet bench now reads -0.03 fC at tt and slow_cold and +0.03 fC at fast_hot, and
+  Q+ and Q- lie within 0.8 % of each other at the three corners (schematic, run of
+  2026-12-21 listed in the README).
+
+Plates floating while the packet switch moved
+  The slow path's enable now follows ``pkt`` through the driver's stages, so the ramp
+  starts after the T-switch has closed and both plates are held while it opens. The
+  slow-path switch sits on the end-level side of its resistor, which no longer dumps its
+  own capacitance onto the plate.
+
+Precharge charge on the floating top plate
+  The precharge PMOS went from 0.42 to 3.6 um. Its turn-off charge, of the other sign,
+  cancels the NMOS's share together with what is left of the T-switch's.
+
+Corner spread of the T-switch's share
+  The inner PMOS returned only part of its channel charge at turn-off, from 0.1 fC at
+  slow_cold to 0.6 fC at fast_hot. A weak, long pull-up in the T-switch's gate inverter
+  (0.42/4) opens the inner device slowly, so its charge drains back into side a. This cut
+  the spread between slow_cold and fast_hot from 0.49 to 0.12 fC. The reset T-switch
+  shares the cell and got the same pull-up.
+
+Output 0.5 mV short of its final value at the latching edge, slow_cold
+  The slow-path resistor's own capacitance slowed the ramp to about 50 ns. The resistor
+  went from 1.2 MOhm to 600 kOhm, and the top plate still stays within 27 mV of vref at
+  slow_cold.
+
+Transfer slower than its budget at slow_cold (open)
+  100 ns after the T-switch closes, 0.33 fC is still to pass at slow_cold (24 aC at
+  200 ns and 7 aC at 300 ns), against the plan's 10 aC within 100 ns. The transfer is
+  complete well within the cycle. A faster ramp would take the top plate towards the
+  50 mV limit. This stands in signoff/pending.
+
+Switch-off at the latching edge
+  The packet switch opens 0.7 to 1.3 ns after the rising edge, inside the 0.7 to 5 ns in
+  which the comparators decide. The packet bench saw no step at the preamp outputs in the
+  5 ns after the edge beyond their own settling (13 to 16 uV referred to the input), the
+  same as with the switch moved 80 ns later. The output at the edge is 0.64 mV from its
+  final value at fast_hot, which acts as a 0.6 mV threshold shift in the cycle after a
+  packet and loses no charge.
+
+Q+ against Q- under OTA offset
+  Over ten mismatch samples at tt the per-cycle injection followed the output offset at
+  -0.044 fC/mV. This is the whole top plate (both packet capacitors and their wiring,
+  about 45 fF) sampling the offset, not Cp alone as the plan assumed, so the 2 % budget
+  for Q+ against Q- holds to about 2 sigma of the OTA offset. The worst of the ten
+  samples was 1.6 %. This stands in signoff/pending.
+
+Drawn core
+----------
+
+Edits without effect
+  Magic loaded the previous run's cells from build/layout. The script empties that
+  folder first.
+
+Generator cells against the DRC decks
+  The gate contacts of minimum-length devices are under met1.6's minimum area, so each is
+  grown by 0.06 um. Abutted guard rings of different widths overlap their contacts, which
+  Magic refuses, so the narrower cell drops its contacts on the shared side. The kit's
+  guard-ring procedure fills its inside with p-well, which the script erases over the
+  inner PMOS n-wells. Via pads are snapped to 5 nm before they are centred (via.5a).
+
+MIM spacing to metal3
+  capm.11 wants 1.34 um from a MIM capacitor to unrelated metal3, so the ``inm`` and
+  top-plate vias were moved away and the packet pair's pitch grew to 4.4 um.
+
+Port labels moved to space
+  A label on metal that belongs to a subcell is not a port of the top cell. Every label
+  now has its own pad in the top cell.
+
+Long T-switch pull-ups breaking the buffer row
+  At 0.42/4 the T-switch pull-ups have guard rings 5.6 um wide against a 1.58 um row
+  pitch. They now sit in their own row and vdd well beside the packet capacitors, and
+  the buffer row keeps their NMOS. The 3.6 um precharge PMOS moved up 0.835 um to keep
+  nwell.2a from the input pair's tail well.
+
+Loop row held to the schematic
+  A block listed as a cell without a layout holds every row of its bench to the
+  schematic. In the core's own configuration the bias, comparator and threshold cells
+  therefore come in through ``[spice] include``.
+
+Benches
+-------
+
+Tail margin from a fixed Vdsat
+  The loop bench subtracted 0.13 V. Devices inside the extracted core are renumbered, so
+  the bench now holds a copy of the tail unit at the tail's gate voltage and reads its
+  Vdsat, whose name is the same on both netlists.
+
+Iteration bounds that read nothing
+  A ``[[goal]]`` on a bench figure such as ``loop.iterations`` found no figure, because
+  goals read run figures and a bench figure becomes one only through a row. Each bound is
+  now a stretch row on the bench's ``iterations`` with a goal on that row.
