@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 RTL := rtl/radmote_ctrl.sv rtl/radmote_ctrl_cosim.sv
 
-.PHONY: all build layout venv test conv bench signoff crossings conv-schematic mismatch clean
+.PHONY: all build layout venv test conv bench signoff crossings conv-schematic mismatch fullscale clean
 
 all: build
 
@@ -64,11 +64,16 @@ mismatch: build venv
 	$(SIGNOFF) sim $(CONFIG) packet --corner tt --samples 10 -j 2 --out build/mismatch
 	$(PYTHON) benches/packet_post.py --mismatch build/mismatch
 
+# Double packets at full scale: 15 nA at fast_hot
+fullscale: build venv
+	mkdir -p build/recorded
+	$(SIGNOFF) sim $(CONFIG) conv --corner fast_hot --at iin=15n --out build/recorded/fullscale 2>&1 | tee build/recorded/fullscale.log
+
 # Conversion on the core's schematic, beside the extracted core that sign-off uses
 conv-schematic: build venv
 	mkdir -p build/recorded
 	for corner in tt slow_cold fast_hot; do \
-	  $(SIGNOFF) sim $(CONFIG) conv --corner $$corner --schematic || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) conv --corner $$corner --schematic --out build/recorded/conv_schematic_$$corner || exit 1; \
 	done 2>&1 | tee build/recorded/conv_schematic.log
 
 clean:
