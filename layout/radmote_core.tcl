@@ -512,7 +512,8 @@ via1 $dev(xtspkt_xpin,L) $y_ts
 hwire m2 $y_ts $dev(xtsrst_xpin,R) $dev(xtspkt_xpin,L)
 via2 $x_inm $y_ts
 via2 $x_inm $y_inm_gate
-set y_inm_via [expr {$y_cint_bottom - 1.4}]
+# inm onto metal4 below the gate tracks
+set y_inm_via 67.2
 vwire m3 $x_inm $y_inm_gate $y_inm_via 0.3
 via3 $x_inm $y_inm_via
 
@@ -533,11 +534,11 @@ via2 $x_vref $dev(xpin2a,Gb)
 stack13 $dev(xtsrst_xnout,L) $y_ts
 hwire m2 $y_ts $x_rmid $dev(xtsrst_xnout,L)
 
-# substrate guard ring around the switches and inm up to the Cint via, sized to its contact centers
+# substrate guard ring around the switches and inm up to Cint, sized to its contact centers
 set x_guard_left 0.285
 set x_guard_right 25.115
 set y_guard_bottom [expr {$y_ts - 2.48}]
-set y_guard_top [expr {$y_inm_via + 0.85}]
+set y_guard_top [expr {$y_cint_bottom - 0.55}]
 set x [expr {($x_guard_left + $x_guard_right) / 2.0}]
 set y [expr {($y_guard_bottom + $y_guard_top) / 2.0}]
 box values ${x}um ${y}um ${x}um ${y}um
@@ -564,17 +565,19 @@ set y_ppre [expr {$y_ts + 0.835}]
 nfet xnpre 28.0 $y_ts $size(xnpre)
 pfet xppre 31.0 $y_ppre $size(xppre)
 
-# packet top plate column
+# packet top plate, kept on metal2 below the gate tracks up to its metal4 column
 set x_top 27.0
 via1 $dev(xtspkt_xnout,R) $y_ts
 hwire m2 $y_ts $dev(xtspkt_xnout,R) $dev(xnpre,L)
 via2 $x_top $y_ts
+via3 $x_top $y_ts
+# The stacked via's metal3 pad alone is under the minimum area, so it is widened.
+hwire m3 $y_ts [expr {$x_top - 0.4}] [expr {$x_top + 0.4}] 0.38
 via1v $dev(xnpre,L) $y_ts
-set y_top_jog 67.8
-via1v $dev(xppre,R) $dev(xppre,y)
-vwire m2 $dev(xppre,R) $dev(xppre,y) $y_top_jog
+set y_top_jog 67.0
+via1v $dev(xppre,R) $y_top_jog
+vwire m2 $x_top $y_ts $y_top_jog
 hwire m2 $y_top_jog $x_top $dev(xppre,R)
-via2 $x_top $y_top_jog
 
 # vref to the precharge sources
 hwire m2 $y_vref $dev(xtsrst_xpin,x) $dev(xnpre,R)
@@ -641,16 +644,21 @@ proc channel {from_x y to_x} {
     vwire m2 $from_x $y_buf_p $y
     hwire m2 $y $to_x $from_x
 }
-# precharge gate, then the switch drives
-set y_pre_on 69.1
-set y_pkt_on 69.7
-set y_onb_p 70.3
-set y_rst_on 70.9
-set y_onb_r 71.5
+# switch drives
+set y_pkt_on 69.1
+set y_onb_p 69.7
+set y_rst_on 70.3
+set y_onb_r 70.9
 
-channel $dev(pre2_n,R) $y_pre_on $dev(xnpre,x)
-gate_stub xnpre Gt $y_pre_on
-via1 $dev(xnpre,x) $y_pre_on
+# pre_on comes in on metal3 below the precharge pair and into the NMOS bottom
+# contact. As a track above, it ran beside the top plate's wiring and coupled far
+# more onto the floating plate than preb does, so each precharge opening left
+# charge on the plate that the next packet carried into inm.
+set y_pre_on 64.0
+via2 $dev(pre2_n,R) $y_pre_on
+hwire m3 $y_pre_on $dev(xnpre,x) $dev(pre2_n,R) 0.3
+stack13 $dev(xnpre,x) $y_pre_on
+gate_stub xnpre Gb $y_pre_on
 
 channel $dev(pkt2_n,R) $y_pkt_on $dev(xtspkt_xnout,x)
 channel $dev(tp_n,R) $y_onb_p [expr {$x_vref + 1.3}]
@@ -701,6 +709,24 @@ vwire m2 2.2 $y_rst_stub $y_rst_on
 hwire m2 $y_rst_stub 2.2 $dev(xtsrst_xnout,x)
 
 # --------------------------------------------------------------------------
+# shields between the gate tracks and the inm and top wiring, on the substrate ring
+
+# Magic counts sidewall coupling on one metal up to 8 um apart, so the tracks
+# saw the metal2 of inm and top 4 um below them. A metal2 band under the tracks
+# blocks it, and a metal3 plate over them covers the metal4 crossings and the
+# lower edge of Cint. The plate stays 1.34 um from every MIM cap (capm.11).
+set y_band_bottom 67.45
+set y_band_top 68.75
+set y_band_tie 68.1
+rect m2 7.0 $y_band_bottom [expr {$x_vref + 0.2}] $y_band_top
+rect m2 [expr {$dev(xtspkt_xnout,x) + 0.4}] $y_band_bottom [expr {$dev(xppre,R) + 0.4}] $y_band_top
+stack02 $x_guard_right $y_band_tie
+rect m3 1.6 [expr {$y_inm_via + 0.6}] [expr {$x_top + 3.0}] [expr {$y_cint_bottom - 1.2}]
+rect m3 [expr {$x_top - 1.4}] [expr {$y_ts + 0.65}] [expr {$x_top + 3.0}] [expr {$y_cint_bottom + 0.7}]
+via2 10.0 $y_band_tie
+via2 [expr {$x_top - 1.0}] $y_band_tie
+
+# --------------------------------------------------------------------------
 # capacitors, all in one orientation
 
 set cint_half_w 12.035
@@ -718,11 +744,8 @@ place xcpa ${pdk}cap_mim_m3_1 $x_cp $y_cpa [list w [dict get $size(xcpa) w] l [d
 place xcpb ${pdk}cap_mim_m3_1 $x_cp $y_cpb [list w [dict get $size(xcpb) w] l [dict get $size(xcpb) l]]
 # shared top plate between the pair, taken down to the precharge column
 rect m4 [expr {$x_cp - 1.2}] [expr {$y_cpa + 0.8}] [expr {$x_cp - 0.2}] [expr {$y_cpb - 0.8}]
-set y_top_via 72.9
-vwire m4 $x_top $y_top_via [expr {$y_cpa - 0.8}] 0.4
+vwire m4 $x_top $y_ts [expr {$y_cpa - 0.8}] 0.4
 rect m4 $x_top [expr {$y_cpa - 1.0}] [expr {$x_cp - 0.2}] [expr {$y_cpa - 0.6}]
-via3 $x_top $y_top_via
-vwire m3 $x_top $y_ts $y_top_via 0.3
 
 # --------------------------------------------------------------------------
 # supplies
