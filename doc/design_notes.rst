@@ -236,6 +236,29 @@ Long T-switch pull-ups breaking the buffer row
   the buffer row keeps their NMOS. The 3.6 um precharge PMOS moved up 0.835 um to keep
   nwell.2a from the input pair's tail well.
 
+Packet charge off on the extracted core
+  With the packet fix drawn, the packet bench read an injection of -0.23 fC and Q+ 4.2 %
+  below Q- at tt on the extracted core, against -0.03 fC and 0.6 % on the schematic.
+  Extraction showed 0.28 fF from ``pre_on`` and only 0.11 fF from ``preb`` onto the
+  floating top plate, so the precharge switch's gate edges left about -0.3 fC on it,
+  and 0.24 fF from ``pkt_on``. The gate tracks moved down, ``pre_on`` now reaches its
+  gate from below on metal3, and grounded metal2 bands and a metal3 plate tied to the
+  substrate ring lie between the tracks and the ``top`` and ``inm`` wires. Every clocked
+  line now couples at most 0.054 fF onto ``top`` and 0.049 fF onto ``inm``, except
+  0.10 fF from ``preb``, which runs along the 3.6 um precharge PMOS's own gate beside its
+  drain. The packet bench on the extracted core then read -0.06 fC and 1.15 % at tt,
+  -0.11 fC and 1.70 % at slow_cold, and +0.002 fC and 0.04 % at fast_hot.
+
+Shield that floated
+  A bare via1 onto the guard ring found no metal1 there, so the first shield floated
+  and coupled 1.9 fF onto ``top`` (+0.72 fC a cycle). The shield now lands through an
+  mcon and a via1. A ``net_*`` name in the extracted netlist shows such a wire.
+
+Sidewall coupling at 4 um
+  Magic counts coupling between wires of one metal out to 8 um, and metal2 tracks
+  3.8 um from ``top`` still coupled about 0.1 fF. A grounded metal2 line between them
+  stops it.
+
 Loop row held to the schematic
   A block listed as a cell without a layout holds every row of its bench to the
   schematic. In the core's own configuration the bias, comparator and threshold cells
