@@ -100,3 +100,42 @@ Run on 2026-12-20, schematic, all rows met:
 
 The trim runs took 118,000 to 125,000 Newton iterations each with the trim bench of
 that date, before its run cost was cut.
+
+Packet charges under mismatch
+-----------------------------
+
+``make mismatch`` runs the packet bench at tt over ten fixed-seed mismatch samples
+(seeds 1 to 10) and sums up Q+ and Q-. Run on 2026-12-21 with the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Range or worst
+   * - Q+
+     - 10.585 fC
+     - 0.066 fC
+     - 0.223 fC
+   * - Q-
+     - 10.704 fC
+     - 0.059 fC
+     - 0.168 fC
+   * - Injection per cycle, (Q+ - Q-)/2
+     - -0.059 fC
+     - 0.060 fC
+     - -0.189 fC (sample 2)
+   * - Q+ against Q-
+     -
+     -
+     - 3.55 % (sample 2)
+
+The plan's budget of 2 % between Q+ and Q- is missed in one sample of ten. The OTA
+offset is sampled by the whole top plate (both packet capacitors and their wiring), not
+by Cp alone, so the split grows about 2.7 times faster with the offset than the plan
+assumed. The conversion rows judge each sign with its own Q, so they are not affected,
+but the item stands in signoff/pending as ``packet_offset_asymmetry``.
+
+An earlier run on the same day, before the top-plate wiring was shielded, gave a mean
+injection of -0.218 fC and a worst split of 6.3 %.
