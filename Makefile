@@ -32,3 +32,9 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# Leak bench reading back known currents into inm at fast_hot, outside CI
+.PHONY: leakcheck
+leakcheck: build
+	$(SIGNOFF) sim $(CONFIG) leak --corner fast_hot --at itest=10f --out build/signoff/leakcheck_10f
+	$(SIGNOFF) sim $(CONFIG) leak --corner fast_hot --at itest=1p --out build/signoff/leakcheck_1p

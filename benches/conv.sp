@@ -37,17 +37,30 @@ Xlogic vdd 0 clk rst_n bias_ok cmp_hi cmp_lo acq trim_req integ_rst sel_trim
 * Logic controls
 Vrstn rst_n 0 pwl(0 0 2.25u 0 2.252u {vdd})
 Vreq trim_req 0 0
-Vacq acq 0 pwl(0 0 120.75u 0 120.752u {vdd} 520.75u {vdd} 520.752u 0)
+Vacq acq 0 pwl(0 0 100.75u 0 100.752u {vdd} 500.75u {vdd} 500.752u 0)
 
 * Replica for Q and Cint, on its own supply so that it stays out of the power figure
-Xbiasr vddr 0 ib_r nc_hi nc_lo nc_th nc_ok radmote_bias
+Xbiasr vddr 0 ib_r ib_hi_r ib_lo_r ib_th_r nc_ok radmote_bias
 Xcorer vddr 0 vref inm_r out_r out_r rst_r pkt_r pre_r bota_r botb_r ib_r radmote_core
 Xdrvr vddr 0 vref clk pp_r pn_r p2_r pkt_r pre_r bota_r botb_r radmote_pktdrv
-Cload_r out_r 0 20f
-Dcmp_hi_r nc_hi vddr dload
-Dcmp_lo_r nc_lo vddr dload
-Dth_r nc_th vddr dload
-.model dload d
+Cw_ib_r ib_r 0 5f
+Cw_ib_hi_r ib_hi_r 0 5f
+Cw_ib_lo_r ib_lo_r 0 5f
+Cw_ib_th_r ib_th_r 0 5f
+
+* Replica window as the core's load and the bias outputs' load
+* Its clock is held low, so both latches stay in reset and only the preamps draw current.
+* The trim code sits at mid-scale (16).
+Xwinr vddr 0 vref out_r clkw_r selw_r one_r zero_r zero_r zero_r zero_r one_r zero_r zero_r zero_r zero_r
++ ib_hi_r ib_lo_r ib_th_r nc_hi nc_lo radmote_window
+Vclkw_r clkw_rs 0 0
+Rclkw_r clkw_rs clkw_r 100
+Vselw_r selw_rs 0 0
+Rselw_r selw_rs selw_r 1k
+Vone_r one_rs 0 pwl(0 0 10u {vdd})
+Rone_r one_rs one_r 1k
+Vzero_r zero_rs 0 0
+Rzero_r zero_rs zero_r 1k
 Ielec_r 0 elec_r pwl(0 0 100u 0 100.05u 100p 150u 100p 150.05u 0)
 Celec_r elec_r 0 2p
 Relec_r elec_r inm_r 50
@@ -67,10 +80,10 @@ Vp2_r p2_r 0 0
 .control
 save v(out) v(out_r) v(iin_mon) v(vdd) v(c19) v(c18) v(c17) v(c16) v(c15) v(c14) v(c13) v(c12) v(c11) v(c10)
 + v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(trim_done) v(count_valid) i(vsup)
-tran 10n 525u 0 200n
+tran 10n 502u 0 200n
 meas tran trim_done_s when v(trim_done)=0.9 rise=1
-meas tran valid_s when v(count_valid)=0.9 rise=1 from=500u
-meas tran supply_a avg i(vsup) from=121u to=521u
+meas tran valid_s when v(count_valid)=0.9 rise=1 from=480u
+meas tran supply_a avg i(vsup) from=101u to=501u
 meas tran vdd_v find v(vdd) at=300u
 meas tran iin_na find v(iin_mon) at=300u
 meas tran r0 find v(out_r) at=69.9u
@@ -82,26 +95,26 @@ meas tran r5 find v(out_r) at=89.9u
 meas tran r6 find v(out_r) at=93.9u
 meas tran ramp0 find v(out_r) at=105u
 meas tran ramp1 find v(out_r) at=145u
-meas tran bit19 find v(c19) at=523u
-meas tran bit18 find v(c18) at=523u
-meas tran bit17 find v(c17) at=523u
-meas tran bit16 find v(c16) at=523u
-meas tran bit15 find v(c15) at=523u
-meas tran bit14 find v(c14) at=523u
-meas tran bit13 find v(c13) at=523u
-meas tran bit12 find v(c12) at=523u
-meas tran bit11 find v(c11) at=523u
-meas tran bit10 find v(c10) at=523u
-meas tran bit9 find v(c9) at=523u
-meas tran bit8 find v(c8) at=523u
-meas tran bit7 find v(c7) at=523u
-meas tran bit6 find v(c6) at=523u
-meas tran bit5 find v(c5) at=523u
-meas tran bit4 find v(c4) at=523u
-meas tran bit3 find v(c3) at=523u
-meas tran bit2 find v(c2) at=523u
-meas tran bit1 find v(c1) at=523u
-meas tran bit0 find v(c0) at=523u
+meas tran bit19 find v(c19) at=501.9u
+meas tran bit18 find v(c18) at=501.9u
+meas tran bit17 find v(c17) at=501.9u
+meas tran bit16 find v(c16) at=501.9u
+meas tran bit15 find v(c15) at=501.9u
+meas tran bit14 find v(c14) at=501.9u
+meas tran bit13 find v(c13) at=501.9u
+meas tran bit12 find v(c12) at=501.9u
+meas tran bit11 find v(c11) at=501.9u
+meas tran bit10 find v(c10) at=501.9u
+meas tran bit9 find v(c9) at=501.9u
+meas tran bit8 find v(c8) at=501.9u
+meas tran bit7 find v(c7) at=501.9u
+meas tran bit6 find v(c6) at=501.9u
+meas tran bit5 find v(c5) at=501.9u
+meas tran bit4 find v(c4) at=501.9u
+meas tran bit3 find v(c3) at=501.9u
+meas tran bit2 find v(c2) at=501.9u
+meas tran bit1 find v(c1) at=501.9u
+meas tran bit0 find v(c0) at=501.9u
 rusage all
 .endc
 .end

@@ -9,7 +9,7 @@ from radmote.measure import (print_run_cost, bench_values, conversion_error_pct,
 
 ACQUISITION_S = 400e-6
 RAMP_A, RAMP_S = 100e-12, 40e-6
-TRIM_DEADLINE_US = 80.0
+TRIM_DEADLINE_US = 60.0
 
 
 def main():

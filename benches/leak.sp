@@ -1,6 +1,7 @@
 Radmote leakage bench
 * The whole channel at zero input after the trim. Leakage is Cint times the output
 * slope, and a 100 pA step later in the same run gives Cint.
+.param itest=0
 .include cells/radmote_window.spice
 .include cells/radmote_afe.spice
 .include benches/radmote_logic.inc
@@ -15,10 +16,16 @@ Rref vref_src vref 100
 Vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
 Rclk clk_src clk 100
 
-* Electrode, with the Cint step from 165 us
-Iin 0 elec pwl(0 0 165u 0 165.05u 100p 212.05u 100p 212.1u 0)
+* Electrode, with the Cint step from 79.5 us
+Iin 0 elec pwl(0 0 79.5u 0 79.55u 100p)
 Celec elec 0 2p
 Relec elec inm 50
+
+* Known current into the integrating node for the read-back check, zero in CI
+Itest 0 inm {itest}
+* itest in fA, for the post script
+Vmon_itest itest_mon 0 {itest*1e15}
+Rmon_itest itest_mon 0 1meg
 
 Xafe vdd 0 vref inm out clk integ_rst sel_trim th4 th3 th2 th1 th0 tl4 tl3 tl2 tl1 tl0
 + pkt_p pkt_n pkt_2 cmp_hi cmp_lo bias_ok radmote_afe
@@ -30,19 +37,28 @@ Vrstn rst_n 0 pwl(0 0 2.25u 0 2.252u {vdd})
 Vreq trim_req 0 0
 Vacq acq 0 0
 
-* A tight vntol, so that 10 uV of drift over 100 us is resolved. At fast_hot, reltol 1e-4
-* and 1e-5 gave the same Cint to 0.1 % and drifts below 0.1 uV.
+* A tight vntol and abstol, so that sub-uV drift over the window is resolved
 .options reltol=1e-4 vntol=1e-8 abstol=1e-15 method=gear xtrtol=7
 .control
-save v(out) v(trim_done) v(pkt_p) v(pkt_n)
-tran 10n 216u 0 200n
+save v(out) v(trim_done) v(pkt_p) v(pkt_n) v(itest_mon)
+tran 10n 92u 0 200n
 meas tran trim_done_s when v(trim_done)=0.9 rise=1
-meas tran leak0 find v(out) at=62.4u
-meas tran leak1 find v(out) at=162.4u
-meas tran step0 find v(out) at=170.4u
-meas tran step1 find v(out) at=210.4u
-meas tran packets integ v(pkt_p) from=60u to=214u
-meas tran packets_n integ v(pkt_n) from=60u to=214u
+meas tran itest_fa find v(itest_mon) at=70u
+
+* Each level is the mean over one whole clock cycle, which cancels the kickback of the
+* comparators. The differences are taken here, because a printed level has too few
+* digits for a drift of a few nV.
+meas tran leak0 avg v(out) from=58u to=59u
+meas tran leak1 avg v(out) from=78u to=79u
+meas tran step0 avg v(out) from=81u to=82u
+meas tran step1 avg v(out) from=91u to=92u
+let drift = leak1 - leak0
+let ramp = step1 - step0
+echo "drift_v = $&drift"
+echo "ramp_v = $&ramp"
+
+meas tran packets integ v(pkt_p) from=57u to=92u
+meas tran packets_n integ v(pkt_n) from=57u to=92u
 rusage all
 .endc
 .end

@@ -4,10 +4,12 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from radmote.measure import print_run_cost, bench_values, leakage, MeasureError, need, ramp_capacitance, run_post
+from radmote.measure import (print_run_cost, bench_values, drift_current, MeasureError, need, readback_error_pct,
+                             run_post, step_capacitance)
 
-STEP_A, STEP_S, DRIFT_S = 100e-12, 40e-6, 100e-6
-TRIM_DEADLINE_US = 60.0
+STEP_A, STEP_S, DRIFT_S = 100e-12, 10e-6, 20e-6
+TRIM_DEADLINE_US = 56.0
+READBACK_PCT = 10.0
 
 
 def main():
@@ -17,13 +19,23 @@ def main():
         raise MeasureError(f"trim ended at {done * 1e6:.1f} us, after the settling time before the drift window")
     if p > 1e-9 or n > 1e-9:
         raise MeasureError("a packet fired during the drift or the Cint step")
-    cint = ramp_capacitance(STEP_A, STEP_S, *need(values, "step0", "step1"))
-    current = leakage(*need(values, "leak0", "leak1"), DRIFT_S, cint)
+    drift, ramp, test = need(values, "drift_v", "ramp_v", "itest_fa")
+    cint = step_capacitance(STEP_A, STEP_S, ramp, drift, DRIFT_S)
+    current = drift_current(drift, DRIFT_S, cint)
     print(f"cint_pf = {cint * 1e12:.4f}")
+    print(f"drift_uv = {drift * 1e6:.5g}")
     print(f"i_signed_pa = {current * 1e12:.4g}")
     print(f"i_pa = {abs(current) * 1e12:.4g}")
 
+    # Read-back of a known test current, outside CI
+    error = None
+    if test != 0:
+        error = readback_error_pct(current, test * 1e-15)
+        print(f"readback_pct = {error:.2f}")
+
     print_run_cost()
+    if error is not None and error > READBACK_PCT:
+        raise MeasureError(f"a test current of {test:g} fA read back {error:.1f} % off")
 
 
 if __name__ == "__main__":

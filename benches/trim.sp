@@ -16,10 +16,12 @@ Vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
 Rclk clk_src clk 100
 
 * Electrode and walking current
-* From 60 us, 3 nA for 2 us and then 0.3 nA take the output 24 mV down, 6 nA the other
-* way for 5 us brings it back over the reset level, and 0.3 nA walks it up across the
-* high threshold. Over the thresholds the output moves 0.3 mV a cycle.
-Iin 0 elec pwl(0 0 60u 0 60.05u 3n 62u 3n 62.05u 0.3n 122u 0.3n 122.05u -6n 127u -6n 127.05u -0.3n)
+* From 60 us, 3 nA for 2.5 us takes the output 7.5 mV down fast, and 0.5 nA walks it
+* 13 mV further at 0.5 mV a cycle across the low threshold. Then 6 nA for 4.7 us brings
+* it back to 7.7 mV above the reset level, and 0.5 nA walks it up across the high one.
+* Both slow stretches span every corner's threshold (12.4 to 18.4 mV) by 4 mV.
+Iin 0 elec pwl(0 0 60u 0 60.05u 3n 62.5u 3n 62.55u 0.5n 88.5u 0.5n 88.55u -6n
++ 93.2u -6n 93.25u -0.5n 119.25u -0.5n 119.3u 0)
 Celec elec 0 2p
 Relec elec inm 50
 
@@ -45,11 +47,13 @@ Vrstn rst_n 0 pwl(0 0 2.25u 0 2.252u {vdd})
 Vreq trim_req 0 0
 Vacq acq 0 0
 
-* XSPICE parts cut trtol to 1, which doubles the time points for no gain here
+* XSPICE parts cut trtol to 1, which doubles the time points for no gain here. Keep the
+* time steps this tight: xtrtol=20 or chgtol=3e-14 moved the trimmed low threshold by 5 mV,
+* while reltol=3e-5 moved no trip point by more than 0.02 mV.
 .options reltol=1e-4 method=gear xtrtol=7
 .control
 save v(out) v(vref) v(xwin.th_hi) v(xwin.th_lo) v(cmp_hi) v(cmp_lo) v(trim_done) i(vib_ota)
-tran 10n 192u 0 200n
+tran 10n 120u 0 200n
 meas tran ib_final find i(vib_ota) at=58u
 let ib95 = 0.95 * ib_final
 meas tran bias_95_s when i(vib_ota)=$&ib95 cross=1
@@ -58,14 +62,14 @@ meas tran reset_v find v(out) when v(trim_done)=0.9 rise=1
 meas tran vth_hi find v(xwin.th_hi) at=59u
 meas tran vth_lo find v(xwin.th_lo) at=59u
 meas tran vref_v find v(vref) at=59u
-meas tran down0 find v(out) at=65u
-meas tran down1 find v(out) at=75u
-meas tran up0 find v(out) at=129u
-meas tran up1 find v(out) at=139u
+meas tran down0 find v(out) at=63.4u
+meas tran down1 find v(out) at=73.4u
+meas tran up0 find v(out) at=94.4u
+meas tran up1 find v(out) at=104.4u
 meas tran lo_s when v(cmp_lo)=0.9 rise=1 from=60u
 meas tran trip_lo_v find v(out) when v(cmp_lo)=0.9 rise=1 from=60u
-meas tran hi_s when v(cmp_hi)=0.9 rise=1 from=127u
-meas tran trip_hi_v find v(out) when v(cmp_hi)=0.9 rise=1 from=127u
+meas tran hi_s when v(cmp_hi)=0.9 rise=1 from=93.2u
+meas tran trip_hi_v find v(out) when v(cmp_hi)=0.9 rise=1 from=93.2u
 
 rusage all
 .endc

@@ -5,11 +5,13 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from radmote.measure import (print_run_cost, bench_values, MeasureError, need, run_post, slope, trim_residues,
-                             trip_point)
+                             trip_point, walk_trip)
 
 PERIOD_S = 1e-6
 LIMIT_V = 3e-3
 WALK_START_S = 60e-6
+SLOW_DOWN_S = (62.55e-6, 88.5e-6)
+SLOW_UP_S = (93.25e-6, 119.3e-6)
 
 
 def main():
@@ -22,17 +24,24 @@ def main():
     up = slope(*need(values, "up0", "up1"), 10e-6)
     if down >= 0 or up <= 0:
         raise MeasureError(f"the walk went the wrong way: {down:.3g} and {up:.3g} V/s")
-    trip_lo = trip_point(need(values, "trip_lo_v")[0], down, PERIOD_S)
-    trip_hi = trip_point(need(values, "trip_hi_v")[0], up, PERIOD_S)
-    residue_hi, residue_lo = trim_residues(reset, trip_hi, trip_lo, th_hi, th_lo, vref)
     cycles = (done_s - bias_s) / PERIOD_S
     if cycles <= 0:
         raise MeasureError("trim ended before the bias started")
-    print(f"residue_hi_mv = {residue_hi * 1e3:.3f}")
-    print(f"residue_lo_mv = {residue_lo * 1e3:.3f}")
+
+    # A trip outside its slow stretch lies more than 4 mV off its threshold
+    lo = walk_trip(values, "lo_s", "trip_lo_v", SLOW_DOWN_S, PERIOD_S)
+    hi = walk_trip(values, "hi_s", "trip_hi_v", SLOW_UP_S, PERIOD_S)
     print(f"vth_hi_mv = {(th_hi - vref) * 1e3:.3f}")
     print(f"vth_lo_mv = {(vref - th_lo) * 1e3:.3f}")
-    print(f"within_3mv = {int(max(abs(residue_hi), abs(residue_lo)) <= LIMIT_V)}")
+    if lo is None or hi is None:
+        print("within_3mv = 0")
+    else:
+        trip_lo = trip_point(lo, down, PERIOD_S)
+        trip_hi = trip_point(hi, up, PERIOD_S)
+        residue_hi, residue_lo = trim_residues(reset, trip_hi, trip_lo, th_hi, th_lo, vref)
+        print(f"residue_hi_mv = {residue_hi * 1e3:.3f}")
+        print(f"residue_lo_mv = {residue_lo * 1e3:.3f}")
+        print(f"within_3mv = {int(max(abs(residue_hi), abs(residue_lo)) <= LIMIT_V)}")
     print(f"cycles = {cycles:.1f}")
 
     print_run_cost()

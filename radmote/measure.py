@@ -249,3 +249,49 @@ def run_post(main):
     except (MeasureError, KeyError, OSError) as error:
         print(f"{sys.argv[0]}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def walk_trip(values, time_name, level_name, stretch, period):
+    """Output level at a comparator trip found while the output walked slowly.
+
+    The trip must fall at least one period into the slow stretch (start, end) of the
+    walk, or else it happened during a fast move and its level says nothing. Returns
+    None for a trip outside the stretch or none at all; a level without its time is
+    garbled.
+    """
+    start, end = stretch
+    if not start < end:
+        raise MeasureError(f"empty walk stretch {start:.3g} to {end:.3g} s")
+    time = values.get(time_name)
+    level = values.get(level_name)
+    if time is None:
+        if level is not None:
+            raise MeasureError(f"{level_name} without {time_name}")
+        return None
+    need(values, time_name, level_name)
+    if not start + period <= time <= end + period:
+        return None
+    return level
+
+
+def step_capacitance(current, seconds, ramp, drift, drift_seconds):
+    """Integrating capacitance from the output ramp of a current step, less the background drift.
+
+    ramp is the output change over the step's window and drift the change over the
+    drift window before it. A positive current drives the output down.
+    """
+    if drift_seconds <= 0:
+        raise MeasureError("drift window must be positive")
+    return ramp_capacitance(current, seconds, 0.0, ramp - drift * seconds / drift_seconds)
+
+
+def drift_current(drift, seconds, cint):
+    """Current into the integrating node from the output change over a window, positive into the node."""
+    return leakage(0.0, drift, seconds, cint)
+
+
+def readback_error_pct(measured, known):
+    """Error of a measured current against a known test current, in percent of the known one."""
+    if known == 0 or not math.isfinite(measured):
+        raise MeasureError(f"cannot compare {measured:.3g} with a test current of {known:.3g}")
+    return 100.0 * abs(measured - known) / abs(known)
