@@ -16,8 +16,8 @@ Rref vref_src vref 100
 Vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
 Rclk clk_src clk 100
 
-* Electrode, with the Cint step from 79.5 us
-Iin 0 elec pwl(0 0 79.5u 0 79.55u 100p)
+* Electrode, with the Cint step from 77.5 us
+Iin 0 elec pwl(0 0 77.5u 0 77.55u 100p)
 Celec elec 0 2p
 Relec elec inm 50
 
@@ -41,24 +41,26 @@ Vacq acq 0 0
 .options reltol=1e-4 vntol=1e-8 abstol=1e-15 method=gear xtrtol=7
 .control
 save v(out) v(trim_done) v(pkt_p) v(pkt_n) v(itest_mon)
-tran 10n 92u 0 200n
+tran 10n 87u 0 200n
 meas tran trim_done_s when v(trim_done)=0.9 rise=1
 meas tran itest_fa find v(itest_mon) at=70u
 
 * Each level is the mean over one whole clock cycle, which cancels the kickback of the
-* comparators. The differences are taken here, because a printed level has too few
-* digits for a drift of a few nV.
-meas tran leak0 avg v(out) from=58u to=59u
-meas tran leak1 avg v(out) from=78u to=79u
-meas tran step0 avg v(out) from=81u to=82u
-meas tran step1 avg v(out) from=91u to=92u
-let drift = leak1 - leak0
-let ramp = step1 - step0
-echo "drift_v = $&drift"
-echo "ramp_v = $&ramp"
+* comparators. Levels are taken from the output less its level at 58 us, because a
+* measure keeps only seven digits and a drift of 0.1 uV would vanish in 0.6 V.
+meas tran level0 find v(out) at=58u
+let dout = v(out) - level0
+meas tran leak0 avg dout from=58u to=59u
+meas tran leak1 avg dout from=76u to=77u
+meas tran step0 avg dout from=79u to=80u
+meas tran step1 avg dout from=86u to=87u
+let drift_v = leak1 - leak0
+let ramp_v = step1 - step0
+print drift_v
+print ramp_v
 
-meas tran packets integ v(pkt_p) from=57u to=92u
-meas tran packets_n integ v(pkt_n) from=57u to=92u
+meas tran packets integ v(pkt_p) from=57u to=87u
+meas tran packets_n integ v(pkt_n) from=57u to=87u
 rusage all
 .endc
 .end

@@ -7,7 +7,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from radmote.measure import (print_run_cost, bench_values, drift_current, MeasureError, need, readback_error_pct,
                              run_post, step_capacitance)
 
-STEP_A, STEP_S, DRIFT_S = 100e-12, 10e-6, 20e-6
+STEP_A, STEP_S, DRIFT_S = 100e-12, 7e-6, 18e-6
 TRIM_DEADLINE_US = 56.0
 READBACK_PCT = 10.0
 
