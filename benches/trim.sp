@@ -36,7 +36,8 @@ Xlogic vdd 0 clk rst_n bias_ok cmp_hi cmp_lo acq trim_req integ_rst sel_trim
 + c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 + count_valid trim_done ovr radmote_logic
 
-* No packets in this bench: the packet switch stays open, the top plate precharged
+* No packets in this bench: the packet switch stays open, the top plate precharged, and
+* the logic's packet requests go nowhere
 Vpkt pkt_s 0 0
 Rpkt pkt_s pkt 1k
 Vpre pre_s 0 {vdd}
@@ -52,7 +53,7 @@ Vacq acq 0 0
 * while reltol=3e-5 moved no trip point by more than 0.02 mV.
 .options reltol=1e-4 method=gear xtrtol=7
 .control
-save v(out) v(vref) v(xwin.th_hi) v(xwin.th_lo) v(cmp_hi) v(cmp_lo) v(trim_done) i(vib_ota)
+save v(out) v(vref) v(xwin.th_hi) v(xwin.th_lo) v(pkt_p) v(pkt_n) v(trim_done) i(vib_ota)
 tran 10n 120u 0 200n
 meas tran ib_final find i(vib_ota) at=58u
 let ib95 = 0.95 * ib_final
@@ -66,10 +67,14 @@ meas tran down0 find v(out) at=63.4u
 meas tran down1 find v(out) at=73.4u
 meas tran up0 find v(out) at=94.4u
 meas tran up1 find v(out) at=104.4u
-meas tran lo_s when v(cmp_lo)=0.9 rise=1 from=60u
-meas tran trip_lo_v find v(out) when v(cmp_lo)=0.9 rise=1 from=60u
-meas tran hi_s when v(cmp_hi)=0.9 rise=1 from=93.2u
-meas tran trip_hi_v find v(out) when v(cmp_hi)=0.9 rise=1 from=93.2u
+
+* Trips as the logic registers them, by the packet request it makes at the falling edge.
+* The comparator outputs themselves can glitch for a few ns while the latch decides, and
+* the logic never samples them then.
+meas tran lo_s when v(pkt_n)=0.9 rise=1 from=60u
+meas tran trip_lo_v find v(out) when v(pkt_n)=0.9 rise=1 from=60u
+meas tran hi_s when v(pkt_p)=0.9 rise=1 from=93.2u
+meas tran trip_hi_v find v(out) when v(pkt_p)=0.9 rise=1 from=93.2u
 
 rusage all
 .endc

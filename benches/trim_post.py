@@ -4,8 +4,8 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from radmote.measure import (print_run_cost, bench_values, MeasureError, need, run_post, slope, trim_residues,
-                             trip_point, walk_trip)
+from radmote.measure import (print_run_cost, bench_values, MeasureError, need, registered_trip, run_post, slope,
+                             trim_residues, walk_trip)
 
 PERIOD_S = 1e-6
 LIMIT_V = 3e-3
@@ -36,8 +36,8 @@ def main():
     if lo is None or hi is None:
         print("within_3mv = 0")
     else:
-        trip_lo = trip_point(lo, down, PERIOD_S)
-        trip_hi = trip_point(hi, up, PERIOD_S)
+        trip_lo = registered_trip(lo, down, PERIOD_S)
+        trip_hi = registered_trip(hi, up, PERIOD_S)
         residue_hi, residue_lo = trim_residues(reset, trip_hi, trip_lo, th_hi, th_lo, vref)
         print(f"residue_hi_mv = {residue_hi * 1e3:.3f}")
         print(f"residue_lo_mv = {residue_lo * 1e3:.3f}")

@@ -295,3 +295,15 @@ def readback_error_pct(measured, known):
     if known == 0 or not math.isfinite(measured):
         raise MeasureError(f"cannot compare {measured:.3g} with a test current of {known:.3g}")
     return 100.0 * abs(measured - known) / abs(known)
+
+
+def registered_trip(v_registered, slope, period):
+    """Trip level of a clocked comparator on a ramp, from the output level when the logic registered the trip.
+
+    The logic registers a decision half a period after the comparator made it, and the
+    comparator last saw the input on the other side one period before that, so the trip
+    lies one period of ramp back.
+    """
+    if period <= 0:
+        raise MeasureError("clock period must be positive")
+    return v_registered - slope * period

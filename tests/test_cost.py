@@ -1,6 +1,7 @@
 import pytest
 
-from radmote.measure import MeasureError, drift_current, readback_error_pct, step_capacitance, walk_trip
+from radmote.measure import (MeasureError, drift_current, readback_error_pct, registered_trip, step_capacitance,
+                             walk_trip)
 
 STRETCH = (62.55e-6, 88.5e-6)
 
@@ -63,3 +64,12 @@ def test_readback_error_rejects_no_test_current_or_garbage():
         readback_error_pct(1e-15, 0.0)
     with pytest.raises(MeasureError):
         readback_error_pct(float("nan"), 1e-15)
+
+
+def test_registered_trip_lies_one_period_of_ramp_back():
+    # falling output at 0.5 mV a cycle, registered at 584.5 mV
+    assert registered_trip(0.5845, -500.0, 1e-6) == pytest.approx(0.5850)
+    # rising output at 0.5 mV a cycle, registered at 615.5 mV
+    assert registered_trip(0.6155, 500.0, 1e-6) == pytest.approx(0.6150)
+    with pytest.raises(MeasureError):
+        registered_trip(0.6155, 500.0, 0.0)
