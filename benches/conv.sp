@@ -61,6 +61,8 @@ Vone_r one_rs 0 pwl(0 0 10u {vdd})
 Rone_r one_rs one_r 1k
 Vzero_r zero_rs 0 0
 Rzero_r zero_rs zero_r 1k
+
+* Replica electrode, reset and packet requests
 Ielec_r 0 elec_r pwl(0 0 100u 0 100.05u 100p 150u 100p 150.05u 0)
 Celec_r elec_r 0 2p
 Relec_r elec_r inm_r 50
@@ -75,8 +77,9 @@ Vpp_r pp_rs 0 pwl(0 0 82.003u 0 82.005u {vdd} 83.003u {vdd} 83.005u 0
 Rpp_r pp_rs pp_r 1k
 Vp2_r p2_r 0 0
 
-* XSPICE parts cut trtol to 1, which doubles the time points for no gain here
-.options reltol=1e-4 method=gear xtrtol=7
+* XSPICE parts cut trtol to 1, which doubles the time points for no gain here. The trim
+* runs inside this bench, so it keeps the trim bench's settings.
+.options reltol=1e-4 method=trap xtrtol=7
 .control
 save v(out) v(out_r) v(iin_mon) v(vdd) v(c19) v(c18) v(c17) v(c16) v(c15) v(c14) v(c13) v(c12) v(c11) v(c10)
 + v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(trim_done) v(count_valid) i(vsup)

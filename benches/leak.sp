@@ -37,8 +37,9 @@ Vrstn rst_n 0 pwl(0 0 2.25u 0 2.252u {vdd})
 Vreq trim_req 0 0
 Vacq acq 0 0
 
-* A tight vntol and abstol, so that sub-uV drift over the window is resolved
-.options reltol=1e-4 vntol=1e-8 abstol=1e-15 method=gear xtrtol=7
+* A tight vntol and abstol, so that the 0.2 uV drift of a 10 fA test current over the
+* window reads back within 5 %
+.options reltol=1e-4 vntol=1e-8 abstol=1e-15 method=trap xtrtol=7
 .control
 save v(out) v(trim_done) v(pkt_p) v(pkt_n) v(itest_mon)
 tran 10n 87u 0 200n

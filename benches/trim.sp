@@ -48,10 +48,10 @@ Vrstn rst_n 0 pwl(0 0 2.25u 0 2.252u {vdd})
 Vreq trim_req 0 0
 Vacq acq 0 0
 
-* XSPICE parts cut trtol to 1, which doubles the time points for no gain here. Keep the
-* time steps this tight: xtrtol=20 or chgtol=3e-14 moved the trimmed low threshold by 5 mV,
-* while reltol=3e-5 moved no trip point by more than 0.02 mV.
-.options reltol=1e-4 method=gear xtrtol=7
+* XSPICE parts cut trtol to 1, which doubles the time points for no gain here. Keep these
+* tolerances: xtrtol=20 moved the low trip point by 2.5 mV and reltol=3e-4 by 5 mV, while
+* the trapezoidal rule stays within one walk step of gear and takes a fifth fewer iterations.
+.options reltol=1e-4 method=trap xtrtol=7
 .control
 save v(out) v(vref) v(xwin.th_hi) v(xwin.th_lo) v(pkt_p) v(pkt_n) v(trim_done) i(vib_ota)
 tran 10n 120u 0 200n
