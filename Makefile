@@ -81,6 +81,9 @@ clean:
 
 # Leak bench reading back known currents into inm at fast_hot, outside CI
 .PHONY: leakcheck
-leakcheck: build
-	$(SIGNOFF) sim $(CONFIG) leak --corner fast_hot --at itest=10f --out build/signoff/leakcheck_10f
-	$(SIGNOFF) sim $(CONFIG) leak --corner fast_hot --at itest=1p --out build/signoff/leakcheck_1p
+leakcheck: build venv
+	mkdir -p build/recorded
+	for current in 10f 1p; do \
+	  $(SIGNOFF) sim $(CONFIG) leak --corner fast_hot --at itest=$$current --out build/recorded/leakcheck_$$current || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) leak --corner fast_hot --at itest=$$current --schematic --out build/recorded/leakcheck_schematic_$$current || exit 1; \
+	done 2>&1 | tee build/recorded/leakcheck.log
