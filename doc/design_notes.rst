@@ -276,3 +276,47 @@ Iteration bounds that read nothing
   A ``[[goal]]`` on a bench figure such as ``loop.iterations`` found no figure, because
   goals read run figures and a bench figure becomes one only through a row. Each bound is
   now a stretch row on the bench's ``iterations`` with a goal on that row.
+
+Run cost
+--------
+
+Where the iterations go
+  In the trim deck's steady state a cycle takes about 128 accepted time points: 35 on the
+  2 ns falling clock edge and 15 in the 3 ns after it, 28 on the rising edge and 22 after
+  it, and about 28 in the rest of the cycle. Each accepted point costs about five Newton
+  iterations, and a third of all attempts are rejected by the truncation-error check. One
+  comparator alone from ideal sources costs as much as the whole trim bench, because both
+  comparators switch on the same edges and share their time points. In conv the packet
+  cycles and the replica add about 220 iterations a cycle to the comparators' 650.
+
+Shorter walks and windows
+  The trim bench's walk now moves 0.5 mV a cycle over 4 mV on each side of every
+  corner's threshold and ends at 120 us instead of 192 us (123,000 to 77,600 iterations
+  at tt). The leak bench takes its drift over 18 us and Cint from a 7 us step and ends at
+  87 us instead of 216 us (145,000 to 59,000). Trapezoidal integration at the same
+  tolerances cut another 19 to 20 % in conv, trim and leak. Against gear at reltol 1e-4
+  it moved the trim residues at tt by under 0.02 mV, the conv count not at all, Q+ and
+  Q- by under 0.1 % and the leakage by 0.04 fA. This leaves conv at 349,000 to 372,000
+  and trim at 62,600 to 65,300 iterations, over their budgets of 150,000 and 20,000.
+
+Trip points that follow the time step (open)
+  With xtrtol 20 or reltol 3e-4 the trim codes stay the same, but the walk's trip points
+  move by 1 to 5 mV, while the comparator alone from ideal sources moves by under
+  0.02 mV. The shift only shows with the integrator as the source, and its cause is not
+  found. It is what keeps the looser settings, and with them the budgets, out of reach.
+
+Comparator outputs glitching at loose time steps
+  At xtrtol 20 ``cmp_hi`` and ``cmp_lo`` glitch for about 2.5 ns while the latch decides,
+  and a crossing measure took one for a trip. The logic samples half a cycle later, so
+  the function holds. The trim bench now takes each trip from the logic's packet
+  request.
+
+Drift stuck at 0.1 uV
+  ngspice keeps a ``meas`` result to seven significant digits, so the difference of two
+  0.6 V levels could not go below 0.1 uV, which made the old 0.000883 pA. The leak bench
+  now measures cycle means of the output less its level at 58 us.
+
+Leak bench needing an early trim
+  The leak bench needs the trim to end by 56 us. It ends at 53 us at fast_hot and 55 us
+  at tt but 58 us at slow_cold, where the bench refuses to run, so the bench runs only at
+  fast_hot, where its row is judged.
