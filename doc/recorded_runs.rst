@@ -139,3 +139,43 @@ but the item stands in signoff/pending as ``packet_offset_asymmetry``.
 
 An earlier run on the same day, before the top-plate wiring was shielded, gave a mean
 injection of -0.218 fC and a worst split of 6.3 %.
+
+Leakage read-back
+-----------------
+
+``make leakcheck`` runs the leak bench at fast_hot with a known test current added into
+``inm`` by a bench source, once with the extracted core and once with its schematic. The
+bench takes the output drift as a difference inside the deck, so it must read the test
+current back. Run on 2026-12-21, all within the 10 % asked of it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test current
+     - Core
+     - Read back
+     - Error
+     - Cint
+   * - 10 fA
+     - extracted
+     - 9.82 fA
+     - 1.9 %
+     - 0.927 pF
+   * - 10 fA
+     - schematic
+     - 9.56 fA
+     - 4.4 %
+     - 0.883 pF
+   * - 1 pA
+     - extracted
+     - 0.9998 pA
+     - 0.02 %
+     - 0.927 pF
+   * - 1 pA
+     - schematic
+     - 0.9996 pA
+     - 0.04 %
+     - 0.883 pF
+
+The bench's own leakage, about -0.4 fA on the schematic, accounts for most of the
+shortfall at 10 fA. Each run took about 47,000 Newton iterations.

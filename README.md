@@ -85,35 +85,44 @@ The project needs these tools on the PATH:
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | ngspice 45 with XSPICE and `ivlng` | every transistor bench, with the logic co-simulated |
 | Icarus Verilog 13 | compiling the logic for co-simulation |
-| Python 3 with numpy and pytest | bench measurements and their tests |
-| SKY130 PDK at `$PDK_ROOT` | device models |
+| Magic 8.3 with the SKY130 tech files | drawing the integrating core |
+| KLayout with its Python module | the layout plot (`klayout -zz -r layout/plot.py`) |
+| Python 3 | bench measurements and their tests |
+| SKY130 PDK at `$PDK_ROOT` | device models and generators |
 
-The Python packages are listed in `requirements.txt` (`python3 -m pip install -r
-requirements.txt`).
+The Python packages (numpy, pytest) are listed in `requirements.txt`. The Makefile puts
+them into `build/venv` the first time a target needs them.
 
 ## Running
 
-On a fresh machine with the tools above, the main job (the channel converting at the
-typical corner, +1 nA and -1 nA) and the tests are:
+On a fresh machine with the tools above, the tests and the main job (the channel
+converting at the typical corner, +1 nA and -1 nA, with the drawn core extracted) are:
 
 ```
-make conv
 make test
+make conv
 ```
 
-`make bench BENCH=trim CORNER=slow_cold` runs one bench at one corner, and
-`make signoff` runs the whole sign-off. `.ci/run` is what CI runs. A conv run takes
-about 37 minutes of one core, so the whole of CI took 48 minutes on 8 cores, over the
-30 minutes that CI aims at.
+`make bench BENCH=trim CORNER=slow_cold` runs one bench at one corner (trim also runs
+its mismatch samples unless `--samples 0` is given to `signoff sim`), `make layout`
+draws the core into build/layout, and `make signoff` runs the channel's sign-off.
+`.ci/run` is what CI runs: the tests, the build, `signoff run` on each configuration in
+signoff/, and the open items.
+
+The runs that CI does not hold are make targets whose results are kept in
+doc/recorded_runs.rst: `make crossings`, `make mismatch`, `make leakcheck`,
+`make conv-schematic` and `make fullscale`.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the parents `radmote_afe` and `radmote_window` |
+| `layout/` | the Magic Tcl script that draws `radmote_core`, and its plot script |
 | `rtl/` | `radmote_ctrl` in SystemVerilog and its co-simulation wrapper |
 | `benches/` | ngspice decks, the logic's bridges, and the post scripts that turn measures into figures |
 | `radmote/` | measurement code used by the post scripts |
 | `tests/` | tests of the measurement code, and planted faults under `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `signoff/` | the channel's configuration (kind models), the drawn core's (kind analog), the locked limits and the pending list |
+| `recorded/` | the configuration of the crossing runs, outside CI |
+| `doc/` | design review table, design notes, recorded runs and the layout plot |
