@@ -99,3 +99,70 @@ come from the schematic CI run listed in the README.
      - minor
      - ``settle_us`` is 0 when the current settled before the ramp ended.
      - startup row at ``tramp = 1m``; the rule is tested in tests/test_measure.py.
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole channel was read against the budgets, with one profile of the
+conv deck and one loop run with the real window on ``out``. The new parts of the plan
+(drawn core, model, run cost) were then worked through by hand by a reviewer who had only
+the specification, the plan and the locked rows. The findings on the model (DR15, DR16)
+are covered by the model's own tests, which are not built yet (``model`` in
+signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR11
+     - The loop bench loaded ``out`` with 10 fF per comparator, but each preamp input is
+       a 40/2 lvt PMOS. With the real window the crossover drops to 1.54 to 1.78 MHz.
+       The conv replica had a 20 fF stand-in and generic diodes on its spare bias
+       outputs.
+     - erodes margin
+     - The loop bench and the conv replica carry the real window with its clock held
+       low, and the replica's bias outputs feed that window.
+     - loop at every corner, extracted core: 76.8 deg at worst, crossover 1.51 to
+       1.74 MHz (CI run of 2026-12-21); conv's replica, whose Q moved by under 0.05 %
+       against the stand-in.
+   * - DR12
+     - Each packet cycle injected about -0.34 fC at tt and -0.59 fC at fast_hot whatever
+       its sign, so Q+ and Q- differed by 7 % and 14 % against a 0.2 fC budget.
+     - erodes margin
+     - Found with the new packet bench: precharge NMOS charge on the floating top plate,
+       the T-switch's inner device, and a driver that let the plates float around the
+       switch edges. The driver holds the plates through both switch edges, the
+       precharge PMOS cancels the NMOS's share and the T-switch opens its inner device
+       slowly. No switch or phase was added.
+     - packet bench at every corner: -0.06, -0.11 and +0.002 fC, Q+ within 1.7 % of Q-
+       at worst, extracted core; ten mismatch samples at tt (doc/recorded_runs.rst),
+       one of which splits Q+ and Q- by 3.55 % (``packet_offset_asymmetry`` in
+       signoff/pending).
+   * - DR13
+     - conv took about 37 CPU minutes a run and CI 48 minutes on 8 cores, so a 2-core
+       machine could not land it within 120 minutes.
+     - blocks landing
+     - Iteration budgets for every bench, printed as ``iterations`` and bounded by a goal
+       in the configuration.
+     - every bench's ``iterations`` row and goal. conv (316,000 to 354,000) and trim
+       (62,000 to 68,000) still miss their budgets and stand in signoff/pending.
+   * - DR14
+     - The loop bench's tail margin took a fixed 0.13 V for Vdsat and read an inner node
+       by a name that extraction changes.
+     - minor
+     - The bench reads the Vdsat of a copy of the tail unit at the tail's gate voltage,
+       and signoff maps the tail node's schematic name onto the extracted core.
+     - loop at every corner, schematic and extracted: 238 mV at slow_cold, the least.
+   * - DR17
+     - The leak bench printed the output at both ends of its window with seven digits,
+       which differ by one unit of the last digit at fast_hot, so its 0.000883 pA was the
+       print's resolution.
+     - minor
+     - The drift is taken as a difference in the deck.
+     - leak at fast_hot (0.19 fA, extracted core); 10 fA and 1 pA read back within
+       4.4 % on the schematic and 1.9 % on the extracted core (doc/recorded_runs.rst).

@@ -179,3 +179,20 @@ current back. Run on 2026-12-21, all within the 10 % asked of it:
 
 The bench's own leakage, about -0.4 fA on the schematic, accounts for most of the
 shortfall at 10 fA. Each run took about 47,000 Newton iterations.
+
+Conversion on the core's schematic
+----------------------------------
+
+``make conv-schematic`` runs conv with the core's schematic at the three corners, beside
+the extracted core that sign-off uses. On 2026-12-21 only tt was started, and its -1 nA
+run was stopped unfinished so that CI had the cores. At tt and +1 nA the count was 40
+against an expected 39.90 (0.26 %), with Q+ = 10.12 fC, Q- = 10.03 fC, Cint = 1.000 pF
+and 38.3 uW, in 338,000 Newton iterations. slow_cold and fast_hot were not run.
+
+Runs not made yet
+-----------------
+
+``make fullscale`` (15 nA at fast_hot) was started once on 2026-12-21 and stopped
+unfinished after 39 CPU minutes, so that CI had the cores. The 1 ms supply ramp through
+the trim to a conversion at slow_cold has no target yet, because the conv deck's times
+do not follow its ramp. Both stand in signoff/pending.

@@ -26,55 +26,77 @@ successive-approximation search, and then releases the loop and counts.
 
 ## Status and results
 
-This is the first transistor-level cut of the whole channel. Every analog block exists as
-transistors and the logic runs inside the transistor benches through ngspice's d_cosim
-with Icarus. Nothing is drawn yet, so every figure below comes from the schematic
-(with junction areas and estimated wire loads). The drawn core, the Python model and its
-benches, the logic's own bench and flow, and the other open items are listed in
-`signoff/pending`, which CI prints.
+Every analog block exists as transistors, the logic runs inside the transistor benches
+through ngspice's d_cosim with Icarus, and the integrating core (OTA, both T-switches
+with their vref wells, Cint and the packet capacitors) is drawn in Magic from the kit's
+generators. The channel's configuration simulates every row with the core extracted
+(capacitance only) and the other blocks as schematics. The Python model, the logic's own
+bench and flow, and the other open items are listed in `signoff/pending`, which CI
+prints.
 
-Every figure in this table comes from one CI run (`bash .ci/run` in a fresh clone with an
-empty HOME, whole `signoff run signoff/radmote.toml`, 2026-12-20, verdict SIGNOFF OPEN,
-47.8 minutes on 8 cores; a second such run gave the same table in 48.7 minutes). All are schematic simulations with junction areas and estimated
-wire loads; none comes from an extracted layout or the model yet.
+The extracted figures below come from one CI run (`bash .ci/run` in a fresh clone with an
+empty HOME, started 2026-12-21 02:27, verdict of `signoff run signoff/radmote.toml`
+SIGNOFF OPEN). The schematic figures come from the recorded run named in each row.
 
-| Row of the specification | Limit | Result | Worst case |
-|---|---|---|---|
-| Conversion at tt, +1 nA and -1 nA over 400 cycles | at most 5 % | 1.05 % | tt, +1 nA (count 39 against 38.6) |
-| Conversion at every corner | at most 5 % | 2.33 % | slow_cold, -1 nA (count -33 against -33.8) |
-| Power while converting, tt | at most 200 uW | 38.3 uW | tt |
-| Trim yield, 20 mismatch samples at slow_cold | at least 19 of 20 within 3 mV | 20 of 20 | largest residue 1.34 mV |
-| Trim time from bias start-up | at most 64 cycles | 48.2 cycles | slow_cold |
-| Leakage into the integrating node, fast_hot | at most 5 pA | below 0.001 pA | fast_hot (0.1 uV over 100 us, the bench's resolution) |
-| OTA phase margin, integration and reset | at least 55 deg | 76.7 deg | fast_hot, reset |
-| Bias start-up, 1 us and 1 ms ramps | at most 20 us | 8.9 us | slow_cold, 1 us ramp |
-| Bias current after start-up | at least 0.5 uA | 0.77 uA | slow_cold |
-| Noise at 100 ms and 1 nA (model) | at most 100 fA | not built | `signoff/pending` |
-| Model against transistors | at most 2 counts | not built | `signoff/pending` |
-| Logic bench, reset test and flow | no failure, no negative slack | not built | `signoff/pending` |
-| Noise floor and dynamic range (stretch, model) | 40 fA, 100 dB | not built | |
+| Row of the specification | Limit | Extracted core (CI) | Schematic | Worst case, extracted |
+|---|---|---|---|---|
+| Conversion at tt, +1 nA and -1 nA over 400 cycles | at most 5 % | 0.97 % | 0.26 % at +1 nA (`make conv-schematic`, tt only, 2026-12-21) | tt, +1 nA (count 37 against 37.36) |
+| Conversion at every corner | at most 5 % | 1.68 % | not rerun at slow_cold and fast_hot since the core was drawn | slow_cold, +1 nA (count 31 against 31.53) |
+| Power while converting, tt | at most 200 uW | 38.3 uW | 38.3 uW (same schematic run) | tt |
+| Trim yield, 20 mismatch samples at slow_cold | at least 19 of 20 within 3 mV | 20 of 20 | not rerun | largest residue 1.32 mV (sample 4) |
+| Trim time from bias start-up | at most 64 cycles | 48.5 cycles | not rerun | slow_cold |
+| Leakage into the integrating node, fast_hot | at most 5 pA | 0.19 fA | about 0.4 fA (`make leakcheck`, schematic, 2026-12-21) | fast_hot |
+| OTA phase margin, integration and reset | at least 55 deg | 76.8 deg | 77.6 deg (the OTA fault's clean run, `signoff sim ... loop --schematic`) | fast_hot, reset |
+| Bias start-up, 1 us and 1 ms ramps | at most 20 us | 8.9 us | same (the bias is not drawn) | slow_cold, 1 us ramp |
+| Bias current after start-up | at least 0.5 uA | 0.77 uA | same | slow_cold |
+| Noise at 100 ms and 1 nA (model) | at most 100 fA | not built | | `signoff/pending` |
+| Model against transistors | at most 2 counts | not built | | `signoff/pending` |
+| Logic bench, reset test and flow | no failure, no negative slack | not built | | `signoff/pending` |
+| Noise floor and dynamic range (stretch, model) | 40 fA, 100 dB | not built | | |
 
-Other figures of the same run, per corner (tt, slow_cold, fast_hot):
+Other figures of the same CI run, with the core extracted:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Q+ (adding packet) from the replica core | 9.69 fC | 11.84 fC | 7.75 fC |
-| Q- (removing packet) from the replica core | 10.36 fC | 12.00 fC | 8.92 fC |
-| Cint from the 100 pA step | 1.00 pF | 1.12 pF | 0.883 pF |
+| Q+ (adding packet) from the conv replica, +1 nA run | 10.55 fC | 12.44 fC | 8.95 fC |
+| Q- (removing packet) from the conv replica, +1 nA run | 10.71 fC | 12.69 fC | 9.02 fC |
+| Cint from the 100 pA step (includes the 44 fF of fb to inm wiring) | 1.045 pF | 1.169 pF | 0.927 pF |
 | Window threshold Vth (high, low) | 14.8, 15.0 mV | 12.4, 12.5 mV | 18.1, 18.4 mV |
-| Loop crossover | 2.24 MHz | 2.04 MHz | 2.42 MHz |
-| OTA tail margin above Vdsat | 495 mV | 212 mV | 793 mV |
+| Loop crossover in integration | 1.64 MHz | 1.51 MHz | 1.74 MHz |
+| OTA tail margin above its Vdsat | 505 mV | 238 mV | 777 mV |
 | Vdd at which `bias_ok` rises on the 1 ms ramp | 1.533 V | 1.521 V | 1.544 V |
 
-The comparators' input-referred noise, estimated from `.noise` with the integrator in
-reset as their source (devices are silent in transient), is 193 uV rms at tt, 166 uV at
-slow_cold and 233 uV at fast_hot. These come from `signoff sim signoff/radmote.toml
-cmpnoise` at each corner, because `signoff run` skips a bench that no row uses.
+The packet bench on the extracted core (`signoff sim signoff/radmote.toml packet`,
+2026-12-21) gives a charge of its own in each packet cycle of -0.06 fC at tt, -0.11 fC at
+slow_cold and +0.002 fC at fast_hot, with Q+ within 1.2, 1.7 and 0.04 % of Q-. The plan's
+2 % between Q+ and Q- is missed by one of ten mismatch samples (3.55 %), which stands in
+`signoff/pending` (doc/recorded_runs.rst).
 
-Q+ and Q- differ by more than the plan allows: each packet cycle injects a charge of
-its own, independent of the packet's sign, of about -0.34 fC at tt and -0.59 fC at
-fast_hot against a budget of 0.2 fC. The conversion rows hold because each sign is
-judged with its own measured Q. This stands in `signoff/pending` as `packet_injection`.
+The drawn core measures 49.48 by 95.04 um (4,703 um2) and fits the 50 um channel pitch.
+Its own configuration, signoff/radmote_core.toml, checks DRC, LVS, the capacitance-only
+extraction (450 fF of wiring), the loop row at three corners on the extracted core and a
+planted layout fault (SIGNOFF PASS in the same CI run).
+
+![Layout of radmote_core](doc/radmote_core_layout.png)
+
+### Run cost
+
+Every transistor bench prints its Newton iterations (`iterations`, from ngspice's
+`rusage`), and a stretch row with a goal bounds each. From the same CI run:
+
+| Bench | Runs in CI | Iterations a run | Budget |
+|---|---|---|---|
+| conv | 6 | 315,900 to 354,200 | 150,000 |
+| trim | 23 | 61,900 to 68,000 | 20,000 |
+| leak | 1 | 47,300 | 60,000 |
+| loop | 3 | 1,260 to 1,390 | 5,000 |
+| startup | 6 | 1,980 to 21,900 | 30,000 |
+
+conv and trim miss their budgets (see doc/design_notes.rst, Run cost), and both goals
+stand in `signoff/pending`. The CI run took 85 minutes (460 CPU minutes) on 8 cores,
+with up to five other simulations sharing the machine, which stretches each run. This
+is over the 200 CPU minutes that CI may take, so a 2-core machine would not land it
+within 120 minutes yet.
 
 ## Tools
 
