@@ -196,3 +196,65 @@ Runs not made yet
 unfinished after 39 CPU minutes, so that CI had the cores. The 1 ms supply ramp through
 the trim to a conversion at slow_cold has no target yet, because the conv deck's times
 do not follow its ramp. Both stand in signoff/pending.
+
+Crossings again, with the drawn core
+------------------------------------
+
+``make crossings`` was run again on 2026-12-21 with the extracted core, the packet fix
+and the cheaper trim bench, and with the packet bench added for the packet driver. The
+packet rows carry the plan's budgets (injection within 0.2 fC, Q+ within 2 % of Q-).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold_low_rc
+     - ff_hot_low_supply
+     - ff_hot_high_rc
+   * - Bias settling after a 1 us ramp (startup)
+     - at most 20 us
+     - 7.5 us
+     - 10.2 us
+     - 9.1 us
+   * - Phase margin, worst of integration and reset (loop)
+     - at least 55 deg
+     - 76.6 deg
+     - 76.5 deg
+     - 77.6 deg
+   * - OTA tail margin above its Vdsat (loop)
+     - at least 50 mV (plan)
+     - 204 mV
+     - 434 mV
+     - 821 mV
+   * - Q+ and Q- (packet)
+     -
+     - 8.86, 9.10 fC
+     - 9.05, 8.90 fC
+     - 12.59, 12.51 fC
+   * - Injection per packet cycle (packet)
+     - within 0.2 fC (plan)
+     - -0.119 fC
+     - +0.075 fC
+     - +0.038 fC
+   * - Q+ against Q- (packet)
+     - at most 2 % (plan)
+     - 2.65 %, missed
+     - 1.68 %
+     - 0.60 %
+   * - Trim residue, high and low (trim)
+     - at most 3 mV
+     - -1.40, 1.62 mV
+     - -0.05, 0.06 mV
+     - not measured
+   * - Trim time from bias start-up (trim)
+     - at most 64 cycles
+     - 45.2
+     - 48.9
+     - 48.2
+
+Two items stand in signoff/pending. At ss_cold_low_rc, Q+ and Q- split by 2.65 %, over
+the plan's 2 % (``crossing_packet_asymmetry``). At ff_hot_high_rc the trim bench's walk
+never reached either threshold, because its fixed walk currents move a Cint of 1.17 pF
+too little to get 4 mV past a threshold of 18.5 mV, so no residue was measured there
+(``crossing_trim_walk``). The trim itself finished in 48.2 cycles.
