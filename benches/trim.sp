@@ -19,7 +19,7 @@ Rclk clk_src clk 100
 * From 60 us, 3 nA for 2.5 us takes the output 7.5 mV down fast, and 0.5 nA walks it
 * 13 mV further at 0.5 mV a cycle across the low threshold. Then 6 nA for 4.7 us brings
 * it back to 7.7 mV above the reset level, and 0.5 nA walks it up across the high one.
-* Both slow stretches span every corner's threshold (12.4 to 18.4 mV) by 4 mV.
+* Both slow stretches span the threshold of each sign-off corner (12.4 to 18.4 mV) by 4 mV.
 Iin 0 elec pwl(0 0 60u 0 60.05u 3n 62.5u 3n 62.55u 0.5n 88.5u 0.5n 88.55u -6n
 + 93.2u -6n 93.25u -0.5n 119.25u -0.5n 119.3u 0)
 Celec elec 0 2p

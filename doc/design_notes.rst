@@ -1,10 +1,11 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the first cut, with its cause and the fix
-that went in. Figures come from schematic simulations at the corner named. Unless a
-project bench is named, they come from scratch decks run while each block was designed,
-which are not kept in the repository.
+Each entry is a failure met while designing the channel, with its cause and the fix
+that went in, or marked open. Figures come from schematic simulations at the corner
+named unless the entry says the drawn core. Unless a project bench is named, they come
+from scratch decks run while each block was designed, which are not kept in the
+repository.
 
 Integrating core
 ----------------
@@ -91,8 +92,9 @@ Offset mean of -3.4 mV
 
 Latches flipping for numerical reasons
   With ngspice's default tolerances the latches made wrong decisions at fast_hot and
-  glitched at slow_cold. Every transient bench with a comparator uses
-  ``method=gear`` and ``reltol=1e-4``.
+  glitched at slow_cold. Every transient bench with a comparator uses ``reltol=1e-4``.
+  They used ``method=gear`` until the trapezoidal rule was checked against it (see Run
+  cost).
 
 Logic and benches
 -----------------
@@ -259,6 +261,15 @@ Sidewall coupling at 4 um
   3.8 um from ``top`` still coupled about 0.1 fF. A grounded metal2 line between them
   stops it.
 
+Packet bench outside signoff
+  A packet deck run by hand on ngspice stopped at slow_cold on the models' parameter
+  checks. Such runs need ``set ngbehavior=hsa``, as signoff's start-up file sets.
+
+Preamp step read as a kick
+  The packet bench first took the preamp outputs' change across the latching edge as the
+  switch-off step, which read their own settling as a step. It now takes the step
+  against the slope of the 5 ns before the edge.
+
 Loop row held to the schematic
   A block listed as a cell without a layout holds every row of its bench to the
   schematic. In the core's own configuration the bias, comparator and threshold cells
@@ -320,3 +331,23 @@ Leak bench needing an early trim
   The leak bench needs the trim to end by 56 us. It ends at 53 us at fast_hot and 55 us
   at tt but 58 us at slow_cold, where the bench refuses to run, so the bench runs only at
   fast_hot, where its row is judged.
+
+OTA fault invisible on the extracted core
+  Once the core was simulated extracted, the planted OTA fault (cascodes ten times too
+  wide in the schematic) no longer reached any row. It is now a command fault that runs
+  the loop bench on the core's schematic, where it drops the margin to 53 deg at
+  slow_cold.
+
+Crossings
+---------
+
+Q+ and Q- apart by 2.65 % at ss, 0 C, 1.62 V, res and cap low (open)
+  The packet bench on the drawn core read an injection of -0.12 fC there, against
+  -0.11 fC at slow_cold, and the smaller Q of the low capacitor corner makes the split
+  larger. This is over the plan's 2 % and stands in signoff/pending.
+
+Trim walk missing both thresholds at ff, 70 C, 1.98 V, res and cap high (open)
+  The walk's currents are fixed, and with Cint at 1.17 pF they move the output too little
+  to pass a threshold of 18.5 mV by the planned margin, so no trip was found and no
+  residue measured. The trim itself finished in 48.2 cycles. The walk must follow the
+  corner's Cint and threshold before this crossing is closed.

@@ -7,7 +7,8 @@ kit's model files, and one finding (DR1) was confirmed with a single-device DC s
 Every finding below was fixed in the plan, and no limit of the specification was eased.
 The last column names the bench or recorded run that covers the finding. Where that run
 does not exist yet, the finding's key stands in signoff/pending. The bench results quoted
-come from the schematic CI run listed in the README.
+come from the CI run listed in the README, with the integrating core extracted, unless a
+recorded run is named.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +26,8 @@ come from the schematic CI run listed in the README.
      - blocks rows
      - Input pairs and T-switch inner devices are pfet_01v8_lvt, sized for its larger
        mismatch.
-     - loop bench at every corner, which prints ``tail_margin_mv`` (212 mV at slow_cold);
-       conv at slow_cold (2.3 % against 5 %).
+     - loop bench at every corner, which prints ``tail_margin_mv`` (238 mV at slow_cold);
+       conv at slow_cold (1.68 % against 5 %).
    * - DR2
      - On a 1 ms supply ramp the bias settles near 1.2 V and the trim finishes before
        vdd reaches 1.62 V, with the OTA and preamps starved. A brown-out does the same.
@@ -55,7 +56,7 @@ come from the schematic CI run listed in the README.
      - A 430 kOhm poly resistor in the reset path puts the zero near 340 kHz, far below
        crossover.
      - loop bench prints ``pm_deg`` in integration and in reset, and the phase_margin
-       row judges both (76.7 degrees at worst).
+       row judges both (76.8 degrees at worst).
    * - DR5
      - The kit's MIM corners give Q from 8.35 to 11.9 fC, so the single-packet full scale
        at fast_hot is 8.35 nA and slow_cold allows only 1.68 counts of error.
@@ -70,15 +71,17 @@ come from the schematic CI run listed in the README.
      - erodes margin
      - OTA offset sigma at most 2 mV (lvt pair of 120 um2 each).
      - The recorded run of ten mismatch samples of Q+ and Q- at tt
-       (``run_mismatch_q_tt``) and the model's offset input are not done yet.
+       (doc/recorded_runs.rst): one sample splits them by 3.55 %, because the whole top
+       plate samples the offset, so the 2 % budget is missed
+       (``packet_offset_asymmetry``). The model's offset input is not built yet.
    * - DR7
      - At ss, 1.62 V and 0 C with res low the bias currents are 1.3 to 1.8 times those at
        slow_cold, and the tail loses about 50 mV of margin.
      - erodes margin
      - Headroom is budgeted at ss and 0 C with both resistor corners, at the supply-good
        level.
-     - The crossing runs of each block's shortest bench are not done yet
-       (``run_crossings``).
+     - The crossing runs of each block's shortest bench (doc/recorded_runs.rst): the
+       tail keeps 204 mV above its Vdsat at ss, 0 C, 1.62 V with res low.
    * - DR8
      - A 5-bit offset-binary DAC at a 0.9 mV LSB reaches only +13.5 mV, and the trim bench
        fed the comparators from a source, so the OTA offset never met the trim.
@@ -86,7 +89,7 @@ come from the schematic CI run listed in the README.
      - LSB between 1.0 and 2.0 mV at every corner, and the trim bench feeds the
        comparators from the core's OTA in reset.
      - trim bench, with trim_yield at slow_cold over 20 mismatch samples (20 of 20, largest
-       residue 1.34 mV).
+       residue 1.32 mV).
    * - DR9
      - Latching the count with ``acq`` low for a cycle loses that cycle's packet.
      - minor
@@ -107,7 +110,7 @@ The first cut of the whole channel was read against the budgets, with one profil
 conv deck and one loop run with the real window on ``out``. The new parts of the plan
 (drawn core, model, run cost) were then worked through by hand by a reviewer who had only
 the specification, the plan and the locked rows. The findings on the model (DR15, DR16)
-are covered by the model's own tests, which are not built yet (``model`` in
+are to be covered by the model's own tests, which are not built yet (``model`` in
 signoff/pending).
 
 .. list-table::

@@ -45,7 +45,7 @@ SIGNOFF OPEN). The schematic figures come from the recorded run named in each ro
 | Power while converting, tt | at most 200 uW | 38.3 uW | 38.3 uW (same schematic run) | tt |
 | Trim yield, 20 mismatch samples at slow_cold | at least 19 of 20 within 3 mV | 20 of 20 | not rerun | largest residue 1.32 mV (sample 4) |
 | Trim time from bias start-up | at most 64 cycles | 48.5 cycles | not rerun | slow_cold |
-| Leakage into the integrating node, fast_hot | at most 5 pA | 0.19 fA | about 0.4 fA (`make leakcheck`, schematic, 2026-12-21) | fast_hot |
+| Leakage into the integrating node, fast_hot | at most 5 pA | 0.19 fA | about 0.4 fA, inferred from the 10 fA read-back (`make leakcheck`, schematic, 2026-12-21) | fast_hot |
 | OTA phase margin, integration and reset | at least 55 deg | 76.8 deg | 77.6 deg (the OTA fault's clean run, `signoff sim ... loop --schematic`) | fast_hot, reset |
 | Bias start-up, 1 us and 1 ms ramps | at most 20 us | 8.9 us | same (the bias is not drawn) | slow_cold, 1 us ramp |
 | Bias current after start-up | at least 0.5 uA | 0.77 uA | same | slow_cold |
