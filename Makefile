@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 RTL := rtl/radmote_ctrl.sv rtl/radmote_ctrl_cosim.sv
 
-.PHONY: all build layout venv test conv bench signoff crossings conv-schematic mismatch fullscale clean
+.PHONY: all build layout venv test conv bench signoff crossings conv-schematic mismatch fullscale ramp clean
 
 all: build
 
@@ -63,6 +63,11 @@ crossings: build venv
 mismatch: build venv
 	$(SIGNOFF) sim $(CONFIG) packet --corner tt --samples 10 -j 2 --out build/mismatch
 	$(PYTHON) benches/packet_post.py --mismatch build/mismatch
+
+# The whole channel from a 1 ms supply ramp through the trim to a conversion at slow_cold
+ramp: build venv
+	mkdir -p build/recorded
+	$(SIGNOFF) sim recorded/ramp.toml conv --corner slow_cold -j 1 --out build/recorded/ramp 2>&1 | tee build/recorded/ramp.log
 
 # Double packets at full scale: 15 nA at fast_hot
 fullscale: build venv

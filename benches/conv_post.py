@@ -14,15 +14,18 @@ TRIM_DEADLINE_US = 60.0
 
 def main():
     values = bench_values()
-    vdd, current, trim_done, supply = need(values, "vdd_v", "iin_na", "trim_done_s", "supply_a")
+    vdd, current, trim_done, supply, shift = need(values, "vdd_v", "iin_na", "trim_done_s", "supply_a", "tshift_s")
     current *= 1e-9
-    if trim_done * 1e6 > TRIM_DEADLINE_US:
-        raise MeasureError(f"trim ended at {trim_done * 1e6:.1f} us, after the settling cycles began")
+    # A longer supply ramp moves every event after it by tshift
+    if (trim_done - shift) * 1e6 > TRIM_DEADLINE_US:
+        raise MeasureError(f"trim ended {(trim_done - shift) * 1e6:.1f} us after the 10 us ramp's schedule,"
+                           " after the settling cycles began")
     need(values, "valid_s")
     count = decode_count(need(values, *(f"bit{n}" for n in range(19, -1, -1))), vdd)
     cint = ramp_capacitance(RAMP_A, RAMP_S, *need(values, "ramp0", "ramp1"))
     q_plus, q_minus = packet_charges(need(values, *(f"r{n}" for n in range(7))), cint)
     error, expected = conversion_error_pct(count, current, ACQUISITION_S, q_plus, q_minus)
+    print(f"trim_done_us = {trim_done * 1e6:.2f}")
     print(f"count = {count}")
     print(f"expected_count = {expected:.3f}")
     print(f"cint_pf = {cint * 1e12:.4f}")

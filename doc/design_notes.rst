@@ -310,11 +310,76 @@ Shorter walks and windows
   Q- by under 0.1 % and the leakage by 0.04 fA. This leaves conv at 349,000 to 372,000
   and trim at 62,600 to 65,300 iterations, over their budgets of 150,000 and 20,000.
 
-Trip points that follow the time step (open)
-  With xtrtol 20 or reltol 3e-4 the trim codes stay the same, but the walk's trip points
-  move by 1 to 5 mV, while the comparator alone from ideal sources moves by under
-  0.02 mV. The shift only shows with the integrator as the source, and its cause is not
-  found. It is what keeps the looser settings, and with them the budgets, out of reach.
+Trip points that follow the time step
+  The early trips at loose settings are latch decisions taken across one long time step.
+  At xtrtol 20 the trim deck at tt stepped from a rising clock edge straight to 1.06 ns
+  after it, past the clock inverter and the whole StrongARM regeneration, and the low
+  comparator came out on the wrong side with 35 mV of difference at its preamp outputs.
+  An implicit rule turns a growing mode round once the step is a few times its time
+  constant, so this is a wrong decision and not a rounding error, and the logic
+  registered a trip 12 cycles early. At reltol 3e-4 with xtrtol 20 every decision agreed
+  with its preamp outputs, but the preamp difference at a given output level moved by
+  about 11 mV, which put both trips 1.2 mV off. At reltol 3e-5 the trips moved by under
+  0.06 mV from reltol 1e-4, so the settings in the decks stay.
+
+Options and clock edges tried on the trim deck
+  One run each of the trim deck that CI runs at tt (extracted core), 2026-12-21. A wrong
+  decision is a registered trip whose comparator had at least 20 mV of preamp difference
+  the other way just before its clock edge.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Change from reltol 1e-4, trap, xtrtol 7
+       - Iterations
+       - Low trip (mV)
+       - High trip (mV)
+     * - none
+       - 62,530
+       - 584.29
+       - 615.11
+     * - reltol 3e-5
+       - 83,964
+       - 584.35
+       - 615.17
+     * - xtrtol 20
+       - 46,053
+       - 590.01, wrong decision
+       - 615.57
+     * - gear, xtrtol 20
+       - 61,957
+       - 587.61, wrong decision
+       - 613.64
+     * - reltol 3e-4, xtrtol 20
+       - 29,105
+       - 583.06
+       - 613.88
+     * - gear, reltol 3e-4, xtrtol 20
+       - 42,954
+       - 589.84, wrong decision
+       - 612.52
+     * - itl4 6, 20 or 40
+       - 62,530
+       - 584.29
+       - 615.11
+     * - klu
+       - 62,502
+       - 584.29
+       - 615.11
+     * - clock edges 0.5 ns
+       - 56,020
+       - 584.25
+       - 615.54
+     * - clock edges 0.2 ns
+       - 51,944
+       - 585.23
+       - 613.65
+
+  The Newton limit (itl4) changed nothing, so the rejected points are all rejected by the
+  truncation-error check. Faster clock edges save iterations but move the trips by up to
+  1.5 mV, most likely because the comparators' kickback depends on the edge rate (not
+  traced further). That is the circuit's behaviour and not the solver's, and the benches
+  keep their 2 ns edges.
 
 Comparator outputs glitching at loose time steps
   At xtrtol 20 ``cmp_hi`` and ``cmp_lo`` glitch for about 2.5 ns while the latch decides,
