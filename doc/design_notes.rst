@@ -381,6 +381,38 @@ Options and clock edges tried on the trim deck
   traced further). That is the circuit's behaviour and not the solver's, and the benches
   keep their 2 ns edges.
 
+Comparator edges
+  The cmpcost bench is the window alone with the real bias, its input walked across both
+  thresholds through 20 kOhm and 1 pF. It costs 532, 529 and 534 Newton iterations a
+  cycle at tt, slow_cold and fast_hot, which is the comparators' share of conv and trim.
+  Each clock edge runs through a chain of full-swing transitions: the clock inverter,
+  then the latch nodes (reset on the falling edge, regeneration on the rising one), then
+  the high-threshold inverters and the NAND latch. With the trapezoidal rule a transition
+  needs a number of steps set by its swing and the tolerances, not by its speed, so a
+  slower or faster stage costs the same. Each one costs about 12 accepted and 8 rejected
+  points and 90 to 100 iterations, and the falling edge costs nearly as much as the
+  rising one. Stages were removed one at a time with the low comparator left out:
+
+  =========================================== ===================
+  Deck (10 cycles, tt)                        Iterations a cycle
+  =========================================== ===================
+  clock held low                              11
+  clock into 20 fF, no comparator             88
+  clock inverter only, any size or load       257 to 278
+  comparator without SR latch and output      443
+  one comparator                              477
+  both comparators                            520
+  =========================================== ===================
+
+  A clock without corners (no breakpoints) gave 70 accepted points a cycle instead of 98
+  but the same iterations. Sizing changes move the cost by a few percent either way, in
+  no order with the size: the sxi and sxr reset devices at 1 um length saved 7 %, but
+  raised the input kick at slow_cold from 0.38 to 0.49 mV, and at 0.5 and 2 um saved 0.5
+  and 4 %. A minimum clock inverter saved 3.5 % and slowed the decision by 0.4 ns. None
+  is kept. Halving the cost would need about half the transitions a cycle, and a
+  comparator that resets every cycle makes all of them (cmpcost bench, schematic,
+  2026-12-21, one run a corner and hand-cut decks at tt).
+
 Comparator outputs glitching at loose time steps
   At xtrtol 20 ``cmp_hi`` and ``cmp_lo`` glitch for about 2.5 ns while the latch decides,
   and a crossing measure took one for a trip. The logic samples half a cycle later, so
