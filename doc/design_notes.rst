@@ -322,6 +322,17 @@ Trip points that follow the time step
   about 11 mV, which put both trips 1.2 mV off. At reltol 3e-5 the trips moved by under
   0.06 mV from reltol 1e-4, so the settings in the decks stay.
 
+Replica window reduced to its preamps
+  The conv bench's replica core was loaded by a whole window with its clock held low.
+  Its latches, reference select and trim logic load neither ``out_r`` nor the bias
+  outputs, but cost a quarter of the run's time in device evaluation. The replica now
+  sees only the preamps and thresholds (benches/window_load.inc, held to the
+  comparator's sizes by a test). On the conv deck at tt and +1 nA (extracted core,
+  2026-12-21) this took the circuit from 4,687 to 3,652 equations and, on a 40 us cut of
+  the deck run side by side, the time from 234 s to 173 s at the same iterations. The
+  whole run gave the same count (37), Q+ 10.543 against 10.546 fC, Q- 10.709 against
+  10.707 fC and Cint 1.0447 pF as before, in 331,088 iterations.
+
 Options and clock edges tried on the trim deck
   One run each of the trim deck that CI runs at tt (extracted core), 2026-12-21. A wrong
   decision is a registered trip whose comparator had at least 20 mV of preamp difference
