@@ -310,27 +310,29 @@ def incremental_gain(in_start, in_end, out_start, out_end, least_step=1e-3):
     return (out_end - out_start) / (in_end - in_start)
 
 
-def walk_trip(values, time_name, level_name, stretch, period):
-    """Output level at a comparator trip found while the output walked slowly.
+def walk_trip(values, trip, start, reference, end, period):
+    """Level and slope of a walk at a comparator trip found on its slow stretch.
 
-    The trip must fall at least one period into the slow stretch (start, end) of the
-    walk, or else it happened during a fast move and its level says nothing. Returns
-    None for a trip outside the stretch or none at all; a level without its time is
-    garbled.
+    trip and reference name the (time, level) measures of the trip as the logic registered
+    it and of a point on the slow ramp before it, from which the slope is taken; start and
+    end name the times at which the slow stretch began and ended. The clock samples that
+    bracket the trip lie one and a half periods and half a period before it registers, so
+    both must fall in the stretch, and the trip must register before the stretch ends.
+    Returns (level, slope), or None for a trip outside the stretch or none at all.
     """
-    start, end = stretch
-    if not start < end:
-        raise MeasureError(f"empty walk stretch {start:.3g} to {end:.3g} s")
-    time = values.get(time_name)
-    level = values.get(level_name)
-    if time is None:
-        if level is not None:
-            raise MeasureError(f"{level_name} without {time_name}")
+    begin, stop = need(values, start, end)
+    reference_time, reference_level = need(values, *reference)
+    if not begin < stop or reference_time < begin:
+        raise MeasureError(f"walk stretch {begin:.4g} to {stop:.4g} s with a reference at {reference_time:.4g} s")
+    time_name, level_name = trip
+    if time_name not in values and level_name not in values:
         return None
-    need(values, time_name, level_name)
-    if not start + period <= time <= end + period:
+    time, level = need(values, time_name, level_name)
+    if not begin + 1.5 * period <= time <= stop:
         return None
-    return level
+    if time <= reference_time:
+        raise MeasureError(f"the slope reference at {reference_time:.4g} s is not before the trip at {time:.4g} s")
+    return level, (level - reference_level) / (time - reference_time)
 
 
 def step_capacitance(current, seconds, ramp, drift, drift_seconds):

@@ -1,33 +1,61 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from radmote.measure import (MeasureError, drift_current, readback_error_pct, registered_trip, step_capacitance,
                              walk_trip)
 
-STRETCH = (62.55e-6, 88.5e-6)
+ROOT = Path(__file__).resolve().parents[1]
+
+DOWN = {"slow_lo_s": 55.6e-6, "ref_lo_s": 56.6e-6, "ref_lo_v": 0.5889, "end_lo_s": 64.01e-6,
+        "lo_s": 63.6e-6, "trip_lo_v": 0.5854}
+UP = {"slow_hi_s": 64.7e-6, "ref_hi_s": 65.7e-6, "ref_hi_v": 0.6110, "end_hi_s": 73.01e-6,
+      "hi_s": 72.7e-6, "trip_hi_v": 0.6145}
 
 
-def test_walk_trip_inside_the_slow_stretch():
-    values = {"lo_s": 70.0e-6, "trip_lo_v": 0.585}
-    assert walk_trip(values, "lo_s", "trip_lo_v", STRETCH, 1e-6) == 0.585
+def trip_lo(values):
+    return walk_trip(values, ("lo_s", "trip_lo_v"), "slow_lo_s", ("ref_lo_s", "ref_lo_v"), "end_lo_s", 1e-6)
 
 
-def test_walk_trip_outside_the_stretch_or_missing_is_none():
-    early = {"lo_s": 61.0e-6, "trip_lo_v": 0.592}
-    assert walk_trip(early, "lo_s", "trip_lo_v", STRETCH, 1e-6) is None
-    first_cycle = {"lo_s": 63.0e-6, "trip_lo_v": 0.592}
-    assert walk_trip(first_cycle, "lo_s", "trip_lo_v", STRETCH, 1e-6) is None
-    late = {"lo_s": 90.0e-6, "trip_lo_v": 0.580}
-    assert walk_trip(late, "lo_s", "trip_lo_v", STRETCH, 1e-6) is None
-    assert walk_trip({}, "lo_s", "trip_lo_v", STRETCH, 1e-6) is None
+def trip_hi(values):
+    return walk_trip(values, ("hi_s", "trip_hi_v"), "slow_hi_s", ("ref_hi_s", "ref_hi_v"), "end_hi_s", 1e-6)
+
+
+def test_walk_trip_level_and_slope_in_both_directions():
+    level, slope = trip_lo(DOWN)
+    assert level == 0.5854
+    assert slope == pytest.approx(-500.0)
+    level, slope = trip_hi(UP)
+    assert level == 0.6145
+    assert slope == pytest.approx(500.0)
+
+
+def test_walk_trip_needs_both_bracketing_samples_in_the_stretch():
+    # the earlier sample lies 1.5 periods back, so a trip 1.4 periods in is too early
+    assert trip_lo(DOWN | {"lo_s": 57.15e-6, "trip_lo_v": 0.588625})[1] == pytest.approx(-500.0)
+    assert trip_lo(DOWN | {"lo_s": 57.0e-6, "trip_lo_v": 0.5887}) is None
+    assert trip_lo(DOWN | {"lo_s": 64.01e-6}) is not None
+    assert trip_lo(DOWN | {"lo_s": 64.02e-6}) is None
+    assert trip_lo({key: value for key, value in DOWN.items() if key not in ("lo_s", "trip_lo_v")}) is None
 
 
 def test_walk_trip_rejects_garbled_input():
     with pytest.raises(MeasureError):
-        walk_trip({"trip_lo_v": 0.585}, "lo_s", "trip_lo_v", STRETCH, 1e-6)
+        trip_lo({key: value for key, value in DOWN.items() if key != "lo_s"})
     with pytest.raises(MeasureError):
-        walk_trip({"lo_s": 70e-6, "trip_lo_v": float("nan")}, "lo_s", "trip_lo_v", STRETCH, 1e-6)
+        trip_lo(DOWN | {"trip_lo_v": float("nan")})
+    for name in ("slow_lo_s", "ref_lo_s", "ref_lo_v", "end_lo_s"):
+        with pytest.raises(MeasureError):
+            trip_lo({key: value for key, value in DOWN.items() if key != name})
     with pytest.raises(MeasureError):
-        walk_trip({"lo_s": 70e-6, "trip_lo_v": 0.585}, "lo_s", "trip_lo_v", (88.5e-6, 62.55e-6), 1e-6)
+        trip_lo(DOWN | {"end_lo_s": 55.0e-6})
+    with pytest.raises(MeasureError):
+        trip_lo(DOWN | {"ref_lo_s": 55.0e-6})
+    with pytest.raises(MeasureError):
+        trip_lo(DOWN | {"ref_lo_s": 63.7e-6})
 
 
 def test_step_capacitance_known_answer_and_background():
@@ -73,3 +101,40 @@ def test_registered_trip_lies_one_period_of_ramp_back():
     assert registered_trip(0.6155, 500.0, 1e-6) == pytest.approx(0.6150)
     with pytest.raises(MeasureError):
         registered_trip(0.6155, 500.0, 0.0)
+
+
+TRIM_LOG = {"bias_95_s": 8.75e-6, "trim_done_s": 55.0e-6, "reset_v": 0.600, "vth_hi": 0.615, "vth_lo": 0.585,
+            "vref_v": 0.600} | DOWN | UP
+RUSAGE = "Total iterations = 40000\nTransient iterations = 39990\nAccepted timepoints = 7000\nRejected timepoints = 2200\n"
+
+
+def run_trim_post(folder, values):
+    (folder / "run.log").write_text("".join(f"{name} = {value!r}\n" for name, value in values.items()) + RUSAGE)
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, str(ROOT / "benches/trim_post.py")], env=env, capture_output=True, text=True)
+    return result, dict(line.split(" = ") for line in result.stdout.splitlines())
+
+
+def test_trim_post_residues(tmp_path):
+    # low trip 585.9 mV and high 614.0 mV, one cycle of ramp back from where they registered
+    result, figures = run_trim_post(tmp_path, TRIM_LOG)
+    assert result.returncode == 0, result.stderr
+    assert float(figures["residue_lo_mv"]) == pytest.approx(-0.9, abs=1e-3)
+    assert float(figures["residue_hi_mv"]) == pytest.approx(-1.0, abs=1e-3)
+    assert figures["within_3mv"] == "1"
+    assert float(figures["cycles"]) == pytest.approx(46.2, abs=0.1)
+    assert figures["iterations"] == "39990"
+
+
+def test_trim_post_fails_the_sample_for_a_trip_off_the_slow_stretch(tmp_path):
+    result, figures = run_trim_post(tmp_path, TRIM_LOG | {"lo_s": 56.9e-6, "trip_lo_v": 0.5887})
+    assert result.returncode == 0, result.stderr
+    assert figures["within_3mv"] == "0"
+    assert "residue_lo_mv" not in figures
+    missing = {key: value for key, value in TRIM_LOG.items() if key not in ("hi_s", "trip_hi_v")}
+    assert run_trim_post(tmp_path, missing)[1]["within_3mv"] == "0"
+
+
+def test_trim_post_fails_on_garbled_measures(tmp_path):
+    assert run_trim_post(tmp_path, {key: value for key, value in TRIM_LOG.items() if key != "slow_hi_s"})[0].returncode == 1
+    assert run_trim_post(tmp_path, TRIM_LOG | {"ref_lo_v": 0.5800})[0].returncode == 1
