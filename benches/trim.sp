@@ -131,14 +131,18 @@ save v(out) v(vref) v(xwin.th_hi) v(xwin.th_lo) v(pkt_p) v(pkt_n) v(trim_done) i
 * at a late trim.
 stop when v(end_hi) > 0.9
 tran 10n 100u 0 200n
-meas tran ib_final find i(vib_ota) at=58u
-let ib95 = 0.95 * ib_final
-meas tran bias_95_s when i(vib_ota)=$&ib95 cross=1
 meas tran trim_done_s when v(trim_done)=0.9 rise=1
 meas tran reset_v find v(out) when v(trim_done)=0.9 rise=1
-meas tran vth_hi find v(xwin.th_hi) at=59u
-meas tran vth_lo find v(xwin.th_lo) at=59u
-meas tran vref_v find v(vref) at=59u
+
+* Bias and thresholds a quarter cycle before trim_done, away from the clock edges,
+* because a walk that trips early can stop the run a few cycles later
+let quiet_s = trim_done_s - 0.25u
+meas tran ib_final find i(vib_ota) at=$&quiet_s
+let ib95 = 0.95 * ib_final
+meas tran bias_95_s when i(vib_ota)=$&ib95 cross=1
+meas tran vth_hi find v(xwin.th_hi) at=$&quiet_s
+meas tran vth_lo find v(xwin.th_lo) at=$&quiet_s
+meas tran vref_v find v(vref) at=$&quiet_s
 
 * Slow stretches
 * The slope is taken from one cycle into each stretch, after the approach has settled.

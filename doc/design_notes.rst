@@ -310,6 +310,31 @@ Shorter walks and windows
   Q- by under 0.1 % and the leakage by 0.04 fA. This leaves conv at 349,000 to 372,000
   and trim at 62,600 to 65,300 iterations, over their budgets of 150,000 and 20,000.
 
+Walk that follows the corner
+  The fixed walk had to span every corner's threshold by 4 mV on each side, which took
+  about 60 cycles, and it still missed both thresholds at ff_hot_high_rc. The trim bench
+  now holds each intended trip level (the reset level plus its threshold) when the
+  integrator leaves reset. A bench-only servo takes the output to 3.75 mV short of it in
+  about a cycle and walks it on at 0.5 mV a cycle whatever Cint, down until ``pkt_n``
+  and then up until ``pkt_p``, and the run stops at the high trip. The walk takes 18
+  cycles after ``trim_done`` instead of 65, and a run at tt 38,900 iterations instead of
+  62,600. Start-up and trim still cost about 30,000, so the budget of 20,000 stays out of
+  reach.
+
+Output past its target after the fast approach
+  The first servo steered on the output alone and carried it 2 mV past the start of the
+  low stretch and 4 mV past the high one, beyond the high threshold. Its current first
+  charges the 2.2 pF of electrode and OTA input, which reaches Cint only later. The servo
+  now steers on the output less 2.2 times the input's excursion, the level that the
+  output will settle to.
+
+Residues of the two walks at tt
+  At tt the servo walk gave residues of -0.024 mV (high) and -0.027 mV (low), the fixed
+  walk -0.178 and 0.250 mV, and the servo walk slowed to 0.1 mV a cycle -0.014 and
+  0.073 mV. Each walk's two samples around a trip bracket the slow walk's trip, so the
+  0.28 mV between the low residues of the two 0.5 mV walks is their resolution and not a
+  shift.
+
 Trip points that follow the time step (open)
   With xtrtol 20 or reltol 3e-4 the trim codes stay the same, but the walk's trip points
   move by 1 to 5 mV, while the comparator alone from ideal sources moves by under
@@ -346,8 +371,9 @@ Q+ and Q- apart by 2.65 % at ss, 0 C, 1.62 V, res and cap low (open)
   -0.11 fC at slow_cold, and the smaller Q of the low capacitor corner makes the split
   larger. This is over the plan's 2 % and stands in signoff/pending.
 
-Trim walk missing both thresholds at ff, 70 C, 1.98 V, res and cap high (open)
-  The walk's currents are fixed, and with Cint at 1.17 pF they move the output too little
-  to pass a threshold of 18.5 mV by the planned margin, so no trip was found and no
-  residue measured. The trim itself finished in 48.2 cycles. The walk must follow the
-  corner's Cint and threshold before this crossing is closed.
+Trim walk missing both thresholds at ff, 70 C, 1.98 V, res and cap high
+  The walk's currents were fixed, and with Cint at 1.17 pF they moved the output too
+  little to pass a threshold of 18.5 mV by the planned margin, so no trip was found and
+  no residue measured. The walk now follows the held thresholds and its own rate (see
+  Walk that follows the corner), and there it found residues of -0.139 mV (high) and
+  0.350 mV (low) in 39,500 iterations. The trim itself finished in 48.2 cycles.
