@@ -317,9 +317,9 @@ Walk that follows the corner
   integrator leaves reset. A bench-only servo takes the output to 3.75 mV short of it in
   about a cycle and walks it on at 0.5 mV a cycle whatever Cint, down until ``pkt_n``
   and then up until ``pkt_p``, and the run stops at the high trip. The walk takes 18
-  cycles after ``trim_done`` instead of 65, and a run at tt 38,900 iterations instead of
-  62,600. Start-up and trim still cost about 30,000, so the budget of 20,000 stays out of
-  reach.
+  cycles after ``trim_done`` instead of 65, and a run 38,200 to 43,600 iterations (tt,
+  fast_hot and slow_cold with three mismatch samples) instead of 62,600 at tt. Start-up
+  and trim still cost about 30,000, so the budget of 20,000 stays out of reach.
 
 Output past its target after the fast approach
   The first servo steered on the output alone and carried it 2 mV past the start of the
@@ -329,11 +329,13 @@ Output past its target after the fast approach
   output will settle to.
 
 Residues of the two walks at tt
-  At tt the servo walk gave residues of -0.024 mV (high) and -0.027 mV (low), the fixed
+  At tt the servo walk gave residues of -0.020 mV (high) and -0.031 mV (low), the fixed
   walk -0.178 and 0.250 mV, and the servo walk slowed to 0.1 mV a cycle -0.014 and
-  0.073 mV. Each walk's two samples around a trip bracket the slow walk's trip, so the
-  0.28 mV between the low residues of the two 0.5 mV walks is their resolution and not a
-  shift.
+  0.073 mV, all with trim codes of 16 and 16. Each walk's two samples around a trip
+  bracket the slow walk's trip, so the 0.28 mV between the low residues of the two
+  0.5 mV walks is their resolution and not a shift. Because every walk now starts at the
+  same distance from its intended trip, residues of different samples fall on the same
+  0.5 mV grid.
 
 Trip points that follow the time step (open)
   With xtrtol 20 or reltol 3e-4 the trim codes stay the same, but the walk's trip points
