@@ -81,8 +81,8 @@ Rpp_r pp_rs pp_r 1k
 Vp2_r p2_r 0 0
 
 * XSPICE parts cut trtol to 1, which doubles the time points for no gain here. The trim
-* runs inside this bench, so it keeps the trim bench's settings.
-.options reltol=1e-4 method=trap xtrtol=7
+* runs inside this bench, so it keeps the trim bench's settings, KLU included.
+.options reltol=1e-4 method=trap xtrtol=7 klu
 .control
 save v(out) v(out_r) v(iin_mon) v(vdd) v(c19) v(c18) v(c17) v(c16) v(c15) v(c14) v(c13) v(c12) v(c11) v(c10)
 + v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(trim_done) v(count_valid) i(vsup)

@@ -122,8 +122,8 @@ Vacq acq 0 0
 
 * XSPICE parts cut trtol to 1, which doubles the time points for no gain here. Keep these
 * tolerances: at xtrtol=20 one time step crossed a latch's regeneration and flipped a
-* decision, and reltol=3e-4 moved a trip by 1.2 mV. KLU gives the same trips in under
-* two thirds of the time.
+* decision, and reltol=3e-4 moved a trip by 1.2 mV. KLU gave the same trips at tt, and
+* it cut the time of a conv deck by a quarter at the same iterations.
 .options reltol=1e-4 method=trap xtrtol=7 klu
 .control
 save v(out) v(vref) v(xwin.th_hi) v(xwin.th_lo) v(pkt_p) v(pkt_n) v(trim_done) i(vib_ota) v(gap_lo) v(gap_hi) v(end_lo) v(end_hi)
