@@ -333,6 +333,15 @@ Replica window reduced to its preamps
   whole run gave the same count (37), Q+ 10.543 against 10.546 fC, Q- 10.709 against
   10.707 fC and Cint 1.0447 pF as before, in 331,088 iterations.
 
+KLU on the long decks
+  The earlier measurement of KLU (6 % of the time) was made on the first cut. On today's
+  conv deck at tt it took a 40 us cut from 159 s to 116 s at the same iterations, run side
+  by side, with the factor time cut to a third. The whole conv run at tt and +1 nA gave
+  the same count (37), Q+ 10.549 against 10.543 fC, Q- 10.708 against 10.709 fC and
+  331,562 iterations, and the trim deck at tt the same residues (-0.020 and -0.031 mV),
+  so conv and trim use KLU. The leak bench, with its tighter abstol and vntol, keeps the
+  default solver until its read-back is rerun.
+
 Options and clock edges tried on the trim deck
   One run each of the trim deck that CI runs at tt (extracted core), 2026-12-21. A wrong
   decision is a registered trip whose comparator had at least 20 mV of preamp difference
