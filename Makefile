@@ -72,7 +72,7 @@ ramp: build venv
 # Double packets at full scale: 15 nA at fast_hot
 fullscale: build venv
 	mkdir -p build/recorded
-	$(SIGNOFF) sim $(CONFIG) conv --corner fast_hot --at iin=15n --out build/recorded/fullscale 2>&1 | tee build/recorded/fullscale.log
+	$(SIGNOFF) sim recorded/fullscale.toml conv --corner fast_hot -j 1 --out build/recorded/fullscale 2>&1 | tee build/recorded/fullscale.log
 
 # Conversion on the core's schematic, beside the extracted core that sign-off uses
 conv-schematic: build venv

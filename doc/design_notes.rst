@@ -460,6 +460,25 @@ Residues of the two walks at tt
   same distance from its intended trip, residues of different samples fall on the same
   0.5 mV grid.
 
+Iteration budgets after three rounds
+  Three rounds of work on the run cost are recorded above: shorter walks and windows with
+  the trapezoidal rule; tolerances, the Newton limit, KLU and clock edges tried on the
+  trim deck, with the replica's window cut to its preamps; and the comparator's own
+  transitions with the servo walk. In the CI run on commit e89e914 conv took 315,000 to
+  352,000 iterations against 150,000 and trim 38,000 to 46,000 against 20,000, and CI as
+  a whole 178.5 CPU minutes against 200. A cycle costs what the comparators' transitions
+  cost at the tolerances the trim residues need, so both iteration budgets stay out of
+  reach with this comparator and stand in signoff/pending with these figures.
+
+Replica charges that differ between runs (open)
+  The replica core sees the same stimulus in the +1 nA and -1 nA conv runs of a corner,
+  yet its packet steps differ between the two by up to 0.26 mV of 9.9 mV, because the
+  main channel's different events give the replica a different step sequence. In the CI
+  run on commit e89e914 Q+ at fast_hot came out 9.035 fC in one run and 8.944 fC in the
+  other, and Q- at tt 10.708 and 10.764 fC. The CI run on commit b6a6c49, before KLU,
+  showed spreads of the same size (Q- at tt 10.707 and 10.757 fC). A 1 % error in Q is a
+  fifth of the 5 % conversion limit, and the agreement bench will need it smaller.
+
 Comparator outputs glitching at loose time steps
   At xtrtol 20 ``cmp_hi`` and ``cmp_lo`` glitch for about 2.5 ns while the latch decides,
   and a crossing measure took one for a trip. The logic samples half a cycle later, so

@@ -36,8 +36,8 @@ recorded run is named.
        (1.45 to 1.58 V). Headroom is budgeted at that level, and a fall of ``bias_ok``
        trims again.
      - startup bench prints ``bias_ok_vdd`` at both ramps and every corner. The recorded
-       1 ms ramp of the whole channel at slow_cold is not run yet
-       (``run_ramp_1ms_slow_cold``).
+       1 ms ramp of the whole channel at slow_cold (``make ramp``) trims by 976 us and
+       converts within 1.49 %.
    * - DR3
      - A -Q packet with a fast bottom-plate edge pulls the top plate to about 0.1 V and
        the 0.6 V-driven switch saturates, so the transfer is unfinished. A Q bench that
@@ -152,8 +152,9 @@ signoff/pending).
      - blocks landing
      - Iteration budgets for every bench, printed as ``iterations`` and bounded by a goal
        in the configuration.
-     - every bench's ``iterations`` row and goal. conv (316,000 to 354,000) and trim
-       (62,000 to 68,000) still miss their budgets and stand in signoff/pending.
+     - every bench's ``iterations`` row and goal. conv (315,000 to 352,000) and trim
+       (38,000 to 46,000) still miss their budgets and stand in signoff/pending. The CI
+       run on commit e89e914 took 178.5 CPU minutes, within the 200 allowed.
    * - DR14
      - The loop bench's tail margin took a fixed 0.13 V for Vdsat and read an inner node
        by a name that extraction changes.
