@@ -60,7 +60,10 @@ Rpp pp_src pkt_p 1k
 Vp2 p2_src 0 pwl(0 0 5.003u 0 5.005u {vdd} 7.003u {vdd} 7.005u 0)
 Rp2 p2_src pkt_2 1k
 
-.options reltol=1e-4 method=gear
+* Gear at this reltol read Q+ 0.5 % high and the injection 0.04 fC small against
+* reltol 1e-5, where gear and the trapezoidal rule agree; the trapezoidal rule was
+* within 0.1 % and cheaper.
+.options reltol=1e-4 method=trap klu
 .control
 save v(out) v(clk) v(xcore.pkt_on) v(xwin.xhi.pa_i) v(xwin.xhi.pa_r) v(xwin.xlo.pa_i) v(xwin.xlo.pa_r)
 tran 10n 21u 0 200n

@@ -460,6 +460,50 @@ Residues of the two walks at tt
   same distance from its intended trip, residues of different samples fall on the same
   0.5 mV grid.
 
+Packet bench on the trapezoidal rule
+  The packet bench still used gear. At tt, against reltol 1e-5 (where gear and the
+  trapezoidal rule agree within 0.01 fC on Q+ and 0.1 points on the split), gear at reltol
+  1e-4 read Q+ 0.5 % high, the injection per cycle -0.061 instead of about -0.105 fC and
+  the split between Q+ and Q- 1.15 instead of about 1.97 %. The trapezoidal rule at reltol
+  1e-4 read 10.559 fC, -0.094 fC and 1.77 %, and KLU changed nothing. The bench now uses
+  the trapezoidal rule with KLU, which also cut it from 12,700 to 13,200 iterations to
+  9,400 to 10,400. At slow_cold it now reads a split of 2.08 %, over the plan's 2 %, and
+  the mismatch and crossing runs of the packet bench were made again with it.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Packet deck at tt, 2026-12-21
+       - Q+ (fC)
+       - Q- (fC)
+       - Injection (fC)
+       - Split (%)
+       - Iterations
+     * - gear, reltol 1e-4
+       - 10.603
+       - 10.726
+       - -0.061
+       - 1.15
+       - 12,892
+     * - trapezoidal, reltol 1e-4
+       - 10.560
+       - 10.748
+       - -0.094
+       - 1.77
+       - 9,656
+     * - gear, reltol 1e-5
+       - 10.548
+       - 10.752
+       - -0.102
+       - 1.92
+       - 23,496
+     * - trapezoidal, reltol 1e-5
+       - 10.542
+       - 10.758
+       - -0.108
+       - 2.02
+       - 18,281
+
 Iteration budgets after three rounds
   Three rounds of work on the run cost are recorded above: shorter walks and windows with
   the trapezoidal rule; tolerances, the Newton limit, KLU and clock edges tried on the

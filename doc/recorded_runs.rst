@@ -140,6 +140,37 @@ but the item stands in signoff/pending as ``packet_offset_asymmetry``.
 An earlier run on the same day, before the top-plate wiring was shielded, gave a mean
 injection of -0.218 fC and a worst split of 6.3 %.
 
+The runs above used gear, which reads the split at tt about 0.6 points low at reltol
+1e-4 (doc/design_notes.rst, Packet bench on the trapezoidal rule). ``make mismatch`` was
+run again on 2026-12-21 with the packet bench on the trapezoidal rule:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Range or worst
+   * - Q+
+     - 10.589 fC
+     - 0.079 fC
+     - 0.213 fC
+   * - Q-
+     - 10.702 fC
+     - 0.063 fC
+     - 0.240 fC
+   * - Injection per cycle, (Q+ - Q-)/2
+     - -0.057 fC
+     - 0.056 fC
+     - -0.155 fC (sample 8)
+   * - Q+ against Q-
+     -
+     -
+     - 2.90 % (sample 8)
+
+Two samples of ten now miss the plan's 2 % (2.54 % in sample 2 and 2.90 % in sample 8),
+which ``packet_offset_asymmetry`` in signoff/pending records.
+
 Leakage read-back
 -----------------
 
@@ -184,18 +215,70 @@ Conversion on the core's schematic
 ----------------------------------
 
 ``make conv-schematic`` runs conv with the core's schematic at the three corners, beside
-the extracted core that sign-off uses. On 2026-12-21 only tt was started, and its -1 nA
-run was stopped unfinished so that CI had the cores. At tt and +1 nA the count was 40
-against an expected 39.90 (0.26 %), with Q+ = 10.12 fC, Q- = 10.03 fC, Cint = 1.000 pF
-and 38.3 uW, in 338,000 Newton iterations. slow_cold and fast_hot were not run.
+the extracted core that sign-off uses. tt at +1 nA was run on 2026-12-21 with the conv
+deck of commit 4a79015, and the other five runs later that day with the same deck
+(``signoff sim signoff/radmote.toml conv --corner slow_cold,fast_hot --schematic``, and
+tt at ``--at iin=-1n``). Every run met the conversion row:
 
-Runs not made yet
------------------
+.. list-table::
+   :header-rows: 1
 
-``make fullscale`` (15 nA at fast_hot) was started once on 2026-12-21 and stopped
-unfinished after 39 CPU minutes, so that CI had the cores. The 1 ms supply ramp through
-the trim to a conversion at slow_cold has no target yet, because the conv deck's times
-do not follow its ramp. Both stand in signoff/pending.
+   * - Corner and input
+     - Count
+     - Expected
+     - Error (limit 5 %)
+     - Q+, Q- (fC)
+     - Cint (pF)
+     - Power (uW)
+     - Iterations
+   * - tt, +1 nA
+     - 40
+     - 39.90
+     - 0.26 %
+     - 10.12, 10.03
+     - 1.000
+     - 38.3
+     - 338,000
+   * - tt, -1 nA
+     - -40
+     - -39.52
+     - 1.23 %
+     - 10.12, 9.94
+     - 1.000
+     - 38.3
+     - 337,075
+   * - slow_cold, +1 nA
+     - 33
+     - 33.46
+     - 1.39 %
+     - 11.98, 11.95
+     - 1.125
+     - 26.6
+     - 319,278
+   * - slow_cold, -1 nA
+     - -34
+     - -33.39
+     - 1.83 %
+     - 11.98, 11.94
+     - 1.125
+     - 26.6
+     - 326,895
+   * - fast_hot, +1 nA
+     - 48
+     - 48.27
+     - 0.55 %
+     - 8.35, 8.29
+     - 0.883
+     - 58.6
+     - 361,810
+   * - fast_hot, -1 nA
+     - -47
+     - -47.64
+     - 1.33 %
+     - 8.40, 8.20
+     - 0.883
+     - 58.5
+     - 356,243
 
 Crossings again, with the drawn core
 ------------------------------------
@@ -260,3 +343,53 @@ too little to get 4 mV past a threshold of 18.5 mV, so no residue was measured t
 The trim itself finished in 48.2 cycles. The trim bench with the walk that follows the
 held thresholds, run alone at that crossing, found residues of -0.139 mV (high) and
 0.350 mV (low).
+That rerun was made on 2026-12-21 with ``signoff sim recorded/crossings.toml trim
+--corner ff_hot_high_rc --samples 0`` and took 39,542 Newton iterations.
+
+The packet bench was run again at the three crossings on 2026-12-21 on the trapezoidal
+rule (``signoff sim recorded/crossings.toml packet``). Q+ and Q- split by 3.00 % at
+ss_cold_low_rc (8.83 and 9.10 fC, injection -0.135 fC), 1.63 % at ff_hot_low_supply
+(+0.073 fC) and 0.04 % at ff_hot_high_rc (+0.002 fC), so ss_cold_low_rc still misses
+the plan's 2 % (``crossing_packet_asymmetry``) and every injection is within 0.2 fC.
+
+Supply ramp of 1 ms
+-------------------
+
+``make ramp`` runs the conv deck at slow_cold, +1 nA, with its supply ramped over 1 ms
+instead of 10 us (recorded/ramp.toml). Every event after the ramp moves by 990 us, while
+the reset is released at 2.25 us, so the logic waits for ``bias_ok`` through the whole
+ramp. Run on 2026-12-21 with the extracted core, on the conv deck that already followed
+tramp but still loaded its replica with a whole window and used the default solver, it
+met the conversion row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+   * - Trim done (the supply reaches 1.62 V at 1000 us)
+     - 976 us
+   * - Count against expected
+     - 32 against 31.53
+   * - Conversion error (limit 5 %)
+     - 1.49 %
+   * - Q+, Q-, Cint
+     - 12.42 fC, 12.69 fC, 1.169 pF
+   * - Power while converting
+     - 26.6 uW
+   * - Newton iterations
+     - 638,411
+
+The trim ends 24 us before the supply does, above the supply-good level at which
+``bias_ok`` rises (1.521 V at slow_cold on the 1 ms ramp, from the startup bench), as
+the plan intends.
+
+Full scale at fast_hot
+----------------------
+
+``make fullscale`` runs the conv deck at fast_hot with 15 nA, where a packet comes every
+cycle and doubles when one comparator asserts twice in a row (recorded/fullscale.toml,
+with a bench time-out of 300 minutes). A first run on 2026-12-21, through the channel's
+configuration, stopped at that configuration's 90-minute time-out with ngspice still
+running. The rerun with the longer time-out was started the same day and had not
+finished when this page was written.

@@ -34,16 +34,17 @@ generators. The channel's configuration simulates every row with the core extrac
 bench and flow, and the other open items are listed in `signoff/pending`, which CI
 prints.
 
-The extracted figures below come from one CI run (`bash .ci/run` in a fresh clone with an
-empty HOME, started 2026-12-21 02:27, verdict of `signoff run signoff/radmote.toml`
-SIGNOFF OPEN). The schematic figures come from the recorded run named in each row.
+The extracted figures below come from one CI run (`bash .ci/run` on commit e89e914 in a
+fresh clone with an empty HOME, started 2026-12-21 07:00, verdict of
+`signoff run signoff/radmote.toml` SIGNOFF OPEN). The schematic figures come from the
+recorded run named in each row.
 
 | Row of the specification | Limit | Extracted core (CI) | Schematic | Worst case, extracted |
 |---|---|---|---|---|
-| Conversion at tt, +1 nA and -1 nA over 400 cycles | at most 5 % | 0.97 % | 0.26 % at +1 nA (`make conv-schematic`, tt only, 2026-12-21) | tt, +1 nA (count 37 against 37.36) |
-| Conversion at every corner | at most 5 % | 1.68 % | not rerun at slow_cold and fast_hot since the core was drawn | slow_cold, +1 nA (count 31 against 31.53) |
+| Conversion at tt, +1 nA and -1 nA over 400 cycles | at most 5 % | 0.95 % | 1.23 % (`make conv-schematic`, 2026-12-21, at -1 nA; 0.26 % at +1 nA) | tt, +1 nA (count 37 against 37.36) |
+| Conversion at every corner | at most 5 % | 1.65 % | 1.83 % (`make conv-schematic`, 2026-12-21, slow_cold at -1 nA) | slow_cold, +1 nA (count 31 against 31.52) |
 | Power while converting, tt | at most 200 uW | 38.3 uW | 38.3 uW (same schematic run) | tt |
-| Trim yield, 20 mismatch samples at slow_cold | at least 19 of 20 within 3 mV | 20 of 20 | not rerun | largest residue 1.32 mV (sample 4) |
+| Trim yield, 20 mismatch samples at slow_cold | at least 19 of 20 within 3 mV | 20 of 20 | not rerun | largest residue 1.38 mV (sample 13, low) |
 | Trim time from bias start-up | at most 64 cycles | 48.5 cycles | not rerun | slow_cold |
 | Leakage into the integrating node, fast_hot | at most 5 pA | 0.19 fA | about 0.4 fA, inferred from the 10 fA read-back (`make leakcheck`, schematic, 2026-12-21) | fast_hot |
 | OTA phase margin, integration and reset | at least 55 deg | 76.8 deg | 77.6 deg (the OTA fault's clean run, `signoff sim ... loop --schematic`) | fast_hot, reset |
@@ -58,7 +59,7 @@ Other figures of the same CI run, with the core extracted:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Q+ (adding packet) from the conv replica, +1 nA run | 10.55 fC | 12.44 fC | 8.95 fC |
+| Q+ (adding packet) from the conv replica, +1 nA run | 10.55 fC | 12.41 fC | 9.04 fC |
 | Q- (removing packet) from the conv replica, +1 nA run | 10.71 fC | 12.69 fC | 9.02 fC |
 | Cint from the 100 pA step (includes the 44 fF of fb to inm wiring) | 1.045 pF | 1.169 pF | 0.927 pF |
 | Window threshold Vth (high, low) | 14.8, 15.0 mV | 12.4, 12.5 mV | 18.1, 18.4 mV |
@@ -67,10 +68,12 @@ Other figures of the same CI run, with the core extracted:
 | Vdd at which `bias_ok` rises on the 1 ms ramp | 1.533 V | 1.521 V | 1.544 V |
 
 The packet bench on the extracted core (`signoff sim signoff/radmote.toml packet`,
-2026-12-21) gives a charge of its own in each packet cycle of -0.06 fC at tt, -0.11 fC at
-slow_cold and +0.002 fC at fast_hot, with Q+ within 1.2, 1.7 and 0.04 % of Q-. The plan's
-2 % between Q+ and Q- is missed by one of ten mismatch samples (3.55 %), which stands in
-`signoff/pending` (doc/recorded_runs.rst).
+2026-12-21, trapezoidal rule) gives a charge of its own in each packet cycle of
+-0.094 fC at tt, -0.130 fC at slow_cold and -0.034 fC at fast_hot, and splits Q+ from Q-
+by 1.78, 2.08 and 0.75 %. The plan's 2 % between Q+ and Q- is missed at slow_cold, at
+the crossing ss_cold_low_rc (3.00 %) and by two of ten mismatch samples at tt (up to
+2.90 %), which stand in `signoff/pending` (doc/recorded_runs.rst). The conversion rows
+judge each sign with its own Q, so they are not affected.
 
 The drawn core measures 49.48 by 95.04 um (4,703 um2) and fits the 50 um channel pitch.
 Its own configuration, signoff/radmote_core.toml, checks DRC, LVS, the capacitance-only
@@ -84,19 +87,22 @@ planted layout fault (SIGNOFF PASS in the same CI run).
 Every transistor bench prints its Newton iterations (`iterations`, from ngspice's
 `rusage`), and a stretch row with a goal bounds each. From the same CI run:
 
-| Bench | Runs in CI | Iterations a run | Budget |
-|---|---|---|---|
-| conv | 6 | 315,900 to 354,200 | 150,000 |
-| trim | 23 | 61,900 to 68,000 | 20,000 |
-| leak | 1 | 47,300 | 60,000 |
-| loop | 3 | 1,260 to 1,390 | 5,000 |
-| startup | 6 | 1,980 to 21,900 | 30,000 |
+| Bench | Budget a run | tt | slow_cold | fast_hot | Runs | Total |
+|---|---|---|---|---|---|---|
+| conv, +1 nA and -1 nA | 150,000 | 331,562 and 330,289 | 317,886 and 315,222 | 351,973 and 351,036 | 6 | 1,997,968 |
+| trim | 20,000 | 39,018 | 42,792, samples 40,858 to 46,105 | 38,196 | 23 | 978,015 |
+| leak | 60,000 | | | 47,290 | 1 | 47,290 |
+| loop, channel and core configurations | 5,000 | 1,309 | 1,386 | 1,260 | 6 | 7,910 |
+| startup, 1 us and 1 ms ramps | 30,000 | 2,014 and 21,831 | 1,984 and 21,755 | 2,135 and 21,856 | 6 | 71,575 |
 
-conv and trim miss their budgets (see doc/design_notes.rst, Run cost), and both goals
-stand in `signoff/pending`. The CI run took 85 minutes (460 CPU minutes) on 8 cores,
-with up to five other simulations sharing the machine, which stretches each run. This
-is over the 200 CPU minutes that CI may take, so a 2-core machine would not land it
-within 120 minutes yet.
+The whole CI run took 3.10 million Newton iterations (the OTA fault's schematic loop run
+not counted) and 178.5 CPU minutes, 29 minutes 57 seconds on 8 cores while three
+recorded simulations shared the machine. That is within the 200 CPU minutes that CI may
+take. On a 2-core machine that comes to about 90 minutes, an estimate from the CPU time
+and not a run on such a machine. conv and trim still miss
+their iteration budgets, because every clock edge runs both comparators through a chain
+of full-swing transitions at the tolerances that the trim residues need (see
+doc/design_notes.rst, Run cost), and both goals stand in `signoff/pending`.
 
 ## Tools
 
@@ -133,7 +139,7 @@ signoff/, and the open items.
 
 The runs that CI does not hold are make targets whose results are kept in
 doc/recorded_runs.rst: `make crossings`, `make mismatch`, `make leakcheck`,
-`make conv-schematic` and `make fullscale`.
+`make conv-schematic`, `make ramp` and `make fullscale`.
 
 ## Repository
 
@@ -146,5 +152,5 @@ doc/recorded_runs.rst: `make crossings`, `make mismatch`, `make leakcheck`,
 | `radmote/` | measurement code used by the post scripts |
 | `tests/` | tests of the measurement code, and planted faults under `tests/faults/` |
 | `signoff/` | the channel's configuration (kind models), the drawn core's (kind analog), the locked limits and the pending list |
-| `recorded/` | the configuration of the crossing runs, outside CI |
+| `recorded/` | the configurations of the crossing, ramp and full-scale runs, outside CI |
 | `doc/` | design review table, design notes, recorded runs and the layout plot |
