@@ -440,8 +440,8 @@ Walk that follows the corner
   integrator leaves reset. A bench-only servo takes the output to 3.75 mV short of it in
   about a cycle and walks it on at 0.5 mV a cycle whatever Cint, down until ``pkt_n``
   and then up until ``pkt_p``, and the run stops at the high trip. The walk takes 18
-  cycles after ``trim_done`` instead of 65, and a run 38,200 to 43,600 iterations (tt,
-  fast_hot and slow_cold with three mismatch samples) instead of 62,600 at tt. Start-up
+  cycles after ``trim_done`` instead of 65, and a run 38,200 to 46,100 iterations (the 23
+  trim runs of the CI run on commit e89e914) instead of 62,600 at tt. Start-up
   and trim still cost about 30,000, so the budget of 20,000 stays out of reach.
 
 Output past its target after the fast approach
