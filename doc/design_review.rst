@@ -64,7 +64,8 @@ recorded run is named.
      - A double packet when one comparator asserts in two consecutive cycles gives at
        least 16.7 nA of full scale. Q is stated per corner.
      - conv uses Q measured at its own corner. The recorded 15 nA run at fast_hot
-       (``run_15na_fast_hot``) and the model's full scale (``model``) are not done yet.
+       (``make fullscale``) counts 668 against 666.52 (0.22 %). The model's full scale
+       (``model``) is not built yet.
    * - DR6
      - With ``inm`` at vref plus the OTA offset, Q+ and Q- differ by 1.2 % at one sigma
        of a 3.7 mV offset, which a run without mismatch never sees.

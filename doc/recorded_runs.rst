@@ -391,5 +391,24 @@ Full scale at fast_hot
 cycle and doubles when one comparator asserts twice in a row (recorded/fullscale.toml,
 with a bench time-out of 300 minutes). A first run on 2026-12-21, through the channel's
 configuration, stopped at that configuration's 90-minute time-out with ngspice still
-running. The rerun with the longer time-out was started the same day and had not
-finished when this page was written.
+running. The rerun on the same day, with the extracted core and the conv deck of commit
+e89e914, met the conversion row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+   * - Count against expected (I*T/Q with each sign's own Q)
+     - 668 against 666.52
+   * - Conversion error (limit 5 %)
+     - 0.22 %
+   * - Q+, Q-, Cint
+     - 8.95 fC, 9.00 fC, 0.927 pF
+   * - Power while converting
+     - 59.9 uW
+   * - Newton iterations
+     - 713,506 (44 CPU minutes)
+
+At 15 nA a single packet a cycle would give at most 400 counts of 8.95 fC (9.0 nA), so
+the count of 668 is carried by double packets.
