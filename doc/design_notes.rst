@@ -249,7 +249,9 @@ Packet charge off on the extracted core
   line now couples at most 0.054 fF onto ``top`` and 0.049 fF onto ``inm``, except
   0.10 fF from ``preb``, which runs along the 3.6 um precharge PMOS's own gate beside its
   drain. The packet bench on the extracted core then read -0.06 fC and 1.15 % at tt,
-  -0.11 fC and 1.70 % at slow_cold, and +0.002 fC and 0.04 % at fast_hot.
+  -0.11 fC and 1.70 % at slow_cold, and +0.002 fC and 0.04 % at fast_hot, on gear. On
+  the trapezoidal rule, which is closer to a reltol 1e-5 run (see Packet bench on the
+  trapezoidal rule), it reads -0.094, -0.130 and -0.034 fC and 1.78, 2.08 and 0.75 %.
 
 Shield that floated
   A bare via1 onto the guard ring found no metal1 there, so the first shield floated
@@ -504,6 +506,12 @@ Packet bench on the trapezoidal rule
        - 2.02
        - 18,281
 
+Full-scale run stopped by its time-out
+  The 15 nA run at fast_hot went through the channel's configuration, whose conv bench
+  stops ngspice after 90 minutes, and a run with a packet in every cycle takes about
+  twice a sign-off conv run, so it stopped unfinished. It now has its own configuration,
+  recorded/fullscale.toml, with a time-out of 300 minutes, as the 1 ms ramp has.
+
 Iteration budgets after three rounds
   Three rounds of work on the run cost are recorded above: shorter walks and windows with
   the trapezoidal rule; tolerances, the Newton limit, KLU and clock edges tried on the
@@ -548,10 +556,11 @@ OTA fault invisible on the extracted core
 Crossings
 ---------
 
-Q+ and Q- apart by 2.65 % at ss, 0 C, 1.62 V, res and cap low (open)
-  The packet bench on the drawn core read an injection of -0.12 fC there, against
-  -0.11 fC at slow_cold, and the smaller Q of the low capacitor corner makes the split
-  larger. This is over the plan's 2 % and stands in signoff/pending.
+Q+ and Q- apart by 3.00 % at ss, 0 C, 1.62 V, res and cap low (open)
+  The packet bench on the drawn core read an injection of -0.12 fC there on gear and
+  -0.135 fC on the trapezoidal rule (2.65 and 3.00 %), against -0.130 fC at slow_cold,
+  and the smaller Q of the low capacitor corner makes the split larger. This is over the
+  plan's 2 % and stands in signoff/pending.
 
 Trim walk missing both thresholds at ff, 70 C, 1.98 V, res and cap high
   The walk's currents were fixed, and with Cint at 1.17 pF they moved the output too

@@ -72,9 +72,9 @@ recorded run is named.
      - erodes margin
      - OTA offset sigma at most 2 mV (lvt pair of 120 um2 each).
      - The recorded run of ten mismatch samples of Q+ and Q- at tt
-       (doc/recorded_runs.rst): one sample splits them by 3.55 %, because the whole top
-       plate samples the offset, so the 2 % budget is missed
-       (``packet_offset_asymmetry``). The model's offset input is not built yet.
+       (doc/recorded_runs.rst): on the trapezoidal rule two samples split them by 2.54
+       and 2.90 %, because the whole top plate samples the offset, so the 2 % budget is
+       missed (``packet_offset_asymmetry``). The model's offset input is not built yet.
    * - DR7
      - At ss, 1.62 V and 0 C with res low the bias currents are 1.3 to 1.8 times those at
        slow_cold, and the tail loses about 50 mV of margin.
@@ -143,10 +143,11 @@ signoff/pending).
        switch edges. The driver holds the plates through both switch edges, the
        precharge PMOS cancels the NMOS's share and the T-switch opens its inner device
        slowly. No switch or phase was added.
-     - packet bench at every corner: -0.06, -0.11 and +0.002 fC, Q+ within 1.7 % of Q-
-       at worst, extracted core; ten mismatch samples at tt (doc/recorded_runs.rst),
-       one of which splits Q+ and Q- by 3.55 % (``packet_offset_asymmetry`` in
-       signoff/pending).
+     - packet bench at every corner on the extracted core, trapezoidal rule: -0.094,
+       -0.130 and -0.034 fC, within the 0.2 fC budget, with Q+ and Q- 2.08 % apart at
+       slow_cold (``packet_asymmetry_slow_cold``); ten mismatch samples at tt
+       (doc/recorded_runs.rst), two of which split Q+ and Q- by more than 2 %
+       (``packet_offset_asymmetry`` in signoff/pending).
    * - DR13
      - conv took about 37 CPU minutes a run and CI 48 minutes on 8 cores, so a 2-core
        machine could not land it within 120 minutes.

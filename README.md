@@ -99,8 +99,8 @@ The whole CI run took 3.10 million Newton iterations (the OTA fault's schematic 
 not counted) and 178.5 CPU minutes, 29 minutes 57 seconds on 8 cores while three
 recorded simulations shared the machine. That is within the 200 CPU minutes that CI may
 take. On a 2-core machine that comes to about 90 minutes, an estimate from the CPU time
-and not a run on such a machine. conv and trim still miss
-their iteration budgets, because every clock edge runs both comparators through a chain
+and not a run on such a machine. conv and trim still miss their iteration budgets,
+because every clock edge runs both comparators through a chain
 of full-swing transitions at the tolerances that the trim residues need (see
 doc/design_notes.rst, Run cost), and both goals stand in `signoff/pending`.
 
