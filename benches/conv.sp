@@ -1,6 +1,7 @@
 Radmote conversion bench
 * The whole channel from a 10 us supply ramp through the trim, 40 settling cycles and
-* a 400-cycle acquisition at iin. A replica core in the same run measures Q+, Q- and Cint.
+* a 400-cycle acquisition at iin. The conv command bench runs the packet deck beside it
+* for Q+, Q- and Cint at the same corner.
 * A longer ramp (tramp, a whole number of microseconds) moves every event after the ramp
 * by tshift; the reset release stays at 2.25 us, so the logic waits for bias_ok.
 .param iin=1n
@@ -15,8 +16,6 @@ Radmote conversion bench
 * Supplies and reference
 Vsup vdd_src 0 pwl(0 0 {tramp} {vdd})
 Rsup vdd_src vdd 2
-Vsupr vddr_src 0 pwl(0 0 {tramp} {vdd})
-Rsupr vddr_src vddr 2
 Vrefs vref_src 0 {vref}
 Rref vref_src vref 100
 
@@ -46,45 +45,11 @@ Vreq trim_req 0 0
 Vacq acq 0 pwl(0 0 {100.75u+tshift} 0 {100.752u+tshift} {vdd} {500.75u+tshift} {vdd}
 + {500.752u+tshift} 0)
 
-* Replica for Q and Cint, on its own supply so that it stays out of the power figure
-Xbiasr vddr 0 ib_r ib_hi_r ib_lo_r ib_th_r nc_ok radmote_bias
-Xcorer vddr 0 vref inm_r out_r out_r rst_r pkt_r pre_r bota_r botb_r ib_r radmote_core
-Xdrvr vddr 0 vref clk pp_r pn_r p2_r pkt_r pre_r bota_r botb_r radmote_pktdrv
-Cw_ib_r ib_r 0 5f
-Cw_ib_hi_r ib_hi_r 0 5f
-Cw_ib_lo_r ib_lo_r 0 5f
-Cw_ib_th_r ib_th_r 0 5f
-
-* Replica window load
-* The preamps of both comparators and the thresholds load out_r and the bias outputs as
-* the window does. The latches and trim logic load neither, and a full idle window here
-* cost a quarter of the run's time.
-Xwinr vddr 0 vref out_r ib_hi_r ib_lo_r ib_th_r radmote_window_load
-
-* Replica electrode, reset and packet requests
-Ielec_r 0 elec_r pwl(0 0 {100u+tshift} 0 {100.05u+tshift} 100p {150u+tshift} 100p {150.05u+tshift} 0)
-Celec_r elec_r 0 2p
-Relec_r elec_r inm_r 50
-Vrst_r rst_rs 0 pwl(0 {vdd} {60.25u+tshift} {vdd} {60.252u+tshift} 0)
-Rrst_r rst_rs rst_r 1k
-* -Q packets at 70, 74 and 78 us, +Q packets at 82, 86 and 90 us
-Vpn_r pn_rs 0 pwl(0 0 {70.003u+tshift} 0 {70.005u+tshift} {vdd} {71.003u+tshift} {vdd}
-+ {71.005u+tshift} 0 {74.003u+tshift} 0 {74.005u+tshift} {vdd} {75.003u+tshift} {vdd}
-+ {75.005u+tshift} 0 {78.003u+tshift} 0 {78.005u+tshift} {vdd} {79.003u+tshift} {vdd}
-+ {79.005u+tshift} 0)
-Rpn_r pn_rs pn_r 1k
-Vpp_r pp_rs 0 pwl(0 0 {82.003u+tshift} 0 {82.005u+tshift} {vdd} {83.003u+tshift} {vdd}
-+ {83.005u+tshift} 0 {86.003u+tshift} 0 {86.005u+tshift} {vdd} {87.003u+tshift} {vdd}
-+ {87.005u+tshift} 0 {90.003u+tshift} 0 {90.005u+tshift} {vdd} {91.003u+tshift} {vdd}
-+ {91.005u+tshift} 0)
-Rpp_r pp_rs pp_r 1k
-Vp2_r p2_r 0 0
-
 * XSPICE parts cut trtol to 1, which doubles the time points for no gain here. The trim
 * runs inside this bench, so it keeps the trim bench's settings, KLU included.
 .options reltol=1e-4 method=trap xtrtol=7 klu
 .control
-save v(out) v(out_r) v(iin_mon) v(vdd) v(c19) v(c18) v(c17) v(c16) v(c15) v(c14) v(c13) v(c12) v(c11) v(c10)
+save v(out) v(iin_mon) v(vdd) v(vref) v(xafe.xwin.th_hi) v(xafe.xwin.th_lo) v(c19) v(c18) v(c17) v(c16) v(c15) v(c14) v(c13) v(c12) v(c11) v(c10)
 + v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(trim_done) v(count_valid) i(vsup)
 let tstop = 502e-6 + tshift
 tran 10n $&tstop 0 200n
@@ -98,24 +63,17 @@ let t_vdd_v_at = 300e-6 + tshift
 meas tran vdd_v find v(vdd) at=$&t_vdd_v_at
 let t_iin_na_at = 300e-6 + tshift
 meas tran iin_na find v(iin_mon) at=$&t_iin_na_at
-let t_r0_at = 69.9e-6 + tshift
-meas tran r0 find v(out_r) at=$&t_r0_at
-let t_r1_at = 73.9e-6 + tshift
-meas tran r1 find v(out_r) at=$&t_r1_at
-let t_r2_at = 77.9e-6 + tshift
-meas tran r2 find v(out_r) at=$&t_r2_at
-let t_r3_at = 81.9e-6 + tshift
-meas tran r3 find v(out_r) at=$&t_r3_at
-let t_r4_at = 85.9e-6 + tshift
-meas tran r4 find v(out_r) at=$&t_r4_at
-let t_r5_at = 89.9e-6 + tshift
-meas tran r5 find v(out_r) at=$&t_r5_at
-let t_r6_at = 93.9e-6 + tshift
-meas tran r6 find v(out_r) at=$&t_r6_at
-let t_ramp0_at = 105e-6 + tshift
-meas tran ramp0 find v(out_r) at=$&t_ramp0_at
-let t_ramp1_at = 145e-6 + tshift
-meas tran ramp1 find v(out_r) at=$&t_ramp1_at
+
+* For the agree bench: the reset level that the trim worked against, the output at
+* the first counted rising edge, and both thresholds
+let t_reset_from = trim_done_s - 2.9e-6
+let t_reset_to = trim_done_s - 0.6e-6
+meas tran reset_v avg v(out) from=$&t_reset_from to=$&t_reset_to
+let t_start_at = 100.499e-6 + tshift
+meas tran start_v find v(out) at=$&t_start_at
+meas tran th_hi_v find v(xafe.xwin.th_hi) at=$&t_iin_na_at
+meas tran th_lo_v find v(xafe.xwin.th_lo) at=$&t_iin_na_at
+meas tran vref_v find v(vref) at=$&t_iin_na_at
 let t_end = 501.9e-6 + tshift
 meas tran bit19 find v(c19) at=$&t_end
 meas tran bit18 find v(c18) at=$&t_end

@@ -13,8 +13,8 @@ PACKET_CYCLES = range(1, 7)
 PREAMP_CYCLES = (1, 3, 5, 6)
 
 
-def main():
-    values = bench_values()
+def figures(values):
+    """Packet figures, by printed name, from the packet deck's measures."""
     levels = need(values, *(f"level{n}" for n in range(7)))
     cint = drift_corrected_capacitance(RAMP_A, RAMP_S, *need(values, "ramp0", "ramp1"),
                                        DRIFT_S, *need(values, "drift0", "drift1"))
@@ -49,20 +49,27 @@ def main():
         preamp = max(preamp, step)
         preamp_in = max(preamp_in, step / abs(gain))
 
-    print(f"q_plus_fc = {q_plus * 1e15:.4f}")
-    print(f"q_minus_fc = {q_minus * 1e15:.4f}")
-    print(f"q2_plus_fc = {q2_plus * 1e15:.4f}")
-    print(f"q2_minus_fc = {q2_minus * 1e15:.4f}")
-    print(f"cint_pf = {cint * 1e12:.4f}")
-    print(f"injection_fc = {charge_injection(q_plus, q_minus) * 1e15:.4f}")
-    print(f"injection_double_fc = {charge_injection(q2_plus, q2_minus) * 1e15:.4f}")
-    print(f"asymmetry_pct = {charge_asymmetry_pct(q_plus, q_minus):.3f}")
-    print(f"asymmetry_double_pct = {charge_asymmetry_pct(q2_plus, q2_minus):.3f}")
-    print(f"settle_mv = {settle * 1e3:.4f}")
-    print(f"switch_open_ns = {opening * 1e9:.3f}")
-    print(f"switch_off_uv = {switch_off * 1e6:.2f}")
-    print(f"preamp_step_uv = {preamp * 1e6:.2f}")
-    print(f"preamp_step_in_uv = {preamp_in * 1e6:.2f}")
+    return {
+        "q_plus_fc": q_plus * 1e15,
+        "q_minus_fc": q_minus * 1e15,
+        "q2_plus_fc": q2_plus * 1e15,
+        "q2_minus_fc": q2_minus * 1e15,
+        "cint_pf": cint * 1e12,
+        "injection_fc": charge_injection(q_plus, q_minus) * 1e15,
+        "injection_double_fc": charge_injection(q2_plus, q2_minus) * 1e15,
+        "asymmetry_pct": charge_asymmetry_pct(q_plus, q_minus),
+        "asymmetry_double_pct": charge_asymmetry_pct(q2_plus, q2_minus),
+        "settle_mv": settle * 1e3,
+        "switch_open_ns": opening * 1e9,
+        "switch_off_uv": switch_off * 1e6,
+        "preamp_step_uv": preamp * 1e6,
+        "preamp_step_in_uv": preamp_in * 1e6,
+    }
+
+
+def main():
+    for name, value in figures(bench_values()).items():
+        print(f"{name} = {value:.4f}")
 
     print_run_cost()
 

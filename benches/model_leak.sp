@@ -1,0 +1,41 @@
+Radmote leakage of the integrating core for the channel model
+* The core alone with its bias, electrode, idle packet driver and the window's input load,
+* released from reset at zero input. Leakage is Cint (from the packet deck) times the
+* output's slope.
+.include benches/window_load.inc
+
+Vsup vdd 0 {vdd}
+Vrefs vref_src 0 {vref}
+Rref vref_src vref 100
+
+Iin 0 elec 0
+Celec elec 0 2p
+Relec elec inm 50
+
+* Reset released at 2 us, clock held low, no packet requests
+Vrst rst_src 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
+Rrst rst_src rst 1k
+Vclk clk 0 0
+Vidle idle 0 0
+
+Xbias vdd 0 ib_ota ib_cmp_hi ib_cmp_lo ib_th bias_ok radmote_bias
+Xcore vdd 0 vref inm out out rst pkt pre bot_a bot_b ib_ota radmote_core
+Xdrv vdd 0 vref clk idle idle idle pkt pre bot_a bot_b radmote_pktdrv
+Xload vdd 0 vref out ib_cmp_hi ib_cmp_lo ib_th radmote_window_load
+
+* At reltol 1e-4 the output jumped by 1.4 uV between long steps, more than the whole
+* drift. The circuit is static after the release, so a tight reltol costs little.
+.options reltol=1e-7 vntol=1e-10 abstol=1e-15 method=trap
+.control
+save v(out)
+tran 10n 1.1m 0 5u
+meas tran level0 find v(out) at=100u
+let dout = v(out) - level0
+meas tran drift0 avg dout from=100u to=110u
+meas tran drift1 avg dout from=1.09m to=1.1m
+let drift_v = drift1 - drift0
+echo "drift_v = $&drift_v"
+echo "drift_s = 0.99e-3"
+rusage all
+.endc
+.end
