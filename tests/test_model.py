@@ -1,0 +1,213 @@
+import math
+
+import numpy as np
+import pytest
+from scipy.constants import Boltzmann
+
+from radmote.model import (ChannelParameters, ModelError, acquire, dynamic_range_db, floor, noise,
+                           noise_against_time, predict_count, settled_start, simulate)
+
+FIGURES = {
+    "period_us": 1.0, "cint_pf": 1.045, "q_plus_fc": 10.55, "q_minus_fc": 10.71,
+    "q2_plus_fc": 21.1, "q2_minus_fc": 21.42, "c_top_ff": 38.0, "vth_hi_mv": 15.0,
+    "vth_lo_mv": 15.0, "noise_hi_uv": 200.0, "noise_lo_uv": 200.0, "noise_ota_uv": 200.0,
+    "leakage_fa": 0.2, "temperature_c": 27.0,
+}
+
+
+def channel(**changes):
+    """Round figures: 1 us, 1 pF, 10 fC packets (10 mV steps) and a 15 mV window each side, no noise."""
+    figures = dict(period=1e-6, cint=1e-12, q_plus=10e-15, q_minus=10e-15, q2_plus=20e-15,
+                   q2_minus=20e-15, c_top=38e-15, vth_hi=15e-3, vth_lo=15e-3, temperature=300.0)
+    figures.update(changes)
+    return ChannelParameters(**figures)
+
+
+def typical():
+    return ChannelParameters.from_figures(FIGURES)
+
+
+# Ramp counted by hand
+
+def test_ramp_counts_by_hand_for_both_signs():
+    params = channel(q_plus=12e-15, q2_plus=24e-15)
+    # +1 nA drops v by 1 mV a cycle from +0.5 mV, so v[k] = 0.5 - k mV. The first sample below
+    # -15 mV is v[16] = -15.5, the 10 mV packet leaves v[17] = -6.5, and the same -15.5 comes
+    # back every 10 cycles: packets at 16, 26, ..., 96 in cycles 0 to 99 give 9, v[100] = -9.5 mV.
+    # -1 nA from -0.5 mV trips the high side at v[16] = +15.5, and a 12 mV packet leaves +4.5,
+    # so packets come every 12 cycles at 16, 28, ..., 88: count -7, v[100] = 4.5 + 11 = +15.5 mV.
+    run = simulate(params, [1e-9, -1e-9], 100, [0.5e-3, -0.5e-3], noise=False)
+    assert list(run.count) == [9, -7]
+    assert list(run.packets) == [9, 7]
+    assert run.v_end == pytest.approx([-9.5e-3, 15.5e-3], abs=1e-9)
+
+    assert predict_count(params, 1e-9, 0.5e-3, 100) == 9
+    assert predict_count(params, -1e-9, -0.5e-3, 100) == -7
+
+
+def test_residues_move_the_trips_away_from_vref():
+    # Without residue the first packet lands in cycle 16 (see above), so 17 cycles count one.
+    # A 2 mV residue puts the trip at -17 mV, which v reaches at cycle 18.
+    assert predict_count(channel(), 1e-9, 0.5e-3, 17) == 1
+    assert predict_count(channel(residue_lo=2e-3), 1e-9, 0.5e-3, 17) == 0
+    assert predict_count(channel(residue_hi=2e-3), 1e-9, 0.5e-3, 17) == 1
+    assert predict_count(channel(), -1e-9, -0.5e-3, 17) == -1
+    assert predict_count(channel(residue_hi=2e-3), -1e-9, -0.5e-3, 17) == 0
+
+
+# Double packets
+
+def test_double_packets_by_hand_for_both_signs():
+    removing = channel(q_minus=10e-15, q2_minus=21e-15, q_plus=11e-15, q2_plus=23e-15)
+    # 15 nA drops v by 15 mV a cycle, from -1.5 mV (all in mV):
+    #   k=0 -1.5 none; k=1 -16.5 single +10; k=2 -21.5 double +21; k=3 -15.5 double;
+    #   k=4 -9.5 none; k=5 -24.5 single; k=6 -29.5, k=7 -23.5, k=8 -17.5 doubles; k=9 -11.5 none
+    # Two singles and five doubles count 12 and leave v[10] = -26.5.
+    run = simulate(removing, 15e-9, 10, [-1.5e-3], noise=False)
+    assert run.count[0] == 12
+    assert run.packets[0] == 7
+    assert run.v_end[0] == pytest.approx(-26.5e-3, abs=1e-9)
+    assert run.last[0] == 0
+
+    # The same sequence mirrored, with the adding packets of the same size
+    adding = channel(q_plus=10e-15, q2_plus=21e-15, q_minus=11e-15, q2_minus=23e-15)
+    run = simulate(adding, -15e-9, 10, [1.5e-3], noise=False)
+    assert run.count[0] == -12
+    assert run.v_end[0] == pytest.approx(26.5e-3, abs=1e-9)
+
+
+def test_double_packets_estimate_with_the_single_charge():
+    params = typical()
+    for current in (15e-9, -15e-9):
+        rng = np.random.default_rng(5)
+        start = settled_start(params, current, 20, rng)
+        run = simulate(params, current, 1000, start.v, rng, last=start.last)
+        assert np.all(np.abs(run.count) > 1.5 * run.packets)
+
+        # Q2 is twice Q in these figures, so the count times Q is the input
+        _, error = noise(params, current, 1e-3, 20, 6)
+        assert abs(error) < 0.003 * abs(current)
+
+
+# Leakage is an offset, not noise
+
+def test_leakage_shows_as_offset_not_noise():
+    for leakage in (4.3e-12, -4.3e-12):
+        params = channel(leakage=leakage)
+        for current in (0.0, 20e-12):
+            rms, error = noise(params, current, 10e-3, 200, 11)
+            assert error == pytest.approx(leakage, rel=0.03)
+            assert rms < 0.15 * abs(leakage)
+
+            # Design review, DR15: the rms of estimate less input would count it again
+            estimates = acquire(params, current, 10e-3, 200, 11)
+            assert np.sqrt(np.mean((estimates - current) ** 2)) == pytest.approx(abs(leakage), rel=0.05)
+
+
+def test_zero_input_without_leakage_never_counts():
+    estimates = acquire(typical().without_noise(), 0.0, 1e-3, 50, 1)
+    assert np.all(estimates == 0)
+    assert noise(channel(leakage=0.0), 0.0, 1e-3, 50, 1) == (0.0, 0.0)
+
+
+# Quantization and kT/C
+
+def test_noiseless_floor_is_one_uniform_residue():
+    # Inputs spread over one count give an rms error of Q/(sqrt(6) T) with Q = 10 fC, T = 1 ms
+    expected = 10e-15 / (math.sqrt(6) * 1e-3)
+    assert floor(channel().without_noise(), 1e-3, 4000, 21) == pytest.approx(expected, rel=0.05)
+
+
+@pytest.mark.parametrize("current", [1e-9, 15e-9])
+def test_ktc_charge_of_each_transfer(current):
+    params = channel(c_top=38e-15, temperature=300.0)
+    cycles, records = 10_000, 800
+    rng = np.random.default_rng(31)
+    start = settled_start(params, current, records, rng)
+    run = simulate(params, current, cycles, start.v, rng, last=start.last)
+
+    # The charge the packets did not account for, from the integrator's own balance
+    doubles = run.count - run.packets
+    singles = run.packets - doubles
+    nominal = singles * params.q_minus + doubles * params.q2_minus
+    stray = params.cint * (run.v_end - start.v) + current * cycles * params.period - nominal
+
+    # One kT/C draw a transfer, a double included, of variance 2 k T C_top
+    expected = math.sqrt(np.mean(run.packets) * 2 * Boltzmann * 300.0 * 38e-15)
+    assert np.std(stray) == pytest.approx(expected, rel=0.1)
+    assert abs(np.mean(stray)) < 0.2 * expected
+
+
+# Each sign with its own Q
+
+def test_each_sign_uses_its_own_charge():
+    params = ChannelParameters.from_figures(dict(FIGURES, q_plus_fc=10.0, q_minus_fc=10.5,
+                                                 q2_plus_fc=20.0, q2_minus_fc=21.0))
+    for current in (1e-9, -1e-9):
+        _, error = noise(params, current, 1e-3, 200, 41)
+        assert abs(error) < 0.005 * abs(current)
+
+
+def test_noise_falls_with_acquisition_time():
+    rms, error = noise_against_time(typical(), 1e-9, [1e-3, 10e-3], 100, 51)
+    assert rms.shape == error.shape == (2,)
+    assert rms[1] < rms[0] / 3
+    assert np.all(np.abs(error) < 0.01 * 1e-9)
+
+
+def test_dynamic_range():
+    assert dynamic_range_db(10e-9, 10e-15) == pytest.approx(120.0)
+    assert dynamic_range_db(10e-9, 41e-15) == pytest.approx(107.74, abs=0.01)
+    with pytest.raises(ModelError):
+        dynamic_range_db(10e-9, 0.0)
+
+
+# Parameters
+
+def test_figures_in_bench_units():
+    params = typical()
+    assert params.cint == pytest.approx(1.045e-12)
+    assert params.q_minus == pytest.approx(10.71e-15)
+    assert params.noise_ota == pytest.approx(200e-6)
+    assert params.leakage == pytest.approx(0.2e-15)
+    assert params.temperature == pytest.approx(300.15)
+    assert params.residue_hi == 0.0
+
+    quiet = params.without_noise()
+    assert (quiet.noise_hi, quiet.noise_lo, quiet.noise_ota, quiet.noiseless) == (0.0, 0.0, 0.0, True)
+    assert quiet.leakage == params.leakage
+
+
+@pytest.mark.parametrize("changes", [
+    dict(cint=float("nan")), dict(cint=-1e-12), dict(cint="1p"), dict(q_plus=True),
+    dict(vth_hi=0.0), dict(noise_ota=-1e-6), dict(leakage=float("inf")), dict(q2_minus=5e-15),
+    dict(vth_hi=4e-3, vth_lo=4e-3), dict(vth_hi=6e-3, vth_lo=6e-3, residue_hi=-3e-3),
+])
+def test_garbled_parameters_fail(changes):
+    with pytest.raises(ModelError):
+        channel(**changes)
+
+
+def test_garbled_figures_fail():
+    for key in ("cint_pf", "q2_minus_fc", "temperature_c"):
+        figures = dict(FIGURES)
+        del figures[key]
+        with pytest.raises(ModelError, match=key):
+            ChannelParameters.from_figures(figures)
+    for value in ("1.045", None, float("nan")):
+        with pytest.raises(ModelError, match="cint_pf"):
+            ChannelParameters.from_figures(dict(FIGURES, cint_pf=value))
+
+
+def test_bad_run_arguments_fail():
+    params = typical()
+    with pytest.raises(ModelError):
+        simulate(params, 1e-9, 10, [0.0, 0.0])
+    with pytest.raises(ModelError):
+        simulate(params, [1e-9, 2e-9, 3e-9], 10, [0.0, 0.0], np.random.default_rng(1))
+    with pytest.raises(ModelError):
+        simulate(params, 1e-9, -1, [0.0], np.random.default_rng(1))
+    with pytest.raises(ModelError):
+        acquire(params, 1e-9, 0.1e-6, 10, 1)
+    with pytest.raises(ModelError):
+        noise(params, 1e-9, 1e-3, 1, 1)

@@ -118,7 +118,7 @@ The project needs these tools on the PATH:
 | Python 3 | bench measurements and their tests |
 | SKY130 PDK at `$PDK_ROOT` | device models and generators |
 
-The Python packages (numpy, pytest) are listed in `requirements.txt`. The Makefile puts
+The Python packages (numpy, scipy, pytest) are listed in `requirements.txt`. The Makefile puts
 them into `build/venv` the first time a target needs them.
 
 ## Running
@@ -149,7 +149,7 @@ doc/recorded_runs.rst: `make crossings`, `make mismatch`, `make leakcheck`,
 | `layout/` | the Magic Tcl script that draws `radmote_core`, and its plot script |
 | `rtl/` | `radmote_ctrl` in SystemVerilog and its co-simulation wrapper |
 | `benches/` | ngspice decks, the logic's bridges, and the post scripts that turn measures into figures |
-| `radmote/` | measurement code used by the post scripts |
+| `radmote/` | measurement code used by the post scripts, and the channel's cycle-by-cycle model |
 | `tests/` | tests of the measurement code, and planted faults under `tests/faults/` |
 | `signoff/` | the channel's configuration (kind models), the drawn core's (kind analog), the locked limits and the pending list |
 | `recorded/` | the configurations of the crossing, ramp and full-scale runs, outside CI |
