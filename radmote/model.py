@@ -198,34 +198,35 @@ def simulate(params, current, cycles, v_start, rng=None, noise=True, last=None):
         drift = np.broadcast_to(ramp, shape)
         if sigma_shot:
             drift = drift + sigma_shot * rng.standard_normal(shape)
+
+        # Thresholds as the comparators see them, moved by the OTA's noise and their own
+        upper = np.full(shape, params.upper)
+        lower = np.full(shape, params.lower)
         if comparator_noise:
             ota = sigma_ota * rng.standard_normal(shape)
-            seen_hi = ota + sigma_hi * rng.standard_normal(shape)
-            seen_lo = ota + sigma_lo * rng.standard_normal(shape)
+            upper -= ota + sigma_hi * rng.standard_normal(shape)
+            lower -= ota + sigma_lo * rng.standard_normal(shape)
+
         if sigma_ktc:
             ktc = sigma_ktc * rng.standard_normal(shape)
 
         for k in range(size):
             # Comparators latch v[k] on the rising edge
-            if comparator_noise:
-                hi = v + seen_hi[k] > params.upper
-                lo = v + seen_lo[k] < params.lower
-            else:
-                hi = v > params.upper
-                lo = v < params.lower
+            hi = v > upper[k]
+            lo = v < lower[k]
 
             # Logic registers the request on the falling edge
             want = lo.view(np.int8) - hi.view(np.int8)
             step = want + want * (want == last)
             count += step
-            moved = lo != hi
-            packets += moved
+            transfer = lo != hi
+            packets += transfer
             last = want
 
             # Packet lands before the next rising edge
             v += jump[step + 2]
             if sigma_ktc:
-                v += ktc[k] * moved
+                np.add(v, ktc[k], out=v, where=transfer)
             v += drift[k]
 
     return Run(count=count, v_end=v, last=last, packets=packets)
@@ -235,18 +236,20 @@ def settled_start(params, current, records, rng):
     """The loop's own settled state at its input, per record, for a counted window to start from."""
     records = _count("records", records, 1)
     current = _per_record("current", current, records)
+    if rng is None:
+        raise ModelError("a settled start needs a random generator")
     total = current + params.leakage
-    ramp = total * params.period / params.cint
+    drop = total * params.period / params.cint
     band = rng.uniform(0.0, 1.0, records)
 
     # A positive input ramps the output down to the low threshold, a negative one up to the high one
     v = np.where(total > 0,
-                 params.lower - ramp + band * params.q_minus / params.cint,
-                 params.upper - ramp - band * params.q_plus / params.cint)
+                 params.lower - drop + band * params.q_minus / params.cint,
+                 params.upper - drop - band * params.q_plus / params.cint)
     idle = total == 0
     v[idle] = params.lower + band[idle] * (params.upper - params.lower)
 
-    # The start is drawn over the one-packet band below the threshold the loop works at. A
+    # The start is drawn over the one-packet band beyond the threshold the loop works at. A
     # noiseless loop of single packets rotates that band by its ramp step each cycle, so a
     # uniform draw is already settled however small the input. The run-in only lets the noise
     # and the double-packet memory settle, which takes a few packets from about 1 nA upwards.

@@ -2,10 +2,13 @@ import math
 
 import numpy as np
 import pytest
-from scipy.constants import Boltzmann
+from scipy.constants import Boltzmann, elementary_charge
 
 from radmote.model import (ChannelParameters, ModelError, acquire, dynamic_range_db, floor, noise,
                            noise_against_time, predict_count, settled_start, simulate)
+
+# pytest.approx adds an absolute tolerance of 1e-12 that would pass any charge or small current
+# in SI units, so their tolerances are given with abs=0.
 
 FIGURES = {
     "period_us": 1.0, "cint_pf": 1.045, "q_plus_fc": 10.55, "q_minus_fc": 10.71,
@@ -16,7 +19,7 @@ FIGURES = {
 
 
 def channel(**changes):
-    """Round figures: 1 us, 1 pF, 10 fC packets (10 mV steps) and a 15 mV window each side, no noise."""
+    """Round figures: 1 us, 1 pF, 10 fC packets (10 mV steps), 15 mV each side, kT/C the only noise."""
     figures = dict(period=1e-6, cint=1e-12, q_plus=10e-15, q_minus=10e-15, q2_plus=20e-15,
                    q2_minus=20e-15, c_top=38e-15, vth_hi=15e-3, vth_lo=15e-3, temperature=300.0)
     figures.update(changes)
@@ -96,12 +99,12 @@ def test_leakage_shows_as_offset_not_noise():
         params = channel(leakage=leakage)
         for current in (0.0, 20e-12):
             rms, error = noise(params, current, 10e-3, 200, 11)
-            assert error == pytest.approx(leakage, rel=0.03)
+            assert error == pytest.approx(leakage, rel=0.03, abs=0)
             assert rms < 0.15 * abs(leakage)
 
-            # Design review, DR15: the rms of estimate less input would count it again
+            # Taken as the rms of estimate less input, the leakage would count as noise (Design review, DR15)
             estimates = acquire(params, current, 10e-3, 200, 11)
-            assert np.sqrt(np.mean((estimates - current) ** 2)) == pytest.approx(abs(leakage), rel=0.05)
+            assert np.sqrt(np.mean((estimates - current) ** 2)) == pytest.approx(abs(leakage), rel=0.05, abs=0)
 
 
 def test_zero_input_without_leakage_never_counts():
@@ -110,32 +113,62 @@ def test_zero_input_without_leakage_never_counts():
     assert noise(channel(leakage=0.0), 0.0, 1e-3, 50, 1) == (0.0, 0.0)
 
 
+# Comparators
+
+def test_comparator_noise_trips_by_its_rms():
+    # v held 1 mV inside a trip: 1 mV rms of that comparator trips it in Phi(-1) = 15.9 % of the
+    # records, with the OTA's 1 mV on top in Phi(-1/sqrt(2)) = 24.0 %, and the other one never
+    for side, other, held, sign in (("lo", "hi", -14e-3, 1), ("hi", "lo", 14e-3, -1)):
+        cases = [({f"noise_{side}": 1e-3}, 0.159), ({"noise_ota": 1e-3}, 0.159),
+                 ({f"noise_{side}": 1e-3, "noise_ota": 1e-3}, 0.240), ({f"noise_{other}": 1e-3}, 0.0)]
+        for changes, expected in cases:
+            run = simulate(channel(**changes), 0.0, 1, np.full(4000, held), np.random.default_rng(61))
+            assert np.mean(run.count) == pytest.approx(sign * expected, abs=0.02)
+
+
+def test_both_comparators_asserted_order_no_packet():
+    # With 1 V rms each comparator asserts in half the cycles on its own, and the quarter of
+    # the cycles with both asserted is an overrange without packet or count
+    run = simulate(channel(noise_hi=1.0, noise_lo=1.0), 0.0, 1, np.zeros(4000), np.random.default_rng(63))
+    assert np.mean(run.packets) == pytest.approx(0.5, abs=0.03)
+    assert np.mean(run.count == 1) == pytest.approx(0.25, abs=0.03)
+    assert np.mean(run.count == -1) == pytest.approx(0.25, abs=0.03)
+
+
 # Quantization and kT/C
 
 def test_noiseless_floor_is_one_uniform_residue():
     # Inputs spread over one count give an rms error of Q/(sqrt(6) T) with Q = 10 fC, T = 1 ms
     expected = 10e-15 / (math.sqrt(6) * 1e-3)
-    assert floor(channel().without_noise(), 1e-3, 4000, 21) == pytest.approx(expected, rel=0.05)
+    assert floor(channel().without_noise(), 1e-3, 4000, 21) == pytest.approx(expected, rel=0.05, abs=0)
+
+
+def stray_charge(params, current, cycles, records, seed):
+    """Charge that the packets and the inputs do not account for, from the integrator's balance."""
+    rng = np.random.default_rng(seed)
+    start = settled_start(params, current, records, rng)
+    run = simulate(params, current, cycles, start.v, rng, last=start.last)
+    doubles = run.count - run.packets
+    singles = run.packets - doubles
+    nominal = singles * params.q_minus + doubles * params.q2_minus
+    inputs = (current + params.leakage) * cycles * params.period
+    return params.cint * (run.v_end - start.v) + inputs - nominal, run
 
 
 @pytest.mark.parametrize("current", [1e-9, 15e-9])
 def test_ktc_charge_of_each_transfer(current):
-    params = channel(c_top=38e-15, temperature=300.0)
-    cycles, records = 10_000, 800
-    rng = np.random.default_rng(31)
-    start = settled_start(params, current, records, rng)
-    run = simulate(params, current, cycles, start.v, rng, last=start.last)
-
-    # The charge the packets did not account for, from the integrator's own balance
-    doubles = run.count - run.packets
-    singles = run.packets - doubles
-    nominal = singles * params.q_minus + doubles * params.q2_minus
-    stray = params.cint * (run.v_end - start.v) + current * cycles * params.period - nominal
-
     # One kT/C draw a transfer, a double included, of variance 2 k T C_top
+    stray, run = stray_charge(channel(c_top=38e-15, temperature=300.0), current, 10_000, 800, 31)
     expected = math.sqrt(np.mean(run.packets) * 2 * Boltzmann * 300.0 * 38e-15)
-    assert np.std(stray) == pytest.approx(expected, rel=0.1)
+    assert np.std(stray) == pytest.approx(expected, rel=0.1, abs=0)
     assert abs(np.mean(stray)) < 0.2 * expected
+
+
+def test_shot_noise_of_the_leakage():
+    # 4.3 pA over 10 ms, with a top plate too small for kT/C to count
+    stray, _ = stray_charge(channel(leakage=4.3e-12, c_top=1e-18), 0.0, 10_000, 800, 33)
+    expected = math.sqrt(elementary_charge * 4.3e-12 * 10e-3)
+    assert np.std(stray) == pytest.approx(expected, rel=0.1, abs=0)
 
 
 # Each sign with its own Q
@@ -166,10 +199,13 @@ def test_dynamic_range():
 
 def test_figures_in_bench_units():
     params = typical()
-    assert params.cint == pytest.approx(1.045e-12)
-    assert params.q_minus == pytest.approx(10.71e-15)
-    assert params.noise_ota == pytest.approx(200e-6)
-    assert params.leakage == pytest.approx(0.2e-15)
+    assert params.cint == pytest.approx(1.045e-12, rel=1e-9, abs=0)
+    assert params.q_minus == pytest.approx(10.71e-15, rel=1e-9, abs=0)
+    assert params.q2_plus == pytest.approx(21.1e-15, rel=1e-9, abs=0)
+    assert params.c_top == pytest.approx(38e-15, rel=1e-9, abs=0)
+    assert params.vth_lo == pytest.approx(15e-3, rel=1e-9, abs=0)
+    assert params.noise_ota == pytest.approx(200e-6, rel=1e-9, abs=0)
+    assert params.leakage == pytest.approx(0.2e-15, rel=1e-9, abs=0)
     assert params.temperature == pytest.approx(300.15)
     assert params.residue_hi == 0.0
 
@@ -178,13 +214,15 @@ def test_figures_in_bench_units():
     assert quiet.leakage == params.leakage
 
 
-@pytest.mark.parametrize("changes", [
-    dict(cint=float("nan")), dict(cint=-1e-12), dict(cint="1p"), dict(q_plus=True),
-    dict(vth_hi=0.0), dict(noise_ota=-1e-6), dict(leakage=float("inf")), dict(q2_minus=5e-15),
-    dict(vth_hi=4e-3, vth_lo=4e-3), dict(vth_hi=6e-3, vth_lo=6e-3, residue_hi=-3e-3),
+@pytest.mark.parametrize("field, changes", [
+    ("cint", dict(cint=float("nan"))), ("cint", dict(cint=-1e-12)), ("cint", dict(cint="1p")),
+    ("q_plus", dict(q_plus=True)), ("vth_hi", dict(vth_hi=0.0)), ("noise_ota", dict(noise_ota=-1e-6)),
+    ("leakage", dict(leakage=float("inf"))), ("q2_minus", dict(q2_minus=5e-15)),
+    ("vth_hi, vth_lo", dict(vth_hi=4e-3, vth_lo=4e-3)),
+    ("vth_hi, vth_lo", dict(vth_hi=6e-3, vth_lo=6e-3, residue_hi=-3e-3)),
 ])
-def test_garbled_parameters_fail(changes):
-    with pytest.raises(ModelError):
+def test_garbled_parameters_fail(field, changes):
+    with pytest.raises(ModelError, match=f"^{field}"):
         channel(**changes)
 
 
