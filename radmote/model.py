@@ -85,10 +85,11 @@ class ChannelParameters:
             if getattr(self, double) <= getattr(self, single):
                 raise ModelError(f"{double} must exceed {single}")
 
-        step = max(self.q_plus, self.q_minus) / self.cint
-        if self.upper - self.lower <= step:
-            raise ModelError(f"vth_hi, vth_lo: window of {1e3 * (self.upper - self.lower):.3g} mV "
-                             f"is no wider than a packet step of {1e3 * step:.3g} mV")
+        # A window narrower than one packet step is a poor design, not an impossible one:
+        # the loop then answers a packet with one of the other sign, and the model runs it.
+        if self.upper <= self.lower:
+            raise ModelError(f"vth_hi, vth_lo: the trips cross, with a window of "
+                             f"{1e3 * (self.upper - self.lower):.3g} mV")
 
     @classmethod
     def from_figures(cls, figures):

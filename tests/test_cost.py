@@ -59,10 +59,10 @@ def test_walk_trip_rejects_garbled_input():
 
 
 def test_step_capacitance_known_answer_and_background():
-    assert step_capacitance(100e-12, 20e-6, -2e-3, 0.0, 40e-6) == pytest.approx(1e-12)
+    assert step_capacitance(100e-12, 20e-6, -2e-3, 0.0, 40e-6) == pytest.approx(1e-12, rel=1e-6, abs=0)
     # 1 pA of background takes 40 uV over the 40 us drift window and 20 uV over the step
-    assert step_capacitance(100e-12, 20e-6, -2.02e-3, -40e-6, 40e-6) == pytest.approx(1e-12)
-    assert step_capacitance(100e-12, 20e-6, -1e-3, 0.0, 40e-6) == pytest.approx(2e-12)
+    assert step_capacitance(100e-12, 20e-6, -2.02e-3, -40e-6, 40e-6) == pytest.approx(1e-12, rel=1e-6, abs=0)
+    assert step_capacitance(100e-12, 20e-6, -1e-3, 0.0, 40e-6) == pytest.approx(2e-12, rel=1e-6, abs=0)
 
 
 def test_step_capacitance_rejects_a_ramp_of_the_wrong_sign():
@@ -74,8 +74,8 @@ def test_step_capacitance_rejects_a_ramp_of_the_wrong_sign():
 
 def test_drift_current_sign_and_size():
     # a current into the node drives the output down
-    assert drift_current(-40e-9, 40e-6, 1e-12) == pytest.approx(1e-15)
-    assert drift_current(80e-9, 40e-6, 1e-12) == pytest.approx(-2e-15)
+    assert drift_current(-40e-9, 40e-6, 1e-12) == pytest.approx(1e-15, rel=1e-6, abs=0)
+    assert drift_current(80e-9, 40e-6, 1e-12) == pytest.approx(-2e-15, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         drift_current(-40e-9, 40e-6, 0.0)
 

@@ -26,7 +26,7 @@ def test_decode_count_rejects_a_level_between_rails():
 
 
 def test_ramp_capacitance_known_answer_and_sign():
-    assert ramp_capacitance(100e-12, 40e-6, 0.602, 0.598) == pytest.approx(1e-12)
+    assert ramp_capacitance(100e-12, 40e-6, 0.602, 0.598) == pytest.approx(1e-12, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         ramp_capacitance(100e-12, 40e-6, 0.598, 0.602)
     with pytest.raises(MeasureError):
@@ -37,12 +37,12 @@ def test_packet_charges_unequal_in_both_orders():
     cint = 1e-12
     levels = [0.600, 0.611, 0.622, 0.633, 0.624, 0.615, 0.606]
     q_plus, q_minus = packet_charges(levels, cint)
-    assert q_minus == pytest.approx(11e-15)
-    assert q_plus == pytest.approx(9e-15)
+    assert q_minus == pytest.approx(11e-15, rel=1e-6, abs=0)
+    assert q_plus == pytest.approx(9e-15, rel=1e-6, abs=0)
     levels = [0.600, 0.609, 0.618, 0.627, 0.616, 0.605, 0.594]
     q_plus, q_minus = packet_charges(levels, cint)
-    assert q_minus == pytest.approx(9e-15)
-    assert q_plus == pytest.approx(11e-15)
+    assert q_minus == pytest.approx(9e-15, rel=1e-6, abs=0)
+    assert q_plus == pytest.approx(11e-15, rel=1e-6, abs=0)
 
 
 def test_packet_charges_rejects_swapped_signs_and_short_input():
@@ -92,9 +92,9 @@ def test_trim_residues_known_answer_both_orders():
 
 def test_leakage_sign_and_size():
     from radmote.measure import leakage
-    assert leakage(0.6, 0.5995, 100e-6, 1e-12) == pytest.approx(5e-12)
-    assert leakage(0.6, 0.6005, 100e-6, 1e-12) == pytest.approx(-5e-12)
-    assert leakage(0.6, 0.599, 100e-6, 1e-12) == pytest.approx(10e-12)
+    assert leakage(0.6, 0.5995, 100e-6, 1e-12) == pytest.approx(5e-12, rel=1e-6, abs=0)
+    assert leakage(0.6, 0.6005, 100e-6, 1e-12) == pytest.approx(-5e-12, rel=1e-6, abs=0)
+    assert leakage(0.6, 0.599, 100e-6, 1e-12) == pytest.approx(10e-12, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         leakage(0.6, 0.599, 100e-6, 0.0)
 

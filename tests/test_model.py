@@ -218,12 +218,21 @@ def test_figures_in_bench_units():
     ("cint", dict(cint=float("nan"))), ("cint", dict(cint=-1e-12)), ("cint", dict(cint="1p")),
     ("q_plus", dict(q_plus=True)), ("vth_hi", dict(vth_hi=0.0)), ("noise_ota", dict(noise_ota=-1e-6)),
     ("leakage", dict(leakage=float("inf"))), ("q2_minus", dict(q2_minus=5e-15)),
-    ("vth_hi, vth_lo", dict(vth_hi=4e-3, vth_lo=4e-3)),
-    ("vth_hi, vth_lo", dict(vth_hi=6e-3, vth_lo=6e-3, residue_hi=-3e-3)),
+    ("vth_hi, vth_lo", dict(vth_hi=6e-3, vth_lo=6e-3, residue_hi=-13e-3)),
+    ("vth_hi, vth_lo", dict(vth_hi=6e-3, vth_lo=6e-3, residue_lo=-12e-3)),
 ])
 def test_garbled_parameters_fail(field, changes):
     with pytest.raises(ModelError, match=f"^{field}"):
         channel(**changes)
+
+
+def test_window_narrower_than_a_packet_answers_each_packet_with_the_other_sign():
+    # 4 mV each side against 10 mV steps, no input: from 5 mV below the low trip the
+    # removing packet lands 1 mV above the high trip, and the adding one 1 mV below
+    # the low trip again, so the count goes +1, -1, +1, ...
+    narrow = channel(vth_hi=4e-3, vth_lo=4e-3)
+    for cycles, expected in ((1, 1), (2, 0), (3, 1), (10, 0)):
+        assert predict_count(narrow, 0.0, -5e-3, cycles) == expected
 
 
 def test_garbled_figures_fail():

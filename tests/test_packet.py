@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_charge_injection_known_answer_and_sign():
-    assert charge_injection(9.69e-15, 10.36e-15) == pytest.approx(-0.335e-15)
-    assert charge_injection(10.36e-15, 9.69e-15) == pytest.approx(0.335e-15)
+    assert charge_injection(9.69e-15, 10.36e-15) == pytest.approx(-0.335e-15, rel=1e-6, abs=0)
+    assert charge_injection(10.36e-15, 9.69e-15) == pytest.approx(0.335e-15, rel=1e-6, abs=0)
     assert charge_injection(10e-15, 10e-15) == 0
 
 
@@ -33,11 +33,11 @@ def test_charge_asymmetry_is_unsigned_percent_of_mean():
 
 def test_drift_corrected_capacitance():
     # no drift: 100 pA for 10 us over 1 mV
-    assert drift_corrected_capacitance(100e-12, 10e-6, 0.601, 0.600, 2e-6, 0.6, 0.6) == pytest.approx(1e-12)
+    assert drift_corrected_capacitance(100e-12, 10e-6, 0.601, 0.600, 2e-6, 0.6, 0.6) == pytest.approx(1e-12, rel=1e-6, abs=0)
     # a leak pulling the output down 0.2 mV in 2 us doubles the drop over 10 us
-    assert drift_corrected_capacitance(100e-12, 10e-6, 0.601, 0.599, 2e-6, 0.6, 0.5998) == pytest.approx(1e-12)
+    assert drift_corrected_capacitance(100e-12, 10e-6, 0.601, 0.599, 2e-6, 0.6, 0.5998) == pytest.approx(1e-12, rel=1e-6, abs=0)
     # a leak the other way shrinks the drop
-    assert drift_corrected_capacitance(100e-12, 10e-6, 0.601, 0.6005, 2e-6, 0.6, 0.6001) == pytest.approx(1e-12)
+    assert drift_corrected_capacitance(100e-12, 10e-6, 0.601, 0.6005, 2e-6, 0.6, 0.6001) == pytest.approx(1e-12, rel=1e-6, abs=0)
 
 
 def test_drift_corrected_capacitance_rejects_bad_input():
