@@ -5,16 +5,15 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from radmote.measure import (bench_folder, bench_values, need, phase_margin, print_run_cost,
-                             read_columns, run_post, tail_margin, tian_loop_gain)
+                             read_loop_gain, run_post, tail_margin)
 
 def main():
     folder = bench_folder()
     vdd, tail, vdsat = need(bench_values(), "vdd_v", "tail_v", "tail_vdsat_v")
     print(f"tail_margin_mv = {tail_margin(vdd, tail, vdsat) * 1e3:.1f}")
     for mode in ("integration", "reset"):
-        data = read_columns(folder / f"loop_mode{int(mode == 'reset')}.txt", 5)
-        gain = tian_loop_gain(data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4])
-        margin, crossover = phase_margin(data[:, 0], gain)
+        frequency, gain = read_loop_gain(folder / f"loop_mode{int(mode == 'reset')}.txt")
+        margin, crossover = phase_margin(frequency, gain)
         print(f"crossover_{mode}_mhz = {crossover / 1e6:.3f}")
         print(f"pm_deg = {margin:.2f}")
 

@@ -142,6 +142,12 @@ def tian_loop_gain(tv, ti):
     return (tv * ti - 1) / (tv + ti + 2)
 
 
+def read_loop_gain(path):
+    """Frequency and complex loop gain from the loop deck's wrdata file of its Tian probe."""
+    data = read_columns(path, 5)
+    return data[:, 0], tian_loop_gain(data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4])
+
+
 def phase_margin(frequency, gain):
     """Phase margin and crossover of a complex loop gain at its first unity crossing.
 
