@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 RTL := rtl/radmote_ctrl.sv rtl/radmote_ctrl_cosim.sv
 
-.PHONY: all build layout venv test conv bench signoff crossings conv-schematic mismatch fullscale ramp clean
+.PHONY: all build layout venv test conv bench signoff plots crossings conv-schematic mismatch fullscale ramp clean
 
 all: build
 
@@ -46,6 +46,14 @@ bench: build venv
 
 signoff: build venv
 	$(SIGNOFF) run $(CONFIG)
+
+# Datasheet plots from a results folder, e.g. make plots RESULTS=build/h3 PLOT_DIR=build/plots PLOTS=startup,loop,trim
+RESULTS ?= build/signoff/radmote
+PLOT_DIR ?= doc
+PLOTS ?= startup,loop,trim,transfer,noise
+
+plots: venv
+	$(PYTHON) doc/plots.py $(RESULTS) --out $(PLOT_DIR) --only $(PLOTS)
 
 # Recorded runs, outside CI; results go into doc/recorded_runs.rst
 CROSSINGS := recorded/crossings.toml

@@ -118,7 +118,7 @@ The project needs these tools on the PATH:
 | Python 3 | bench measurements and their tests |
 | SKY130 PDK at `$PDK_ROOT` | device models and generators |
 
-The Python packages (numpy, pytest) are listed in `requirements.txt`. The Makefile puts
+The Python packages (numpy, pytest, matplotlib) are listed in `requirements.txt`. The Makefile puts
 them into `build/venv` the first time a target needs them.
 
 ## Running
@@ -137,6 +137,12 @@ draws the core into build/layout, and `make signoff` runs the channel's sign-off
 `.ci/run` is what CI runs: the tests, the build, `signoff run` on each configuration in
 signoff/, and the open items.
 
+`make plots` draws the datasheet plots into doc/ from the runs of the last
+`make signoff` (build/signoff/radmote). `RESULTS=` names another results folder, which
+may also hold several `signoff sim --out` folders, and `PLOTS=startup,loop,trim` draws
+some of them. The transfer and noise plots need the channel model and fail until it is
+built.
+
 The runs that CI does not hold are make targets whose results are kept in
 doc/recorded_runs.rst: `make crossings`, `make mismatch`, `make leakcheck`,
 `make conv-schematic`, `make ramp` and `make fullscale`.
@@ -153,4 +159,4 @@ doc/recorded_runs.rst: `make crossings`, `make mismatch`, `make leakcheck`,
 | `tests/` | tests of the measurement code, and planted faults under `tests/faults/` |
 | `signoff/` | the channel's configuration (kind models), the drawn core's (kind analog), the locked limits and the pending list |
 | `recorded/` | the configurations of the crossing, ramp and full-scale runs, outside CI |
-| `doc/` | design review table, design notes, recorded runs and the layout plot |
+| `doc/` | design review table, design notes, recorded runs, the layout plot and the datasheet plot script |
