@@ -56,15 +56,19 @@ def main():
     noise_values, noise_iterations = spice.run("noise", (BENCHES / "model_noise.sp").read_text(), environment)
     params = parameters(environment, charges, leak_values, noise_values)
 
-    noise, mean_error = model.noise(params, SIGNAL_A, ACQUISITION_S, RECORDS, NOISE_SEED)
+    # The worst of ten inputs a tenth of a count apart from 1 nA, because the quantization
+    # noise at one input depends on the fraction of a count that it carries
+    noise, mean_error, level = model.worst_noise(params, SIGNAL_A, ACQUISITION_S, RECORDS, NOISE_SEED)
     floor = model.floor(params, ACQUISITION_S, RECORDS, FLOOR_SEED)
 
     print(f"noise_fa = {noise * 1e15:.2f}")
+    print(f"noise_input_na = {level * 1e9:.6f}")
     print(f"mean_error_fa = {mean_error * 1e15:.2f}")
     print(f"floor_fa = {floor * 1e15:.2f}")
     print(f"dr_db = {model.dynamic_range_db(FULL_SCALE_A, floor):.2f}")
 
     # Parameters; the noise figures are estimates from .noise
+    print(f"period_us = {params.period * 1e6:.4f}")
     print(f"cint_pf = {params.cint * 1e12:.4f}")
     print(f"q_plus_fc = {params.q_plus * 1e15:.4f}")
     print(f"q_minus_fc = {params.q_minus * 1e15:.4f}")
@@ -77,7 +81,7 @@ def main():
     print(f"noise_hi_uv_est = {params.noise_hi * 1e6:.1f}")
     print(f"noise_lo_uv_est = {params.noise_lo * 1e6:.1f}")
     print(f"noise_ota_uv_est = {params.noise_ota * 1e6:.1f}")
-    print(f"temperature_k = {params.temperature:.2f}")
+    print(f"temperature_c = {params.temperature - 273.15:.2f}")
 
     print(f"packet_iterations = {packet_iterations}")
     print(f"leak_iterations = {leak_iterations}")

@@ -96,6 +96,9 @@ class ChannelParameters:
         """Parameters from printed figures in the benches' units (temperature_c in Celsius)."""
         values = {}
         for key, (name, scale) in FIGURES.items():
+            # The model bench marks its .noise figures as estimates
+            if key not in figures and f"{key}_est" in figures:
+                key = f"{key}_est"
             if key in figures:
                 values[name] = _real(key, figures[key]) * scale
             elif key not in OPTIONAL_FIGURES:
@@ -292,6 +295,25 @@ def noise(params, current, acquisition, records, seed):
     current = _real("current", current)
     estimates = acquire(params, current, acquisition, _count("records", records, 2), seed)
     return float(np.std(estimates, ddof=1)), float(np.mean(estimates) - current)
+
+
+def worst_noise(params, current, acquisition, records, seed, phases=10):
+    """Largest noise (A) over inputs stepped by a tenth of a count above current, its mean error and input.
+
+    At one fixed input the quantization term is Q sqrt(f (1 - f)) / T, where f is the fraction
+    of a count that the input carries over the acquisition, so a single input can land on the
+    quietest f by chance. Every input here lies within one count of current.
+    """
+    current = _real("current", current)
+    _, seconds = _cycles(params, acquisition)
+    charge = params.q_minus if current >= 0 else params.q_plus
+    seeds = np.random.SeedSequence(seed).spawn(_count("phases", phases, 1))
+    results = []
+    for phase, child in enumerate(seeds):
+        level = current + phase * charge / (phases * seconds)
+        rms, mean_error = noise(params, level, acquisition, records, child)
+        results.append((rms, mean_error, level))
+    return max(results)
 
 
 def floor(params, acquisition, records, seed):

@@ -5,7 +5,7 @@ import pytest
 from scipy.constants import Boltzmann, elementary_charge
 
 from radmote.model import (ChannelParameters, ModelError, acquire, dynamic_range_db, floor, noise,
-                           noise_against_time, predict_count, settled_start, simulate)
+                           noise_against_time, predict_count, settled_start, simulate, worst_noise)
 
 # pytest.approx adds an absolute tolerance of 1e-12 that would pass any charge or small current
 # in SI units, so their tolerances are given with abs=0.
@@ -188,6 +188,30 @@ def test_noise_falls_with_acquisition_time():
     assert np.all(np.abs(error) < 0.01 * 1e-9)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("fraction", [0.0, 0.25, 0.5])
+def test_quantization_noise_at_one_input_follows_its_fraction(fraction, sign):
+    # Without noise the start residue is uniform and the end follows from it, so the
+    # estimate spreads by Q sqrt(f (1 - f)) / T for an input of (n + f) Q / T.
+    quiet = channel(c_top=1e-30)
+    acquisition = 1e-3
+    current = sign * (37 + fraction) * 10e-15 / acquisition
+    rms, mean_error = noise(quiet, current, acquisition, 2000, 5)
+    expected = 10e-15 * math.sqrt(fraction * (1 - fraction)) / acquisition
+    assert rms == pytest.approx(expected, rel=0.05, abs=1e-17)
+    assert abs(mean_error) < 0.05 * 10e-15 / acquisition
+
+
+def test_worst_noise_finds_the_half_count():
+    quiet = channel(c_top=1e-30)
+    acquisition = 1e-3
+    rms, _, level = worst_noise(quiet, 37 * 10e-15 / acquisition, acquisition, 2000, 6)
+    assert rms == pytest.approx(0.5 * 10e-15 / acquisition, rel=0.05, abs=0)
+    assert level == pytest.approx(37.5 * 10e-15 / acquisition, rel=1e-9, abs=0)
+    with pytest.raises(ModelError):
+        worst_noise(quiet, 1e-9, acquisition, 100, 6, phases=0)
+
+
 def test_dynamic_range():
     assert dynamic_range_db(10e-9, 10e-15) == pytest.approx(120.0)
     assert dynamic_range_db(10e-9, 41e-15) == pytest.approx(107.74, abs=0.01)
@@ -233,6 +257,17 @@ def test_window_narrower_than_a_packet_answers_each_packet_with_the_other_sign()
     narrow = channel(vth_hi=4e-3, vth_lo=4e-3)
     for cycles, expected in ((1, 1), (2, 0), (3, 1), (10, 0)):
         assert predict_count(narrow, 0.0, -5e-3, cycles) == expected
+
+
+def test_figures_marked_as_estimates_are_read():
+    figures = {key: value for key, value in FIGURES.items() if key not in ("noise_ota_uv", "noise_hi_uv")}
+    figures.update(noise_ota_uv_est=313.0, noise_hi_uv_est=192.0)
+    params = ChannelParameters.from_figures(figures)
+    assert params.noise_ota == pytest.approx(313e-6, rel=1e-9, abs=0)
+    assert params.noise_hi == pytest.approx(192e-6, rel=1e-9, abs=0)
+    assert params.noise_lo == pytest.approx(200e-6, rel=1e-9, abs=0)
+    with pytest.raises(ModelError, match="noise_hi_uv_est"):
+        ChannelParameters.from_figures(dict(figures, noise_hi_uv_est="n/a"))
 
 
 def test_garbled_figures_fail():
