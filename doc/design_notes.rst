@@ -522,14 +522,25 @@ Iteration budgets after three rounds
   cost at the tolerances the trim residues need, so both iteration budgets stay out of
   reach with this comparator and stand in signoff/pending with these figures.
 
-Replica charges that differ between runs (open)
-  The replica core sees the same stimulus in the +1 nA and -1 nA conv runs of a corner,
-  yet its packet steps differ between the two by up to 0.26 mV of 9.9 mV, because the
-  main channel's different events give the replica a different step sequence. In the CI
+Replica charges that differ between runs
+  The replica core saw the same stimulus in the +1 nA and -1 nA conv runs of a corner,
+  yet its packet steps differed between the two by up to 0.26 mV of 9.9 mV, because the
+  main channel's different events gave the replica a different step sequence. In the CI
   run on commit e89e914 Q+ at fast_hot came out 9.035 fC in one run and 8.944 fC in the
-  other, and Q- at tt 10.708 and 10.764 fC. The CI run on commit b6a6c49, before KLU,
-  showed spreads of the same size (Q- at tt 10.707 and 10.757 fC). A 1 % error in Q is a
-  fifth of the 5 % conversion limit, and the agreement bench will need it smaller.
+  other, and Q- at tt 10.708 and 10.764 fC. The replica has since left the channel deck
+  (see Replica core doubling the time of an iteration), and Q comes from the packet deck,
+  which gives the same charges in every run of a corner.
+
+Replica core doubling the time of an iteration
+  A 40 us cut of the conv deck at tt took 20,800 iterations in 58 s with the replica core
+  and 20,959 iterations in 29 s without it, run side by side, and its matrix held 28,750
+  non-zeros against 18,596. The replica did its work in the first 150 us of the 500 us
+  run and cost as much as the channel for the rest of it. conv is now a command bench
+  that runs the packet deck (about 10,000 iterations) and then the channel deck without
+  the replica, both through signoff's header and netlist at the same corner. The whole
+  conv run at tt and +1 nA took 6.2 CPU minutes instead of about 15, with the count at 37
+  as before and Q+ and Q- of 10.559 and 10.748 fC against the replica's 10.549 and
+  10.708 fC.
 
 Comparator outputs glitching at loose time steps
   At xtrtol 20 ``cmp_hi`` and ``cmp_lo`` glitch for about 2.5 ns while the latch decides,
@@ -552,6 +563,33 @@ OTA fault invisible on the extracted core
   wide in the schematic) no longer reached any row. It is now a command fault that runs
   the loop bench on the core's schematic, where it drops the margin to 53 deg at
   slow_cold.
+
+Model
+-----
+
+Leakage deck resolving nothing at reltol 1e-4
+  The model's leakage deck (the core alone, released from reset, no clock) took steps of
+  up to 5 us, and between them the output jumped by 1.4 uV, more than the whole drift of
+  0.1 uV over 1 ms. Newton stops once a step moves by less than reltol times the level,
+  60 uV on 0.6 V, so the solution carried that much error. At reltol 1e-7 the drift is a
+  straight line (95.6 nV over 0.99 ms at tt, -0.10 fA out of ``inm``) for 1,821 iterations.
+
+Model refusing a narrow window
+  The first cut of the model raised an error for a window narrower than one packet step.
+  Under the planted noise fault (three times Q) the step at slow_cold is 29.5 mV against a
+  window of 24.9 mV, so the model bench would have crashed there rather than report the
+  noise, and a crash is no catch. A narrow window is a poor design, not an impossible one,
+  so the model now runs it, and the loop answers each packet with one of the other sign.
+
+Noise that depends on the exact input
+  At one fixed input the start residue of a record is uniform, but its end residue follows
+  from the start, so the quantization noise is Q sqrt(f (1 - f)) / T, where f is the
+  fraction of a count that the input carries over 100 ms. At exactly 1 nA and tt f is
+  about 0.05, and the noise came out 35.3 fA, below the 41 fA that the plan budgets for a
+  uniform residue at both ends. A review of the model bench showed that the planted
+  noise fault could then be missed at a corner by the same chance. The bench now takes
+  the worst of ten inputs a tenth of a count apart from 1 nA (53.7 fA at tt), and a model
+  test checks the noise against sqrt(f (1 - f)) at three fractions of both signs.
 
 Crossings
 ---------

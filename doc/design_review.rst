@@ -111,8 +111,7 @@ The first cut of the whole channel was read against the budgets, with one profil
 conv deck and one loop run with the real window on ``out``. The new parts of the plan
 (drawn core, model, run cost) were then worked through by hand by a reviewer who had only
 the specification, the plan and the locked rows. The findings on the model (DR15, DR16)
-are to be covered by the model's own tests, which are not built yet (``model`` in
-signoff/pending).
+are covered by the model's own tests in tests/test_model.py.
 
 .. list-table::
    :header-rows: 1
@@ -164,6 +163,31 @@ signoff/pending).
      - The bench reads the Vdsat of a copy of the tail unit at the tail's gate voltage,
        and signoff maps the tail node's schematic name onto the extracted core.
      - loop at every corner, schematic and extracted: 238 mV at slow_cold, the least.
+   * - DR15
+     - Noise taken as the rms of (count Q/T - I) counts every fixed error as noise. A
+       leakage of 0.5 pA reads as 500 fA, and with the mean of Q+ and Q- instead of each
+       sign's own the error at fast_hot is 65 pA. At zero input a channel without
+       leakage never counts, so the floor depended on the assumed start.
+     - blocks a row
+     - Noise is the standard deviation of count Q/T over records with each sign's own Q,
+       with the mean error printed apart. The floor takes inputs spread over one count
+       around zero from a settled start, each record's own input subtracted.
+     - tests/test_model.py: leakage alone shows as the mean error and not as noise; each
+       sign uses its own Q with Q+ and Q- 5 % apart; the noiseless floor is
+       Q/(sqrt(6) T); a channel at zero input without leakage never counts. The model
+       bench prints ``noise_fa`` and ``mean_error_fa`` apart at every corner.
+   * - DR16
+     - The model's kT/C took k T C_top, although the top plate is sampled twice. A double
+       packet was 2 Q, but the injection comes once a cycle. The OTA's closed-loop output
+       noise and the leakage's shot noise were missing.
+     - minor
+     - Variance 2 k T C_top per transfer, one draw for a double packet; Q2+ and Q2- from
+       the packet deck; the OTA's output noise added to each comparator's; shot noise of
+       q I_leak T a cycle.
+     - tests/test_model.py: the kT/C spread against its formula (a factor of 2 in the
+       variance fails), double packets counted by hand with their own charge, the shot
+       noise's variance, comparator and OTA noise trip rates. The model bench takes Q2+
+       and Q2- from the packet deck at every corner.
    * - DR17
      - The leak bench printed the output at both ends of its window with seven digits,
        which differ by one unit of the last digit at fast_hot, so its 0.000883 pA was the
@@ -172,3 +196,77 @@ signoff/pending).
      - The drift is taken as a difference in the deck.
      - leak at fast_hot (0.19 fA, extracted core); 10 fA and 1 pA read back within
        4.4 % on the schematic and 1.9 % on the extracted core (doc/recorded_runs.rst).
+
+Review of the model, agreement and conversion benches
+-----------------------------------------------------
+
+conv lost its replica core, which doubled the time of each iteration, and took its Q and
+Cint from the packet deck run beside it. The model and agreement benches were added. One
+reviewer who had only the specification, the plan and a note of these changes worked
+cases through them by hand. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR18
+     - At one fixed input the quantization noise is Q sqrt(f (1 - f)) / T, with f the
+       fraction of a count the input carries. At exactly 1 nA and tt f is near 0.05 and
+       the noise read 35.3 fA. Under the planted noise fault (2.87 Q) f lands anywhere,
+       so the fault could read 70 fA at tt and be missed by chance at each corner.
+     - blocks a row
+     - ``noise_fa`` is the worst of ten inputs a tenth of a count apart from 1 nA, all
+       within 0.01 % of it. The model runs a window narrower than one packet instead of
+       raising an error.
+     - tests/test_model.py checks the noise against sqrt(f (1 - f)) at three fractions of
+       both signs and the worst of ten; the noise fault reruns the model bench on the
+       core's schematic at all three corners (122 to 166 fA, missed at each).
+   * - DR19
+     - The plan's 150,000 iterations for conv and agree are missed by a factor of 2.2
+       (332,834 at tt), so CI's CPU time rests on the time of an iteration, which the
+       plan put at 4.4 ms.
+     - erodes margin
+     - Each command bench prints the sum of its decks' iterations, and a goal bounds it.
+       The channel deck without the replica takes about 1.1 to 1.4 ms an iteration.
+     - ``conv_iterations`` and ``agree_iterations`` goals (signoff/pending); the CPU time
+       of the CI run in the README.
+   * - DR20
+     - A Cint read from the 100 pA step alone would carry the leakage as an error of
+       I_leak / 100 pA in Q.
+     - minor
+     - Already in place: the packet deck subtracts the drift measured before the step.
+     - tests/test_packet.py (drift-corrected capacitance with a drift of either sign).
+   * - DR21
+     - The floor is the rms of estimate less input, so a leakage offset adds to it.
+     - minor
+     - No change to the definition, which the plan fixes. The leakage of the channel is
+       under 1 fA at every corner, and the model bench prints the mean error apart.
+     - model bench at every corner.
+   * - DR22
+     - agree runs the same channel deck as conv's +1 nA run, about a quarter of CI's
+       time.
+     - minor
+     - No change. Each locked row names its bench, and benches share no results.
+     - the CI run's CPU time in the README.
+   * - DR23
+     - With the window's clock held low in the packet deck, no bench shows that the
+       packet switch's opening at the latching edge moves no decision (DR12).
+     - minor
+     - The packet deck measures the output's step in the 5 ns after the latching edge and
+       the preamp step referred to the input, and conv now prints both at every corner.
+       At 1 nA the output is at least 9 mV from a threshold at that edge.
+     - conv at every corner (``switch_off_uv``, ``preamp_step_in_uv``); the recorded
+       15 nA run at fast_hot.
+
+Checked and found to hold: Q from the packet deck against the loop (the inm level, vref
+loading, kickback and leakage each move Q by under 0.1 %); agree's error budget (start
+level, reset level, residues and Q together under 0.3 of a packet step); C_top without its
+wiring (about 1 fA on the total); white comparator and OTA noise, whose effect on the
+count is bounded; the 10 Hz to 1 GHz band and the 1 TH inductor; the noise fault's run
+without a crash; CI within 200 CPU minutes and 120 minutes on 2 cores (about 130 to 150
+CPU minutes estimated before the run).
