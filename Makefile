@@ -40,6 +40,14 @@ test: venv
 conv: build venv
 	$(SIGNOFF) sim $(CONFIG) conv --corner tt
 
+# Logic bench and reset test in Icarus, and the OpenROAD flow of the logic (build/h1)
+.PHONY: logic flow
+logic:
+	python3 benches/logic/run_logic.py
+
+flow:
+	python3 flow/run_flow.py
+
 # One bench at one corner, e.g. make bench BENCH=trim CORNER=slow_cold
 bench: build venv
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
