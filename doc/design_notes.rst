@@ -150,6 +150,22 @@ Conversion bench over its time-out
   40 minutes it was given. The bench now has 90 minutes, to leave room when eight runs
   share the cores.
 
+Logic flow over its CPU budget
+  The first run of the stock flow on ``radmote_ctrl`` took 265 CPU seconds, most of it
+  in pin access, which the global and the detailed router each ran for 64 s with three
+  access points a pin. With one access point (a hook before global routing and the
+  detailed router's own option) pin access takes about 17 s and the whole flow about
+  150 s, and routing still ends with no violation.
+
+Double packets below full scale
+  A comparator asserts twice in a row whenever a cycle's overshoot exceeds the packet
+  less the cycle's step, which can happen from 5 nA up. The logic bench therefore only
+  checks that no double packet appears below 5 nA.
+
+Hold at the fast corner
+  The flow's hold repair with a 0.1 ns margin left 0.099 ns at the fast corner. The
+  margin is now 0.2 ns, which leaves 0.195 ns with the flow's nominal parasitics.
+
 Packet injector
 ---------------
 

@@ -95,8 +95,8 @@ recorded run is named.
      - Latching the count with ``acq`` low for a cycle loses that cycle's packet.
      - minor
      - The cycle in which ``acq`` falls latches the count and starts the next window.
-     - The logic's own bench, which must check that back-to-back windows add up to the
-       total, is not built yet (``logic_bench``).
+     - logic bench (logic_bench row): windows of 1 to 57 cycles joined by one low cycle
+       add up to the packets ordered over their span, and each equals its own packets.
    * - DR10
      - On the 1 ms ramp the current settles before the ramp ends, so the time after the
        ramp is negative and a lone maximum rejects it.

@@ -30,9 +30,9 @@ Every analog block exists as transistors, the logic runs inside the transistor b
 through ngspice's d_cosim with Icarus, and the integrating core (OTA, both T-switches
 with their vref wells, Cint and the packet capacitors) is drawn in Magic from the kit's
 generators. The channel's configuration simulates every row with the core extracted
-(capacitance only) and the other blocks as schematics. The Python model, the logic's own
-bench and flow, and the other open items are listed in `signoff/pending`, which CI
-prints.
+(capacitance only) and the other blocks as schematics. The logic has its own bench,
+reset test and OpenROAD flow (see Logic below). The Python model and the other open
+items are listed in `signoff/pending`, which CI prints.
 
 The extracted figures below come from one CI run (`bash .ci/run` on commit e89e914 in a
 fresh clone with an empty HOME, started 2026-12-21 07:00, verdict of
@@ -52,7 +52,7 @@ recorded run named in each row.
 | Bias current after start-up | at least 0.5 uA | 0.77 uA | same | slow_cold |
 | Noise at 100 ms and 1 nA (model) | at most 100 fA | not built | | `signoff/pending` |
 | Model against transistors | at most 2 counts | not built | | `signoff/pending` |
-| Logic bench, reset test and flow | no failure, no negative slack | not built | | `signoff/pending` |
+| Logic bench, reset test and flow | no failure, no negative slack | not in that run; 0 failures, 0 unknown outputs, 0 violations, 0.195 ns hold slack (`signoff sim`, 2026-12-21) | | fast corner, hold |
 | Noise floor and dynamic range (stretch, model) | 40 fA, 100 dB | not built | | |
 
 Other figures of the same CI run, with the core extracted:
@@ -104,6 +104,46 @@ because every clock edge runs both comparators through a chain
 of full-swing transitions at the tolerances that the trim residues need (see
 doc/design_notes.rst, Run cost), and both goals stand in `signoff/pending`.
 
+### Logic
+
+`radmote_ctrl` is verified outside ngspice. The self-checking bench in benches/logic runs
+it in Icarus around a behavioural channel: the integrator moves 1 mV a cycle for each nA,
+a packet moves it by 10 mV, the thresholds sit 15 mV either side of Vref, and each
+comparator has an offset and a 5-bit trim of 1.4 mV a code. The comparators decide on the
+rising edge, so the logic sees them half a cycle later as in the channel. The bench counts
+every packet that the logic orders and checks each window's count against it. Its
+scenarios are the trim at offsets across and past both ends of the range, conversion
+from -15 to +15 nA, double packets, back-to-back windows (DR9), a brown-out during a
+window and during a trim, `trim_req` in a window, an overrange, and saturation at
++524,287 and -524,287 after 262,200 cycles of double packets. An unbiased comparator is
+taken to ask for packets, so a count that did not stop at a brown-out would show. The
+reset test holds the inputs at defined levels and looks for an unknown or floating
+output during reset and in the first 12 cycles after it.
+
+The flow (flow/run_flow.py) runs the stock OpenROAD-flow-scripts flow on sky130hd at
+1 MHz. Every register runs on the falling edge, and every port is timed against the
+rising edge, because the comparators latch on it and the analog blocks act on the
+outputs at the next one (100 ns of each half cycle is left to the outside). The routed
+block is then timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners,
+one at a time, with a 5 % derate and the flow's extracted parasitics. The power is the
+flow's report at the typical corner, with OpenSTA's default switching activity because
+no workload is read.
+
+| Figure | Result | Limit |
+|---|---|---|
+| Failed checks of the logic bench | 0 of 497 | 0 |
+| Unknown outputs in and after reset | 0 | 0 |
+| Trim time from `bias_ok`, worst of 59 trims | 37.5 cycles | 50 |
+| Routing DRC, antenna and unrouted nets | 0 | 0 |
+| Setup slack, worst of slow and fast | 390.19 ns (slow) | at least 0 |
+| Hold slack, worst of slow and fast | 0.195 ns (fast) | at least 0 |
+| Logic power at tt | 11.0 uW | 20 uW |
+| Area | 6,197 um2 at 51 % utilization | |
+| CPU time | bench and reset test 9 s, flow 148 s | 5 minutes together |
+
+These come from `signoff sim signoff/radmote.toml logic --corner tt` and
+`... flow --corner tt` on 2026-12-21, not from the CI run above.
+
 ## Tools
 
 The project needs these tools on the PATH:
@@ -112,7 +152,8 @@ The project needs these tools on the PATH:
 |---|---|
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | ngspice 45 with XSPICE and `ivlng` | every transistor bench, with the logic co-simulated |
-| Icarus Verilog 13 | compiling the logic for co-simulation |
+| Icarus Verilog 13 | compiling the logic for co-simulation, and the logic's own bench and reset test |
+| OpenROAD-flow-scripts at `$FLOW_HOME`, with OpenROAD, Yosys (`read_slang`) and KLayout | the logic's flow |
 | Magic 8.3 with the SKY130 tech files | drawing the integrating core |
 | KLayout with its Python module | the layout plot (`klayout -zz -r layout/plot.py`) |
 | Python 3 | bench measurements and their tests |
@@ -134,8 +175,9 @@ make conv
 `make bench BENCH=trim CORNER=slow_cold` runs one bench at one corner (trim also runs
 its mismatch samples unless `--samples 0` is given to `signoff sim`), `make layout`
 draws the core into build/layout, and `make signoff` runs the channel's sign-off.
-`.ci/run` is what CI runs: the tests, the build, `signoff run` on each configuration in
-signoff/, and the open items.
+`make logic` runs the logic's bench and reset test, and `make flow` its OpenROAD flow
+and timing; both write under build/h1. `.ci/run` is what CI runs: the tests, the build,
+`signoff run` on each configuration in signoff/, and the open items.
 
 The runs that CI does not hold are make targets whose results are kept in
 doc/recorded_runs.rst: `make crossings`, `make mismatch`, `make leakcheck`,
@@ -148,8 +190,9 @@ doc/recorded_runs.rst: `make crossings`, `make mismatch`, `make leakcheck`,
 | `cells/` | one SPICE subcircuit a block, and the parents `radmote_afe` and `radmote_window` |
 | `layout/` | the Magic Tcl script that draws `radmote_core`, and its plot script |
 | `rtl/` | `radmote_ctrl` in SystemVerilog and its co-simulation wrapper |
-| `benches/` | ngspice decks, the logic's bridges, and the post scripts that turn measures into figures |
-| `radmote/` | measurement code used by the post scripts |
+| `benches/` | ngspice decks, the logic's bridges, the post scripts that turn measures into figures, and the logic's own bench and reset test under `benches/logic/` |
+| `flow/` | the logic's OpenROAD flow configuration, SDC, hooks, timing script and run script |
+| `radmote/` | measurement code used by the post scripts, and the parser of the logic's logs and flow reports |
 | `tests/` | tests of the measurement code, and planted faults under `tests/faults/` |
 | `signoff/` | the channel's configuration (kind models), the drawn core's (kind analog), the locked limits and the pending list |
 | `recorded/` | the configurations of the crossing, ramp and full-scale runs, outside CI |
