@@ -40,7 +40,7 @@ test: venv
 conv: build venv
 	$(SIGNOFF) sim $(CONFIG) conv --corner tt
 
-# Logic bench and reset test in Icarus, and the OpenROAD flow of the logic (build/h1)
+# Logic bench and reset test in Icarus, and the OpenROAD flow of the logic (build/logic, build/flow)
 .PHONY: logic flow
 logic:
 	python3 benches/logic/run_logic.py
@@ -55,7 +55,7 @@ bench: build venv
 signoff: build venv
 	$(SIGNOFF) run $(CONFIG)
 
-# Datasheet plots from a results folder, e.g. make plots RESULTS=build/h3 PLOT_DIR=build/plots PLOTS=startup,loop,trim
+# Datasheet plots from a results folder, e.g. make plots RESULTS=build/signoff/radmote PLOT_DIR=build/plots PLOTS=startup,loop,trim
 RESULTS ?= build/signoff/radmote
 PLOT_DIR ?= doc
 PLOTS ?= startup,loop,trim,transfer,noise

@@ -44,7 +44,7 @@ def run(command, log, env, timeout):
 def main():
     flow_home = environment_path("FLOW_HOME")
     pdk_root = environment_path("PDK_ROOT")
-    out = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/h1/flow").resolve()
+    out = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/flow").resolve()
     work = out / "orfs"
     if work.exists():
         shutil.rmtree(work)

@@ -38,7 +38,7 @@ def simulate(name, sources, out):
 
 
 def main():
-    out = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/h1/logic").resolve()
+    out = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic").resolve()
     out.mkdir(parents=True, exist_ok=True)
 
     bench = simulate("bench", [RTL, BENCH / "radmote_channel_model.sv", BENCH / "radmote_ctrl_tb.sv"], out)
