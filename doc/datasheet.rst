@@ -1,0 +1,426 @@
+Radmote read-out channel
+========================
+
+Radmote turns the current of one sensor electrode into a count. The input current is
+integrated on a 1 pF MIM capacitor, and a window comparator keeps the integrator output
+within about 15 mV of its reset level by ordering 10 fC charge packets of the opposite
+sign. The logic counts the packets, so the count over an acquisition window is the input
+charge in units of Q, the charge of one packet. A count of 9,304 over 100 ms at tt, for
+example, is 9,304 x 10.748 fC / 100 ms = 1.000 nA.
+
+Every switch that touches the integrating node is a T-switch whose inner PMOS sits in an
+n-well tied to Vref, with its midpoint driven to Vref while it is off, so the inner device
+has neither a drain-source voltage nor a junction bias across it. The leakage into the
+node is under 1 fA at 70 C.
+
+The channel runs on SKY130 from 1.62 to 1.98 V and from 0 to 70 C. The clock (1 MHz) and
+Vref (0.6 V) come from outside. It trims both comparators against the integrator's reset
+level after power-up and needs no calibration from the system.
+
+Pins
+----
+
+The channel is the analog top ``radmote_afe`` and the logic ``radmote_ctrl``, joined as
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.62 to 1.98 V
+   * - ``vref``
+     - input
+     - 0.6 V reference; the integrator's virtual ground and the packet level
+   * - ``inm``
+     - input
+     - electrode; current into the pin is positive and counts up
+   * - ``clk``
+     - input
+     - 1 MHz clock; the comparators latch on the rising edge, the logic acts on the falling edge
+   * - ``rst_n``
+     - input
+     - asynchronous reset of the logic, active low
+   * - ``acq``
+     - input
+     - acquisition window, sampled on the falling edge of ``clk``
+   * - ``trim_req``
+     - input
+     - asserted for one cycle, stops the count and trims again
+   * - ``count[19:0]``
+     - output
+     - signed count of the last window, two's complement
+   * - ``count_valid``
+     - output
+     - high for one cycle when ``count`` is new
+   * - ``trim_done``
+     - output
+     - high while the channel converts; low during the trim
+   * - ``ovr``
+     - output
+     - the last window saturated or saw both comparators asserted
+   * - ``out``
+     - output
+     - integrator output, for test only; the window comparators load it
+
+Between the two halves run ``bias_ok``, ``cmp_hi``, ``cmp_lo`` (to the logic) and
+``integ_rst``, ``sel_trim``, ``trim_hi[4:0]``, ``trim_lo[4:0]``, ``pkt_p``, ``pkt_n``,
+``pkt_2`` (to the analog blocks).
+
+Operation
+---------
+
+After power-up the bias block raises ``bias_ok`` once its reference current has settled
+and vdd is above its supply-good level (1.52 to 1.54 V in the start-up runs). The logic then
+holds the integrator in reset, switches both comparator references to Vref and runs a 5-bit
+successive-approximation search on both comparators at once, four cycles a bit. It
+restores the thresholds, releases the reset and raises ``trim_done``, about 46 to 49
+cycles after the supply ramp ends. From then on the channel converts.
+
+In each cycle the comparators latch the integrator output on the rising edge of ``clk``.
+If the output is below Vref - Vth the logic orders a packet that removes Q from ``inm``
+and counts up by one; above Vref + Vth it orders one that adds Q and counts down. When the
+same comparator asserts in two cycles in a row the logic orders a double packet (both
+packet capacitors) and the count steps by two, which gives a full scale of at least
+16.7 nA at every corner. A 1 nA input never needs a double packet.
+
+While ``acq`` is high the counter accumulates. On the falling edge of ``acq`` the running
+count is latched into ``count``, ``count_valid`` pulses for one cycle and the counter
+restarts in the same cycle, so back-to-back windows separated by one low cycle lose no
+packet. The loop is never reset between windows, so the residue of one window is where the
+next one starts and quantization errors do not add up over consecutive windows.
+
+A fall of ``bias_ok`` (a brown-out) or a ``trim_req`` stops the count, drops
+``trim_done`` and trims again. A window that overlaps a trim must be discarded.
+
+To convert a count into a current, use the packet charge of its sign at the channel's
+corner: Q- for a positive count, Q+ for a negative one, I = count x Q / T.
+
+.. list-table:: Timing
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Event
+     - Time
+   * - Comparators latch
+     - rising edge of ``clk``
+   * - Logic registers the decisions, packet requests change
+     - falling edge of ``clk``
+   * - Packet transfer (bottom plates ramp over about 50 ns)
+     - from the falling edge to the next rising edge
+   * - ``acq`` sampled, ``count`` and ``count_valid`` change
+     - falling edge of ``clk``
+   * - Trim, from the end of a 10 us supply ramp
+     - at most 64 cycles (46 to 49 measured)
+
+Characteristics
+---------------
+
+Unless a row says otherwise, the figures come from one CI run (``bash .ci/run`` on commit
+6b20a66 in a fresh clone with an empty HOME, 2026-12-21, ``signoff run
+signoff/radmote.toml``), with the integrating core extracted from its layout
+(capacitance only) and the other blocks as schematics. The corners are tt (1.8 V, 27 C),
+slow_cold (ss, 1.62 V, 0 C, resistors and MIM capacitors high) and fast_hot (ff, 1.98 V,
+70 C, resistors and capacitors low). Figures marked model come from the channel model
+(radmote/model.py) with its parameters taken from block decks run at the same corner in
+the same bench. The noise of the clocked circuit cannot be simulated in ngspice, whose
+devices are silent in transient, so every noise figure rests on ``.noise`` estimates of
+the OTA and the comparators.
+
+.. list-table:: Rows of the specification
+   :header-rows: 1
+   :widths: 26 12 14 14 14 20
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+   * - Conversion error at +1 nA and -1 nA, 400 cycles, against I T / Q
+     - at most 5 %
+     - 0.58 %, 0.31 %
+     - 1.82 %, 0.74 %
+     - 1.05 %, 1.79 %
+     - extracted, conv bench; schematic worst 1.83 % (slow_cold, ``make conv-schematic``,
+       2026-12-21, with the earlier replica core)
+   * - Count over 400 cycles at +1 nA and -1 nA
+     - I T / Q within 5 %
+     - 37, -38 (37.22, -37.88)
+     - 31, -32 (31.57, -32.24)
+     - 44, -44 (44.47, -44.80)
+     - extracted, conv bench
+   * - Trim yield, 20 mismatch samples at slow_cold
+     - at least 19 within 3 mV
+     - 
+     - 20 of 20, largest residue 1.38 mV
+     - 
+     - schematic comparators with the extracted core, trim bench
+   * - Trim time from bias start-up
+     - at most 64 cycles
+     - 46.3
+     - 48.5 (samples 48.2 to 49.5)
+     - 45.2
+     - trim bench
+   * - Leakage into ``inm``
+     - at most 5 pA at fast_hot
+     - 
+     - 
+     - 0.19 fA
+     - extracted, leak bench (whole channel after the trim)
+   * - Phase margin, integration and reset
+     - at least 55 deg
+     - 79.6, 77.2 deg
+     - 79.5, 77.5 deg
+     - 80.0, 76.8 deg
+     - extracted, loop bench, in both configurations
+   * - Supply power while converting
+     - at most 200 uW at tt
+     - 38.3 uW
+     - 26.6 uW
+     - 58.6 uW
+     - extracted, conv bench (analog supply; the logic adds 11.0 uW at tt)
+   * - Input noise at 100 ms and 1 nA
+     - at most 100 fA
+     - 53.7 fA
+     - 63.2 fA
+     - 45.0 fA
+     - model, worst of ten inputs a tenth of a count apart from 1 nA, 200 records each
+   * - Model count against transistors, same 400 cycles at 1 nA
+     - at most 2 counts
+     - 0 (37, 37)
+     - 0 (31, 31)
+     - 0 (44, 44)
+     - model against the extracted channel, agree bench
+   * - Noise floor at 100 ms (stretch)
+     - at most 40 fA
+     - 44.9 fA, unmet
+     - 54.4 fA, unmet
+     - 37.8 fA
+     - model, inputs spread over one count around zero
+   * - Dynamic range against 10 nA (stretch)
+     - at least 100 dB
+     - 107.0 dB
+     - 105.3 dB
+     - 108.5 dB
+     - model
+   * - Bias settling after a 1 us supply ramp (after 1 ms, settled before its end)
+     - at most 20 us
+     - 7.95 us
+     - 8.86 us
+     - 7.85 us
+     - schematic, startup bench
+   * - Bias reference current after start-up
+     - at least 0.5 uA
+     - 0.996 uA
+     - 0.768 uA
+     - 1.345 uA
+     - schematic, startup bench
+
+The noise floor is the quantization of the count itself, about Q / (sqrt(6) T), so the
+40 fA stretch row needs a read-out of the integrator's residue at the end of a window,
+which the channel does not have yet.
+
+.. list-table:: Logic
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Limit
+     - Result
+     - Source
+   * - Failed checks of the self-checking bench
+     - 0
+     - 0 of 497
+     - Icarus, logic bench
+   * - Outputs unknown in or after reset
+     - 0
+     - 0
+     - Icarus, reset test
+   * - Routing, design-rule and antenna violations
+     - 0
+     - 0
+     - OpenROAD flow, sky130hd
+   * - Setup slack, worst of slow and fast, 5 % derate
+     - at least 0
+     - 390.19 ns (slow)
+     - OpenSTA on the routed block
+   * - Hold slack, worst of slow and fast, 5 % derate
+     - at least 0
+     - 0.195 ns (fast)
+     - OpenSTA on the routed block
+   * - Logic power at tt
+     - 20 uW (plan)
+     - 11.0 uW
+     - flow's power report, default switching activity
+   * - Trim time from ``bias_ok``, worst of 59 trims
+     - 50 cycles (plan)
+     - 37.5 cycles
+     - logic bench
+
+The flow times the slow corner at ss, 100 C, 1.60 V and the fast corner at ff, -40 C,
+1.95 V, the nearest Liberty files of the kit, both outside the channel's range. The routed
+block takes 6,197 um2.
+
+.. list-table:: Other figures of the same run
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+   * - Q+ (adding packet, counts down)
+     - 10.559 fC
+     - 12.408 fC
+     - 8.928 fC
+     - packet deck, extracted
+   * - Q- (removing packet, counts up)
+     - 10.748 fC
+     - 12.669 fC
+     - 8.995 fC
+     - packet deck
+   * - Q2+, Q2- (double packets)
+     - 21.16, 21.35 fC
+     - 24.90, 25.13 fC
+     - 17.85, 17.92 fC
+     - packet deck
+   * - Cint, from a 100 pA step less the drift before it
+     - 1.044 pF
+     - 1.169 pF
+     - 0.926 pF
+     - packet deck
+   * - Charge injected per packet cycle, whatever its sign
+     - -0.095 fC
+     - -0.130 fC
+     - -0.034 fC
+     - packet deck
+   * - Split of Q+ and Q-
+     - 1.78 %
+     - 2.08 %
+     - 0.75 %
+     - packet deck (plan's budget 2 %)
+   * - Window threshold Vth, high and low
+     - 14.80, 14.99 mV
+     - 12.38, 12.52 mV
+     - 18.09, 18.36 mV
+     - trim bench
+   * - Trim residue, high and low (no mismatch)
+     - -0.02, -0.03 mV
+     - -0.16, -0.13 mV
+     - 0.09, 0.04 mV
+     - trim bench
+   * - Loop crossover, integration
+     - 1.64 MHz
+     - 1.51 MHz
+     - 1.74 MHz
+     - loop bench, extracted
+   * - OTA tail margin above its Vdsat
+     - 505 mV
+     - 238 mV
+     - 777 mV
+     - loop bench
+   * - Vdd at which ``bias_ok`` rises, 1 ms ramp
+     - 1.533 V
+     - 1.521 V
+     - 1.544 V
+     - startup bench
+   * - Comparator input noise, each preamp (estimate)
+     - 192 uV
+     - 166 uV
+     - 231 uV
+     - ``.noise``, 10 Hz to 1 GHz, model bench
+   * - OTA output noise in integration (estimate)
+     - 313 uV
+     - 269 uV
+     - 370 uV
+     - ``.noise``, 10 Hz to 1 GHz, model bench
+   * - Packet top plate C_top for kT/C
+     - 35.4 fF
+     - 41.7 fF
+     - 29.8 fF
+     - (Q2+ + Q2-) / (2 Vref), without its wiring
+   * - Leakage of the core alone
+     - -0.10 fA
+     - -0.05 fA
+     - -0.33 fA
+     - model bench, leakage deck (negative: out of ``inm``)
+   * - Mean error of the model's estimate at 1 nA
+     - -3.3 fA
+     - -4.0 fA
+     - -3.8 fA
+     - model
+
+Runs outside CI, each recorded with its command and date in doc/recorded_runs.rst:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Run
+     - Result
+   * - 15 nA at fast_hot (double packets every cycle)
+     - count 668 against 666.52, 0.22 %
+   * - Whole channel from a 1 ms supply ramp at slow_cold
+     - trim done at 976 us, conversion 1.49 %
+   * - Ten mismatch samples of Q+ and Q- at tt
+     - split up to 2.90 %, two samples over the plan's 2 %
+   * - Crossings (ss, 0 C, 1.62 V, passives low; ff, 70 C, 1.62 V; ff, 70 C, 1.98 V, passives high)
+     - every row met; Q+ and Q- split by 3.00 % at the first
+   * - Leakage read-back of 10 fA and 1 pA test currents
+     - within 4.4 % on the schematic and 1.9 % on the extracted core
+
+Plots
+-----
+
+.. figure:: radmote_transfer.png
+
+   Count over 400 cycles against input current. The lines are the model at each corner,
+   started at the middle of the window; the points are the conv runs of the CI run and
+   the squares I T / Q of each.
+
+.. figure:: radmote_noise.png
+
+   Input noise of the model at exactly 1 nA against the acquisition time. At one fixed
+   input the quantization noise depends on the fraction of a count that the input carries,
+   so the noise row takes the worst of ten inputs near 1 nA (53.7 fA at tt).
+
+.. figure:: radmote_startup.png
+
+   Supply, reference current and ``bias_ok`` on a 1 us supply ramp, startup bench.
+
+.. figure:: radmote_loop.png
+
+   Loop gain and phase of the integrator with the electrode and the window on its
+   output, in integration and in reset, extracted core.
+
+.. figure:: radmote_trim.png
+
+   Trim residues of both comparators over the 20 mismatch samples at slow_cold.
+
+.. figure:: radmote_core_layout.png
+
+   Layout of the integrating core, 49.48 by 95.04 um.
+
+The plots are drawn by ``make plots`` (doc/plots.py) from the CI run's own results.
+
+Open items
+----------
+
+The items below are not met yet and stand in signoff/pending:
+
+* conv and agree take 316,000 to 361,000 Newton iterations a run and trim 38,000 to
+  46,000, against budgets of 150,000 and 20,000. CI as a whole took 97 CPU minutes,
+  within its 200.
+* Q+ and Q- split by 2.08 % at slow_cold, by 3.00 % at the crossing ss_cold_low_rc and
+  by up to 2.90 % under mismatch at tt, against the plan's 2 %. Each count is converted
+  with the charge of its own sign, so the conversion figures are not affected.
+* At slow_cold 0.33 fC is still to pass the packet switch 100 ns after it closes, against
+  the plan's 10 aC. The transfer completes within the cycle.
+* The packet deck takes up to 10,435 Newton iterations against its budget of 10,000.
+* The packet size is not trimmed yet against a reference current.

@@ -30,79 +30,97 @@ Every analog block exists as transistors, the logic runs inside the transistor b
 through ngspice's d_cosim with Icarus, and the integrating core (OTA, both T-switches
 with their vref wells, Cint and the packet capacitors) is drawn in Magic from the kit's
 generators. The channel's configuration simulates every row with the core extracted
-(capacitance only) and the other blocks as schematics. The logic has its own bench,
-reset test and OpenROAD flow (see Logic below). The Python model and the other open
-items are listed in `signoff/pending`, which CI prints.
+(capacitance only) and the other blocks as schematics. The Python model
+(radmote/model.py) follows the loop cycle by cycle and carries the noise rows, with its
+parameters taken from block decks at each corner. The logic has its own bench, reset
+test and OpenROAD flow (see Logic below). The datasheet (doc/datasheet.rst) lists every
+figure with its source. What is still open stands in `signoff/pending`, which CI prints.
 
-The extracted figures below come from one CI run (`bash .ci/run` on commit e89e914 in a
-fresh clone with an empty HOME, started 2026-12-21 07:00, verdict of
-`signoff run signoff/radmote.toml` SIGNOFF OPEN). The schematic figures come from the
-recorded run named in each row.
+The figures below come from one CI run (`bash .ci/run` on commit 6b20a66 in a fresh
+clone with an empty HOME, 2026-12-21). `signoff run signoff/radmote.toml` ended SIGNOFF
+OPEN, with all 16 rows and the three planted faults passed and only the iteration goals of
+conv, agree and trim open, and `signoff run signoff/radmote_core.toml` ended SIGNOFF PASS.
+The noise of the clocked circuit cannot be simulated in ngspice, whose devices are silent
+in transient, so the model's noise figures rest on `.noise` estimates of the OTA and the
+comparators.
 
-| Row of the specification | Limit | Extracted core (CI) | Schematic | Worst case, extracted |
-|---|---|---|---|---|
-| Conversion at tt, +1 nA and -1 nA over 400 cycles | at most 5 % | 0.95 % | 1.23 % (`make conv-schematic`, 2026-12-21, at -1 nA; 0.26 % at +1 nA) | tt, +1 nA (count 37 against 37.36) |
-| Conversion at every corner | at most 5 % | 1.65 % | 1.83 % (`make conv-schematic`, 2026-12-21, slow_cold at -1 nA) | slow_cold, +1 nA (count 31 against 31.52) |
-| Power while converting, tt | at most 200 uW | 38.3 uW | 38.3 uW (same schematic run) | tt |
-| Trim yield, 20 mismatch samples at slow_cold | at least 19 of 20 within 3 mV | 20 of 20 | not rerun | largest residue 1.38 mV (sample 13, low) |
-| Trim time from bias start-up | at most 64 cycles | 48.5 cycles | not rerun | slow_cold |
-| Leakage into the integrating node, fast_hot | at most 5 pA | 0.19 fA | about 0.4 fA, inferred from the 10 fA read-back (`make leakcheck`, schematic, 2026-12-21) | fast_hot |
-| OTA phase margin, integration and reset | at least 55 deg | 76.8 deg | 77.6 deg (the OTA fault's clean run, `signoff sim ... loop --schematic`) | fast_hot, reset |
-| Bias start-up, 1 us and 1 ms ramps | at most 20 us | 8.9 us | same (the bias is not drawn) | slow_cold, 1 us ramp |
-| Bias current after start-up | at least 0.5 uA | 0.77 uA | same | slow_cold |
-| Noise at 100 ms and 1 nA (model) | at most 100 fA | not built | | `signoff/pending` |
-| Model against transistors | at most 2 counts | not built | | `signoff/pending` |
-| Logic bench, reset test and flow | no failure, no negative slack | not in that run; 0 failures, 0 unknown outputs, 0 violations, 0.195 ns hold slack (`signoff sim`, 2026-12-21) | | fast corner, hold |
-| Noise floor and dynamic range (stretch, model) | 40 fA, 100 dB | not built | | |
-
-Other figures of the same CI run, with the core extracted:
-
-| Figure | tt | slow_cold | fast_hot |
+| Row of the specification | Limit | Result, worst corner | Source |
 |---|---|---|---|
-| Q+ (adding packet) from the conv replica, +1 nA run | 10.55 fC | 12.41 fC | 9.04 fC |
-| Q- (removing packet) from the conv replica, +1 nA run | 10.71 fC | 12.69 fC | 9.02 fC |
-| Cint from the 100 pA step (includes the 44 fF of fb to inm wiring) | 1.045 pF | 1.169 pF | 0.927 pF |
-| Window threshold Vth (high, low) | 14.8, 15.0 mV | 12.4, 12.5 mV | 18.1, 18.4 mV |
-| Loop crossover in integration | 1.64 MHz | 1.51 MHz | 1.74 MHz |
-| OTA tail margin above its Vdsat | 505 mV | 238 mV | 777 mV |
-| Vdd at which `bias_ok` rises on the 1 ms ramp | 1.533 V | 1.521 V | 1.544 V |
+| Conversion at tt, +1 nA and -1 nA over 400 cycles | at most 5 % | 0.58 % (+1 nA, count 37 against 37.22) | extracted core, CI |
+| Conversion at every corner | at most 5 % | 1.82 % (slow_cold, +1 nA, count 31 against 31.57) | extracted core, CI; 1.83 % on the schematic (`make conv-schematic`, 2026-12-21) |
+| Power while converting, tt | at most 200 uW | 38.3 uW, and 11.0 uW of logic from the flow's power report | extracted core, CI |
+| Trim yield, 20 mismatch samples at slow_cold | at least 19 of 20 within 3 mV | 20 of 20, largest residue 1.38 mV | CI |
+| Trim time from bias start-up | at most 64 cycles | 48.5 cycles (slow_cold) | CI |
+| Leakage into the integrating node, fast_hot | at most 5 pA | 0.19 fA | extracted core, CI |
+| OTA phase margin, integration and reset | at least 55 deg | 76.8 deg (fast_hot, reset) | extracted core, CI |
+| Bias start-up, 1 us and 1 ms ramps | at most 20 us | 8.9 us (slow_cold, 1 us ramp) | schematic, CI |
+| Bias current after start-up | at least 0.5 uA | 0.77 uA (slow_cold) | schematic, CI |
+| Noise at 100 ms and 1 nA | at most 100 fA | 63.2 fA (slow_cold) | model, CI |
+| Model against transistors, same 400 cycles at 1 nA | at most 2 counts | 0 at every corner | model and extracted core, CI |
+| Logic bench and reset test | no failure, no unknown output | 0 of 497 checks failed, 0 unknown outputs | Icarus, CI |
+| Flow | no violation, no negative slack at slow and fast with 5 % derate | 0 violations, setup 390.19 ns (slow), hold 0.195 ns (fast) | OpenROAD, CI |
+| Noise floor at zero input (stretch) | at most 40 fA | 54.4 fA (slow_cold), unmet; 44.9 fA at tt | model, CI |
+| Dynamic range against 10 nA (stretch) | at least 100 dB | 105.3 dB (slow_cold) | model, CI |
 
-The packet bench on the extracted core (`signoff sim signoff/radmote.toml packet`,
-2026-12-21, trapezoidal rule) gives a charge of its own in each packet cycle of
--0.094 fC at tt, -0.130 fC at slow_cold and -0.034 fC at fast_hot, and splits Q+ from Q-
-by 1.78, 2.08 and 0.75 %. The plan's 2 % between Q+ and Q- is missed at slow_cold, at
-the crossing ss_cold_low_rc (3.00 %) and by two of ten mismatch samples at tt (up to
-2.90 %), which stand in `signoff/pending` (doc/recorded_runs.rst). The conversion rows
-judge each sign with its own Q, so they are not affected.
+The datasheet gives each figure at every corner. The noise floor is the quantization of
+the count itself, about Q/(sqrt(6) T), so the 40 fA stretch row needs a read-out of the
+integrator's residue, which the channel does not have.
+
+The Q+/Q- split of the packet deck is 1.78, 2.08 and 0.75 % at tt, slow_cold and
+fast_hot. The plan's 2 % is missed at slow_cold, at the crossing ss_cold_low_rc (3.00 %)
+and by two of ten mismatch samples at tt (up to 2.90 %), which stand in `signoff/pending`
+(doc/recorded_runs.rst). The conversion rows judge each sign with its own Q, so they are
+not affected.
 
 The drawn core measures 49.48 by 95.04 um (4,703 um2) and fits the 50 um channel pitch.
 Its own configuration, signoff/radmote_core.toml, checks DRC, LVS, the capacitance-only
 extraction (450 fF of wiring), the loop row at three corners on the extracted core and a
-planted layout fault (SIGNOFF PASS in the same CI run).
+planted layout fault.
 
 ![Layout of radmote_core](doc/radmote_core_layout.png)
+
+### Benches
+
+| Bench | What it runs | Rows |
+|---|---|---|
+| conv (command) | the packet deck for Q+, Q-, Q2+, Q2- and Cint, then the whole channel from a 10 us supply ramp through the trim, 40 settling cycles and 400 counted cycles | conversion, power |
+| trim | bias, thresholds, both comparators, the core in reset and the logic; a servo walks the output across each threshold after the trim | trim yield, trim time |
+| leak | the whole channel at zero input after the trim | leakage |
+| loop | the core with its electrode and the real window, Tian probe between `out` and `fb` | phase margin |
+| startup | the bias block on 1 us and 1 ms supply ramps | start-up |
+| model (command) | the packet deck, a leakage deck of the core alone and `.noise` decks of the OTA and comparators, then the model | noise, floor, dynamic range |
+| agree (command) | the packet deck and the channel deck at 1 nA, then the model from the channel's own output at the first counted edge | agreement |
+| logic, flow (command) | the logic's bench and reset test in Icarus; the OpenROAD flow and OpenSTA | logic and flow rows |
+
+The command benches run their decks through signoff's header and netlist
+(radmote/spice.py), so they see the same models, corner and extracted core as a plain
+deck.
 
 ### Run cost
 
 Every transistor bench prints its Newton iterations (`iterations`, from ngspice's
-`rusage`), and a stretch row with a goal bounds each. From the same CI run:
+`rusage`; a command bench prints the sum of its decks), and a stretch row with a goal
+bounds each. From the same CI run:
 
 | Bench | Budget a run | tt | slow_cold | fast_hot | Runs | Total |
 |---|---|---|---|---|---|---|
-| conv, +1 nA and -1 nA | 150,000 | 331,562 and 330,289 | 317,886 and 315,222 | 351,973 and 351,036 | 6 | 1,997,968 |
+| conv, +1 nA and -1 nA | 150,000 | 332,834 and 335,595 | 316,568 and 317,855 | 358,385 and 360,865 | 6 | 2,022,102 |
+| agree | 150,000 | 332,834 | 316,568 | 358,385 | 3 | 1,007,787 |
 | trim | 20,000 | 39,018 | 42,792, samples 40,858 to 46,105 | 38,196 | 23 | 978,015 |
 | leak | 60,000 | | | 47,290 | 1 | 47,290 |
+| model | 30,000 | 12,637 | 12,835 | 14,392 | 3 | 39,864 |
 | loop, channel and core configurations | 5,000 | 1,309 | 1,386 | 1,260 | 6 | 7,910 |
 | startup, 1 us and 1 ms ramps | 30,000 | 2,014 and 21,831 | 1,984 and 21,755 | 2,135 and 21,856 | 6 | 71,575 |
 
-The whole CI run took 3.10 million Newton iterations (the OTA fault's schematic loop run
-not counted) and 178.5 CPU minutes, 29 minutes 57 seconds on 8 cores while three
-recorded simulations shared the machine. That is within the 200 CPU minutes that CI may
-take. On a 2-core machine that comes to about 90 minutes, an estimate from the CPU time
-and not a run on such a machine. conv and trim still miss their iteration budgets,
-because every clock edge runs both comparators through a chain
-of full-swing transitions at the tolerances that the trim residues need (see
-doc/design_notes.rst, Run cost), and both goals stand in `signoff/pending`.
+The whole CI run took 4.17 million Newton iterations (the faults' runs not counted) and
+97.3 CPU minutes, 17 minutes 15 seconds on 8 cores. That is within the 200 CPU minutes
+that CI may take, and about 50 minutes on a 2-core machine, an estimate from the CPU time
+and not a run on such a machine. The previous CI run took 178.5 CPU minutes for 3.10
+million iterations, before the replica core left the conv deck (doc/design_notes.rst,
+Replica core doubling the time of an iteration). conv, agree and trim still miss their
+iteration budgets, because every clock edge runs both comparators through a chain of
+full-swing transitions at the tolerances that the trim residues need (see
+doc/design_notes.rst, Run cost), and their goals stand in `signoff/pending`.
 
 ### Logic
 
@@ -139,10 +157,10 @@ no workload is read.
 | Hold slack, worst of slow and fast | 0.195 ns (fast) | at least 0 |
 | Logic power at tt | 11.0 uW | 20 uW |
 | Area | 6,197 um2 at 51 % utilization | |
-| CPU time | bench and reset test 9 s, flow 148 s | 5 minutes together |
+| CPU time | bench and reset test 10 s, flow 152 s | 5 minutes together |
 
-These come from `signoff sim signoff/radmote.toml logic --corner tt` and
-`... flow --corner tt` on 2026-12-21, not from the CI run above.
+These come from the CI run above, and `signoff sim signoff/radmote.toml logic` and
+`... flow` gave the same figures.
 
 ## Tools
 
@@ -176,14 +194,13 @@ make conv
 its mismatch samples unless `--samples 0` is given to `signoff sim`), `make layout`
 draws the core into build/layout, and `make signoff` runs the channel's sign-off.
 `make logic` runs the logic's bench and reset test, and `make flow` its OpenROAD flow
-and timing; both write under build/h1. `.ci/run` is what CI runs: the tests, the build,
+and timing; they write under build/logic and build/flow. `.ci/run` is what CI runs: the tests, the build,
 `signoff run` on each configuration in signoff/, and the open items.
 
 `make plots` draws the datasheet plots into doc/ from the runs of the last
 `make signoff` (build/signoff/radmote). `RESULTS=` names another results folder, which
 may also hold several `signoff sim --out` folders, and `PLOTS=startup,loop,trim` draws
-some of them. The transfer and noise plots need the channel model and fail until it is
-built.
+some of them.
 
 The runs that CI does not hold are make targets whose results are kept in
 doc/recorded_runs.rst: `make crossings`, `make mismatch`, `make leakcheck`,
