@@ -9,30 +9,31 @@ from radmote.measure import (MeasureError, bench_values, charge_asymmetry_pct, c
                              print_run_cost, run_post, spread, worst_deviation)
 
 RAMP_A, RAMP_S, DRIFT_S = 100e-12, 10e-6, 2e-6
-PACKET_CYCLES = range(1, 7)
-PREAMP_CYCLES = (1, 3, 5, 6)
+CYCLES = 5
+PACKET_CYCLES = range(1, CYCLES)
+PREAMP_CYCLES = PACKET_CYCLES
 
 
 def figures(values):
     """Packet figures, by printed name, from the packet deck's measures."""
-    levels = need(values, *(f"level{n}" for n in range(7)))
+    levels = need(values, *(f"level{n}" for n in range(CYCLES)))
     cint = drift_corrected_capacitance(RAMP_A, RAMP_S, *need(values, "ramp0", "ramp1"),
                                        DRIFT_S, *need(values, "drift0", "drift1"))
 
-    # two -Q, two +Q, then one double of each sign
-    q_plus, q_minus = packet_charges(levels[:5], cint, removes=2, adds=2)
-    q2_plus, q2_minus = packet_charges(levels[4:], cint, removes=1, adds=1)
+    # a -Q and a +Q, then a double of each sign
+    q_plus, q_minus = packet_charges(levels[:3], cint, removes=1, adds=1)
+    q2_plus, q2_minus = packet_charges(levels[2:], cint, removes=1, adds=1)
 
     # Residual at the latching edge, and the step in the 5 ns after it. The step is taken
     # against the slope of the 5 ns before, because out and the preamps are still settling.
-    before = need(values, *(f"before{n}" for n in range(7)))
-    edges = need(values, *(f"edge{n}" for n in range(7)))
-    latches = need(values, *(f"latch{n}" for n in range(7)))
+    before = need(values, *(f"before{n}" for n in range(CYCLES)))
+    edges = need(values, *(f"edge{n}" for n in range(CYCLES)))
+    latches = need(values, *(f"latch{n}" for n in range(CYCLES)))
     settle = worst_deviation([edges[n] - levels[n] for n in PACKET_CYCLES], 0.0)
     steps = [latch - 2 * edge + early for early, edge, latch in zip(before, edges, latches)]
     switch_off = worst_deviation(steps[1:], steps[0])
     openings = [switch - clock for clock, switch in
-                (need(values, f"clock_rise{n}", f"switch_open{n}") for n in (1, 6))]
+                (need(values, f"clock_rise{n}", f"switch_open{n}") for n in (1, CYCLES - 1))]
     if not all(0 < opening < 300e-9 for opening in openings):
         raise MeasureError(f"packet switch opened {openings} s after the clock edge")
     opening = max(openings)

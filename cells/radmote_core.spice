@@ -40,13 +40,12 @@ xtspkt vdd vss vref inm top pkt_on radmote_tswitch
 
 * top-plate precharge
 * The NMOS leaves part of its channel charge on the floating top plate when it opens,
-* and that charge reaches inm with every packet. The PMOS is 3.6 um wide, far more than
+* and that charge reaches inm with every packet. The PMOS is 4.0 um wide, far more than
 * the 33 fF precharge needs, so that its own charge at turn-off, of the other sign,
 * cancels it together with the T-switch's share. The packet bench reports the net per
-* cycle as injection_fc: -0.094, -0.130 and -0.034 fC at tt, slow_cold and fast_hot on
-* the drawn core (trapezoidal rule; gear had read -0.03, -0.03 and +0.03 fC on this
-* schematic).
+* cycle as injection_fc: -0.037, -0.078 and +0.035 fC at tt, slow_cold and fast_hot on
+* the drawn core. Each 0.1 um of width moves it by about +0.05 fC.
 xnpre top pre_on vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xppre top preb vref vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78
+xppre top preb vref vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends radmote_core

@@ -43,7 +43,8 @@ set size(xtspkt.xpin)       {w 1 l 0.35}
 set size(xtspkt.xnout)      {w 0.65 l 0.15}
 set size(xtspkt.xntie)      {w 0.42 l 0.15}
 set size(xnpre)             {w 0.42 l 0.15}
-set size(xppre)             {w 3.6 l 0.15}
+set size(xppre)             {w 4.0 l 0.15}
+set dev_w_ppre [dict get $size(xppre) w]
 set size(xrrst)             {l 431 segments 19}
 set size(xcint)             {w 22.21 l 22.21}
 set size(xcpa)              {w 2.74 l 2.74}
@@ -560,8 +561,8 @@ gate_line $y_sub [expr {$dev(xtspkt_xnout,x) + $dev(xtspkt_xnout,rx) - 0.085}] $
 # top-plate precharge pair
 
 # The PMOS sits higher than the NMOS so that its tall well keeps 1.27 um from the
-# input pair's tail well below it.
-set y_ppre [expr {$y_ts + 0.835}]
+# input pair's tail well below it. Its bottom edge stays put as its width changes.
+set y_ppre [expr {$y_ts + 0.835 + ($dev_w_ppre - 3.6) / 2.0}]
 nfet xnpre 28.0 $y_ts $size(xnpre)
 pfet xppre 31.0 $y_ppre $size(xppre)
 
