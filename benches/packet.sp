@@ -66,7 +66,7 @@ Rp2 p2_src pkt_2 1k
 * within 0.1 % and cheaper.
 .options reltol=1e-4 method=trap klu
 .control
-save v(out) v(clk) v(xcore.pkt_on) v(xwin.xhi.pa_i) v(xwin.xhi.pa_r) v(xwin.xlo.pa_i) v(xwin.xlo.pa_r)
+save v(out) v(clk) v(vref) v(bot_a) v(xcore.top) v(xcore.pkt_on) v(xwin.xhi.pa_i) v(xwin.xhi.pa_r) v(xwin.xlo.pa_i) v(xwin.xlo.pa_r)
 tran 10n 19u 0 200n
 let hi_diff = v(xwin.xhi.pa_i) - v(xwin.xhi.pa_r)
 let lo_diff = v(xwin.xlo.pa_i) - v(xwin.xlo.pa_r)
@@ -101,6 +101,18 @@ meas tran clock_rise1 when v(clk)=0.9 rise=1 from=1.4u
 meas tran switch_open1 when v(xcore.pkt_on)=0.9 fall=1 from=1.4u
 meas tran clock_rise4 when v(clk)=0.9 rise=1 from=4.4u
 meas tran switch_open4 when v(xcore.pkt_on)=0.9 fall=1 from=4.4u
+
+* What is still to pass the packet switch 100 ns after it closes, and how far the top
+* plate strays from vref, in the single -Q packet of cycle 1
+meas tran switch_close1 when v(xcore.pkt_on)=0.9 rise=1 from=0.9u
+let t_transfer = switch_close1 + 100e-9
+meas tran top_100 find v(xcore.top) at=$&t_transfer
+meas tran bottom_100 find v(bot_a) at=$&t_transfer
+meas tran top_end find v(xcore.top) at=1.495u
+meas tran bottom_end find v(bot_a) at=1.495u
+meas tran top_high max v(xcore.top) from=switch_close1 to=1.495u
+meas tran top_low min v(xcore.top) from=switch_close1 to=1.495u
+meas tran vref_level find v(vref) at=0.95u
 
 * preamp outputs, which the latches compare, at the same times
 meas tran hi_before0 find hi_diff at=0.496u

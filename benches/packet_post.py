@@ -4,7 +4,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from radmote.measure import (MeasureError, bench_values, charge_asymmetry_pct, charge_injection,
+from radmote.measure import (MeasureError, bench_values, charge_asymmetry_pct, charge_injection, charge_to_transfer,
                              drift_corrected_capacitance, incremental_gain, need, packet_charges, parse_values,
                              print_run_cost, run_post, spread, worst_deviation)
 
@@ -38,6 +38,13 @@ def figures(values):
         raise MeasureError(f"packet switch opened {openings} s after the clock edge")
     opening = max(openings)
 
+    # Transfer of the single -Q packet. The top plate's capacitance is taken from the
+    # double packet, without its wiring, which matters little once the plate has settled.
+    vref, top, bottom, top_end, bottom_end, top_high, top_low = need(
+        values, "vref_level", "top_100", "bottom_100", "top_end", "bottom_end", "top_high", "top_low")
+    left = charge_to_transfer(q_minus / vref, q2_minus / vref, bottom, bottom_end, top, top_end)
+    excursion = max(top_high - vref, vref - top_low)
+
     # preamp steps referred to out with the gain between cycles 0 and 1
     preamp = preamp_in = 0.0
     for side in ("hi", "lo"):
@@ -61,6 +68,8 @@ def figures(values):
         "asymmetry_pct": charge_asymmetry_pct(q_plus, q_minus),
         "asymmetry_double_pct": charge_asymmetry_pct(q2_plus, q2_minus),
         "settle_mv": settle * 1e3,
+        "transfer_left_ac": left * 1e18,
+        "top_excursion_mv": excursion * 1e3,
         "switch_open_ns": opening * 1e9,
         "switch_off_uv": switch_off * 1e6,
         "preamp_step_uv": preamp * 1e6,

@@ -71,6 +71,18 @@ def packet_charges(levels, cint, removes=3, adds=3):
     return q_plus, q_minus
 
 
+def charge_to_transfer(c_plate, c_top, bottom, bottom_end, top, top_end):
+    """Charge still to pass the packet switch, from the plate levels at a time and at the end.
+
+    c_plate is the moving packet capacitor and c_top all capacitance on the shared top
+    plate. Charge conservation on the top plate gives c_top dv_top - c_plate dv_bottom for
+    what still flows through the switch; its magnitude is returned.
+    """
+    if c_plate <= 0 or c_top < c_plate:
+        raise MeasureError(f"plate capacitances {c_plate:.3g} F and {c_top:.3g} F do not fit")
+    return abs(c_top * (top_end - top) - c_plate * (bottom_end - bottom))
+
+
 def conversion_error_pct(count, current, seconds, q_plus, q_minus):
     """Error of a count against I*T/Q, with Q of the packets that the sign calls for.
 

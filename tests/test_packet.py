@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from radmote.measure import (MeasureError, charge_asymmetry_pct, charge_injection, drift_corrected_capacitance,
+from radmote.measure import (MeasureError, charge_asymmetry_pct, charge_injection, charge_to_transfer,
+                             drift_corrected_capacitance,
                              incremental_gain, spread, worst_deviation)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -89,11 +90,14 @@ def packet_log(levels, drop=1e-3):
         lines += [f"before{n} = {level - 10e-6}", f"edge{n} = {level}",
                   f"latch{n} = {level + 10e-6 + 20e-6 * (n > 0)}"]
     for side, gain in (("hi", -5.0), ("lo", 5.0)):
-        for n in (0, 1, 3, 5, 6):
+        for n in range(5):
             edge = 0.1 + gain * (levels[n] - levels[0])
             lines += [f"{side}_before{n} = {edge + 30e-6}", f"{side}_edge{n} = {edge}",
                       f"{side}_latch{n} = {edge - 30e-6 + 50e-6 * (n > 0)}"]
-    lines += ["clock_rise1 = 1.501e-6", "switch_open1 = 1.581e-6", "clock_rise6 = 6.501e-6", "switch_open6 = 6.580e-6"]
+    lines += ["clock_rise1 = 1.501e-6", "switch_open1 = 1.581e-6", "clock_rise4 = 4.501e-6", "switch_open4 = 4.580e-6"]
+    # 100 ns into the -Q transfer the bottom plate is 6 mV short and the top plate 1 mV low
+    lines += ["vref_level = 0.6", "top_100 = 0.599", "bottom_100 = 0.006", "top_end = 0.6", "bottom_end = 0.0",
+              "top_high = 0.6003", "top_low = 0.5725"]
     lines += ["drift0 = 0.6", "drift1 = 0.6", "ramp0 = 0.6", f"ramp1 = {0.6 - drop}"]
     lines += ["Transient iterations = 9000", "Accepted timepoints = 2000", "Rejected timepoints = 500",
               "Total iterations = 9100"]
@@ -108,8 +112,8 @@ def run_post(tmp_path, text):
 
 
 def test_post_script_figures(tmp_path):
-    # -Q steps of 10.4 mV, +Q steps of 9.6 mV, then 20.8 and 19.2 mV doubles, Cint 1 pF
-    levels = [0.6, 0.6104, 0.6208, 0.6112, 0.6016, 0.6224, 0.6032]
+    # a -Q step of 10.4 mV, a +Q step of 9.6 mV, then 20.8 and 19.2 mV doubles, Cint 1 pF
+    levels = [0.6, 0.6104, 0.6008, 0.6216, 0.6024]
     result = run_post(tmp_path, packet_log(levels))
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
@@ -124,18 +128,23 @@ def test_post_script_figures(tmp_path):
     assert float(figures["preamp_step_uv"]) == pytest.approx(50.0, abs=0.01)
     assert float(figures["preamp_step_in_uv"]) == pytest.approx(10.0, abs=0.01)
     assert float(figures["switch_open_ns"]) == pytest.approx(80.0)
+    # Cpa = 10.4 fC / 0.6 V, C_top = 20.8 fC / 0.6 V: the falling bottom plate still owes
+    # 6 mV on 17.33 fF and the top plate rises 1 mV on 34.67 fF, both drawn from inm
+    assert float(figures["transfer_left_ac"]) == pytest.approx(138.67, abs=0.01)
+    assert float(figures["top_excursion_mv"]) == pytest.approx(27.5, abs=0.01)
     assert figures["iterations"] == "9000"
 
 
 def test_post_script_fails_on_missing_or_garbled_measure(tmp_path):
-    levels = [0.6, 0.6104, 0.6208, 0.6112, 0.6016, 0.6224, 0.6032]
+    levels = [0.6, 0.6104, 0.6008, 0.6216, 0.6024]
     text = packet_log(levels)
     assert run_post(tmp_path, text.replace("level3 = ", "levelx = ")).returncode != 0
     assert run_post(tmp_path, text.replace("ramp1 = ", "ramp1 = nan\nxx = ")).returncode != 0
     # a switch that opens before the clock edge
-    assert run_post(tmp_path, text.replace("switch_open6 = 6.580e-6", "switch_open6 = 6.4e-6")).returncode != 0
+    assert run_post(tmp_path, text.replace("switch_open4 = 4.580e-6", "switch_open4 = 4.4e-6")).returncode != 0
+    assert run_post(tmp_path, text.replace("top_100 = ", "top_x = ")).returncode != 0
     # packets the wrong way round
-    swapped = [0.6, 0.5896, 0.5792, 0.5888, 0.5984, 0.5776, 0.5968]
+    swapped = [0.6, 0.5896, 0.5992, 0.5784, 0.5976]
     assert run_post(tmp_path, packet_log(swapped)).returncode != 0
 
 
@@ -158,3 +167,22 @@ def test_mismatch_summary(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "benches/packet_post.py"), "--mismatch", str(tmp_path)],
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_charge_to_transfer_known_answers():
+    # bottom plate 6 mV short of its end on 16.7 fF, top plate settled: 0.1 fC to go
+    assert charge_to_transfer(16.7e-15, 40e-15, 0.006, 0.0, 0.6, 0.6) == pytest.approx(0.1002e-15, rel=1e-6, abs=0)
+    # a rising bottom plate gives the same magnitude
+    assert charge_to_transfer(16.7e-15, 40e-15, 0.594, 0.6, 0.6, 0.6) == pytest.approx(0.1002e-15, rel=1e-6, abs=0)
+    # the top plate 2 mV high with the bottom done: 80 aC back through the switch
+    assert charge_to_transfer(16.7e-15, 40e-15, 0.0, 0.0, 0.602, 0.6) == pytest.approx(80e-18, rel=1e-6, abs=0)
+    # both lagging in step cancel only by their own capacitances
+    assert charge_to_transfer(16.7e-15, 40e-15, 0.006, 0.0, 0.601, 0.6) == pytest.approx(60.2e-18, rel=1e-6, abs=0)
+    assert charge_to_transfer(16.7e-15, 40e-15, 0.0, 0.0, 0.6, 0.6) == 0.0
+
+
+def test_charge_to_transfer_rejects_impossible_capacitances():
+    with pytest.raises(MeasureError):
+        charge_to_transfer(0.0, 40e-15, 0.006, 0.0, 0.6, 0.6)
+    with pytest.raises(MeasureError):
+        charge_to_transfer(16.7e-15, 10e-15, 0.006, 0.0, 0.6, 0.6)
