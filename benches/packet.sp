@@ -1,6 +1,7 @@
 Radmote packet charge bench
 * The core closed around its own OTA, with its packet driver and the real window on out.
-* A -Q, a +Q, a double -Q and a double +Q packet, then a 100 pA step for Cint.
+* A -Q, a +Q, a double -Q and a double +Q packet, each after an idle cycle as in the loop,
+* then a 100 pA step for Cint.
 .include cells/radmote_window.spice
 
 * Supplies and reference
@@ -9,18 +10,18 @@ Rsup vdd_src vdd 2
 Vrefs vref_src 0 {vref}
 Rref vref_src vref 100
 
-* Clock, rising at k+0.5 us and falling at k+1 us, for cycle 0 and the four packet cycles
-* It stops low after 5 us, because the Cint ramp needs no clock and each idle edge costs
+* Clock, rising at k+0.5 us and falling at k+1 us, for cycles 0 to 7
+* It stops low after 8 us, because the Cint ramp needs no clock and each idle edge costs
 * time points. The drift that the ramp is corrected for is taken with the clock stopped too.
-Vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u 5)
+Vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u 8)
 Rclk clk_src clk 100
 
 * The window's clock is held low, so its latches never run and it loads out as in the channel
 Vwclk wclk_src 0 0
 Rwclk wclk_src wclk 100
 
-* Electrode, with the Cint step from 8 us
-Iin 0 elec pwl(0 0 8u 0 8.05u 100p)
+* Electrode, with the Cint step from 11 us
+Iin 0 elec pwl(0 0 11u 0 11.05u 100p)
 Celec elec 0 2p
 Relec elec inm 50
 
@@ -52,13 +53,14 @@ Vrst rst_src 0 pwl(0 {vdd} 0.25u {vdd} 0.252u 0)
 Rrst rst_src rst 1k
 
 * Packet requests, changing 3 ns after the falling edge as the logic's outputs do
-* -Q in cycle 1, +Q in 2, double -Q in 3 and double +Q in 4. One single packet of
-* each sign reads the same charge as two did, at 2,900 fewer iterations.
-Vpn pn_src 0 pwl(0 0 1.003u 0 1.005u {vdd} 2.003u {vdd} 2.005u 0 3.003u 0 3.005u {vdd} 4.003u {vdd} 4.005u 0)
+* -Q in cycle 1, +Q in 3, double -Q in 5 and double +Q in 7, with idle cycles between.
+* A packet's charge depends on the cycle before it by up to 2.5 % at ff_hot_high_rc, so
+* each follows an idle cycle, as packets do in the loop at 1 nA.
+Vpn pn_src 0 pwl(0 0 1.003u 0 1.005u {vdd} 2.003u {vdd} 2.005u 0 5.003u 0 5.005u {vdd} 6.003u {vdd} 6.005u 0)
 Rpn pn_src pkt_n 1k
-Vpp pp_src 0 pwl(0 0 2.003u 0 2.005u {vdd} 3.003u {vdd} 3.005u 0 4.003u 0 4.005u {vdd} 5.003u {vdd} 5.005u 0)
+Vpp pp_src 0 pwl(0 0 3.003u 0 3.005u {vdd} 4.003u {vdd} 4.005u 0 7.003u 0 7.005u {vdd} 8.003u {vdd} 8.005u 0)
 Rpp pp_src pkt_p 1k
-Vp2 p2_src 0 pwl(0 0 3.003u 0 3.005u {vdd} 5.003u {vdd} 5.005u 0)
+Vp2 p2_src 0 pwl(0 0 5.003u 0 5.005u {vdd} 6.003u {vdd} 6.005u 0 7.003u 0 7.005u {vdd} 8.003u {vdd} 8.005u 0)
 Rp2 p2_src pkt_2 1k
 
 * Gear at this reltol read Q+ 0.5 % high and the injection 0.04 fC small against
@@ -67,7 +69,7 @@ Rp2 p2_src pkt_2 1k
 .options reltol=1e-4 method=trap klu
 .control
 save v(out) v(clk) v(vref) v(bot_a) v(xcore.top) v(xcore.pkt_on) v(xwin.xhi.pa_i) v(xwin.xhi.pa_r) v(xwin.xlo.pa_i) v(xwin.xlo.pa_r)
-tran 10n 19u 0 200n
+tran 10n 22u 0 200n
 let hi_diff = v(xwin.xhi.pa_i) - v(xwin.xhi.pa_r)
 let lo_diff = v(xwin.xlo.pa_i) - v(xwin.xlo.pa_r)
 
@@ -77,6 +79,9 @@ meas tran level1 find v(out) at=1.95u
 meas tran level2 find v(out) at=2.95u
 meas tran level3 find v(out) at=3.95u
 meas tran level4 find v(out) at=4.95u
+meas tran level5 find v(out) at=5.95u
+meas tran level6 find v(out) at=6.95u
+meas tran level7 find v(out) at=7.95u
 
 * Output 5 ns before the rising edge, at the edge where the comparators latch, and 5 ns
 * after it. Cycle 0 has no packet and is the reference.
@@ -85,22 +90,31 @@ meas tran before1 find v(out) at=1.496u
 meas tran before2 find v(out) at=2.496u
 meas tran before3 find v(out) at=3.496u
 meas tran before4 find v(out) at=4.496u
+meas tran before5 find v(out) at=5.496u
+meas tran before6 find v(out) at=6.496u
+meas tran before7 find v(out) at=7.496u
 meas tran edge0 find v(out) at=0.501u
 meas tran edge1 find v(out) at=1.501u
 meas tran edge2 find v(out) at=2.501u
 meas tran edge3 find v(out) at=3.501u
 meas tran edge4 find v(out) at=4.501u
+meas tran edge5 find v(out) at=5.501u
+meas tran edge6 find v(out) at=6.501u
+meas tran edge7 find v(out) at=7.501u
 meas tran latch0 find v(out) at=0.506u
 meas tran latch1 find v(out) at=1.506u
 meas tran latch2 find v(out) at=2.506u
 meas tran latch3 find v(out) at=3.506u
 meas tran latch4 find v(out) at=4.506u
+meas tran latch5 find v(out) at=5.506u
+meas tran latch6 find v(out) at=6.506u
+meas tran latch7 find v(out) at=7.506u
 
 * delay from the clock edge to the packet switch opening, single -Q and double +Q
 meas tran clock_rise1 when v(clk)=0.9 rise=1 from=1.4u
 meas tran switch_open1 when v(xcore.pkt_on)=0.9 fall=1 from=1.4u
-meas tran clock_rise4 when v(clk)=0.9 rise=1 from=4.4u
-meas tran switch_open4 when v(xcore.pkt_on)=0.9 fall=1 from=4.4u
+meas tran clock_rise7 when v(clk)=0.9 rise=1 from=7.4u
+meas tran switch_open7 when v(xcore.pkt_on)=0.9 fall=1 from=7.4u
 
 * What is still to pass the packet switch 100 ns after it closes, and how far the top
 * plate strays from vref, in the single -Q packet of cycle 1
@@ -127,30 +141,30 @@ meas tran hi_latch1 find hi_diff at=1.506u
 meas tran lo_before1 find lo_diff at=1.496u
 meas tran lo_edge1 find lo_diff at=1.501u
 meas tran lo_latch1 find lo_diff at=1.506u
-meas tran hi_before2 find hi_diff at=2.496u
-meas tran hi_edge2 find hi_diff at=2.501u
-meas tran hi_latch2 find hi_diff at=2.506u
-meas tran lo_before2 find lo_diff at=2.496u
-meas tran lo_edge2 find lo_diff at=2.501u
-meas tran lo_latch2 find lo_diff at=2.506u
 meas tran hi_before3 find hi_diff at=3.496u
 meas tran hi_edge3 find hi_diff at=3.501u
 meas tran hi_latch3 find hi_diff at=3.506u
 meas tran lo_before3 find lo_diff at=3.496u
 meas tran lo_edge3 find lo_diff at=3.501u
 meas tran lo_latch3 find lo_diff at=3.506u
-meas tran hi_before4 find hi_diff at=4.496u
-meas tran hi_edge4 find hi_diff at=4.501u
-meas tran hi_latch4 find hi_diff at=4.506u
-meas tran lo_before4 find lo_diff at=4.496u
-meas tran lo_edge4 find lo_diff at=4.501u
-meas tran lo_latch4 find lo_diff at=4.506u
+meas tran hi_before5 find hi_diff at=5.496u
+meas tran hi_edge5 find hi_diff at=5.501u
+meas tran hi_latch5 find hi_diff at=5.506u
+meas tran lo_before5 find lo_diff at=5.496u
+meas tran lo_edge5 find lo_diff at=5.501u
+meas tran lo_latch5 find lo_diff at=5.506u
+meas tran hi_before7 find hi_diff at=7.496u
+meas tran hi_edge7 find hi_diff at=7.501u
+meas tran hi_latch7 find hi_diff at=7.506u
+meas tran lo_before7 find lo_diff at=7.496u
+meas tran lo_edge7 find lo_diff at=7.501u
+meas tran lo_latch7 find lo_diff at=7.506u
 
 * Cint from the 100 pA step, less the drift before it
-meas tran drift0 find v(out) at=5.95u
-meas tran drift1 find v(out) at=7.95u
-meas tran ramp0 find v(out) at=8.95u
-meas tran ramp1 find v(out) at=18.95u
+meas tran drift0 find v(out) at=8.95u
+meas tran drift1 find v(out) at=10.95u
+meas tran ramp0 find v(out) at=11.95u
+meas tran ramp1 find v(out) at=21.95u
 rusage all
 .endc
 .end

@@ -4,14 +4,15 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from radmote.measure import (MeasureError, bench_values, charge_asymmetry_pct, charge_injection, charge_to_transfer,
-                             drift_corrected_capacitance, incremental_gain, need, packet_charges, parse_values,
+from radmote.measure import (MeasureError, bench_values, charge_asymmetry_pct, charge_injection, charge_to_transfer, packet_charge,
+                             drift_corrected_capacitance, incremental_gain, need, parse_values,
                              print_run_cost, run_post, spread, worst_deviation)
 
 RAMP_A, RAMP_S, DRIFT_S = 100e-12, 10e-6, 2e-6
-CYCLES = 5
-PACKET_CYCLES = range(1, CYCLES)
+CYCLES = 8
+PACKET_CYCLES = (1, 3, 5, 7)
 PREAMP_CYCLES = PACKET_CYCLES
+IDLE_STEP_V = 0.5e-3
 
 
 def figures(values):
@@ -20,9 +21,12 @@ def figures(values):
     cint = drift_corrected_capacitance(RAMP_A, RAMP_S, *need(values, "ramp0", "ramp1"),
                                        DRIFT_S, *need(values, "drift0", "drift1"))
 
-    # a -Q and a +Q, then a double of each sign
-    q_plus, q_minus = packet_charges(levels[:3], cint, removes=1, adds=1)
-    q2_plus, q2_minus = packet_charges(levels[2:], cint, removes=1, adds=1)
+    # -Q, +Q, double -Q and double +Q, each after an idle cycle
+    idle = worst_deviation([levels[n] - levels[n - 1] for n in (2, 4, 6)], 0.0)
+    if idle > IDLE_STEP_V:
+        raise MeasureError(f"the output moved {idle * 1e3:.2f} mV in an idle cycle")
+    q_minus, q_plus, q2_minus, q2_plus = (packet_charge(levels[n - 1], levels[n], cint, removing)
+                                          for n, removing in zip(PACKET_CYCLES, (True, False, True, False)))
 
     # Residual at the latching edge, and the step in the 5 ns after it. The step is taken
     # against the slope of the 5 ns before, because out and the preamps are still settling.
@@ -31,9 +35,9 @@ def figures(values):
     latches = need(values, *(f"latch{n}" for n in range(CYCLES)))
     settle = worst_deviation([edges[n] - levels[n] for n in PACKET_CYCLES], 0.0)
     steps = [latch - 2 * edge + early for early, edge, latch in zip(before, edges, latches)]
-    switch_off = worst_deviation(steps[1:], steps[0])
+    switch_off = worst_deviation([steps[n] for n in PACKET_CYCLES], steps[0])
     openings = [switch - clock for clock, switch in
-                (need(values, f"clock_rise{n}", f"switch_open{n}") for n in (1, CYCLES - 1))]
+                (need(values, f"clock_rise{n}", f"switch_open{n}") for n in (1, 7))]
     if not all(0 < opening < 300e-9 for opening in openings):
         raise MeasureError(f"packet switch opened {openings} s after the clock edge")
     opening = max(openings)

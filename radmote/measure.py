@@ -71,6 +71,17 @@ def packet_charges(levels, cint, removes=3, adds=3):
     return q_plus, q_minus
 
 
+def packet_charge(before, after, cint, removing):
+    """Charge of one packet from the output just before and after it, returned positive.
+
+    A removing packet (-Q) moves the output up and an adding one (+Q) down.
+    """
+    step = after - before
+    if cint <= 0 or step == 0 or (step > 0) != removing:
+        raise MeasureError(f"a {'removing' if removing else 'adding'} packet stepped the output by {step:.3g} V")
+    return abs(step) * cint
+
+
 def charge_to_transfer(c_plate, c_top, bottom, bottom_end, top, top_end):
     """Charge still to pass the packet switch, from the plate levels at a time and at the end.
 

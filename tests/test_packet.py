@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from radmote.measure import (MeasureError, charge_asymmetry_pct, charge_injection, charge_to_transfer,
+from radmote.measure import (MeasureError, charge_asymmetry_pct, charge_injection, charge_to_transfer, packet_charge,
                              drift_corrected_capacitance,
                              incremental_gain, spread, worst_deviation)
 
@@ -90,11 +90,11 @@ def packet_log(levels, drop=1e-3):
         lines += [f"before{n} = {level - 10e-6}", f"edge{n} = {level}",
                   f"latch{n} = {level + 10e-6 + 20e-6 * (n > 0)}"]
     for side, gain in (("hi", -5.0), ("lo", 5.0)):
-        for n in range(5):
+        for n in (0, 1, 3, 5, 7):
             edge = 0.1 + gain * (levels[n] - levels[0])
             lines += [f"{side}_before{n} = {edge + 30e-6}", f"{side}_edge{n} = {edge}",
                       f"{side}_latch{n} = {edge - 30e-6 + 50e-6 * (n > 0)}"]
-    lines += ["clock_rise1 = 1.501e-6", "switch_open1 = 1.581e-6", "clock_rise4 = 4.501e-6", "switch_open4 = 4.580e-6"]
+    lines += ["clock_rise1 = 1.501e-6", "switch_open1 = 1.581e-6", "clock_rise7 = 7.501e-6", "switch_open7 = 7.580e-6"]
     # 100 ns into the -Q transfer the bottom plate is 6 mV short and the top plate 1 mV low
     lines += ["vref_level = 0.6", "top_100 = 0.599", "bottom_100 = 0.006", "top_end = 0.6", "bottom_end = 0.0",
               "top_high = 0.6003", "top_low = 0.5725"]
@@ -112,8 +112,9 @@ def run_post(tmp_path, text):
 
 
 def test_post_script_figures(tmp_path):
-    # a -Q step of 10.4 mV, a +Q step of 9.6 mV, then 20.8 and 19.2 mV doubles, Cint 1 pF
-    levels = [0.6, 0.6104, 0.6008, 0.6216, 0.6024]
+    # a -Q step of 10.4 mV, a +Q step of 9.6 mV, then 20.8 and 19.2 mV doubles, Cint 1 pF,
+    # each after an idle cycle
+    levels = [0.6, 0.6104, 0.6104, 0.6008, 0.6008, 0.6216, 0.6216, 0.6024]
     result = run_post(tmp_path, packet_log(levels))
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
@@ -136,15 +137,17 @@ def test_post_script_figures(tmp_path):
 
 
 def test_post_script_fails_on_missing_or_garbled_measure(tmp_path):
-    levels = [0.6, 0.6104, 0.6008, 0.6216, 0.6024]
+    levels = [0.6, 0.6104, 0.6104, 0.6008, 0.6008, 0.6216, 0.6216, 0.6024]
     text = packet_log(levels)
     assert run_post(tmp_path, text.replace("level3 = ", "levelx = ")).returncode != 0
     assert run_post(tmp_path, text.replace("ramp1 = ", "ramp1 = nan\nxx = ")).returncode != 0
     # a switch that opens before the clock edge
-    assert run_post(tmp_path, text.replace("switch_open4 = 4.580e-6", "switch_open4 = 4.4e-6")).returncode != 0
+    assert run_post(tmp_path, text.replace("switch_open7 = 7.580e-6", "switch_open7 = 7.4e-6")).returncode != 0
+    # an idle cycle that moved the output by 1 mV
+    assert run_post(tmp_path, text.replace("level4 = 0.6008", "level4 = 0.5998")).returncode != 0
     assert run_post(tmp_path, text.replace("top_100 = ", "top_x = ")).returncode != 0
     # packets the wrong way round
-    swapped = [0.6, 0.5896, 0.5992, 0.5784, 0.5976]
+    swapped = [0.6, 0.5896, 0.5896, 0.5992, 0.5992, 0.5784, 0.5784, 0.5976]
     assert run_post(tmp_path, packet_log(swapped)).returncode != 0
 
 
@@ -186,3 +189,17 @@ def test_charge_to_transfer_rejects_impossible_capacitances():
         charge_to_transfer(0.0, 40e-15, 0.006, 0.0, 0.6, 0.6)
     with pytest.raises(MeasureError):
         charge_to_transfer(16.7e-15, 10e-15, 0.006, 0.0, 0.6, 0.6)
+
+
+def test_packet_charge_known_answers_and_signs():
+    assert packet_charge(0.600, 0.6104, 1e-12, removing=True) == pytest.approx(10.4e-15, rel=1e-6, abs=0)
+    assert packet_charge(0.6104, 0.6008, 1e-12, removing=False) == pytest.approx(9.6e-15, rel=1e-6, abs=0)
+    assert packet_charge(0.600, 0.6104, 2e-12, removing=True) == pytest.approx(20.8e-15, rel=1e-6, abs=0)
+    with pytest.raises(MeasureError):
+        packet_charge(0.600, 0.6104, 1e-12, removing=False)
+    with pytest.raises(MeasureError):
+        packet_charge(0.6104, 0.600, 1e-12, removing=True)
+    with pytest.raises(MeasureError):
+        packet_charge(0.600, 0.600, 1e-12, removing=True)
+    with pytest.raises(MeasureError):
+        packet_charge(0.600, 0.6104, 0.0, removing=True)
