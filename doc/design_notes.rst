@@ -206,10 +206,20 @@ Output 0.5 mV short of its final value at the latching edge, slow_cold
   slow_cold.
 
 Transfer slower than its budget at slow_cold (open)
-  100 ns after the T-switch closes, 0.33 fC is still to pass at slow_cold (24 aC at
+  100 ns after the T-switch closes, 0.33 fC was still to pass at slow_cold (24 aC at
   200 ns and 7 aC at 300 ns), against the plan's 10 aC within 100 ns. The transfer is
-  complete well within the cycle. A faster ramp would take the top plate towards the
-  50 mV limit. This stands in signoff/pending.
+  complete well within the cycle. The packet deck now measures it in the single -Q
+  packet from the plate levels 100 ns after the switch closes and just before it opens
+  (``transfer_left_ac``), with the top plate's largest distance from vref
+  (``top_excursion_mv``). With the slow-path resistor at 600 kOhm this read 532 aC and
+  27 mV at slow_cold. At 400 kOhm it read 163 aC and 40 mV, and at 300 kOhm 117 aC and
+  52 mV, over the 50 mV that keeps the inner PMOS's diffusions off. The remainder no
+  longer falls with the ramp's time constant because the top plate follows ``inm``,
+  which settles with the loop (1.5 MHz crossover, about 100 ns), so 10 aC within
+  100 ns would need a loop several times faster and the OTA's current with it. The
+  resistor stays at 600 kOhm, because at 400 kOhm three mismatch samples of ten split
+  Q+ from Q- by more than 2 % against one at 600 kOhm with the same deck. This stands
+  in signoff/pending with its three attempts.
 
 Switch-off at the latching edge
   The packet switch opens 0.7 to 1.3 ns after the rising edge, inside the 0.7 to 5 ns in
@@ -225,6 +235,39 @@ Q+ against Q- under OTA offset
   about 45 fF) sampling the offset, not Cp alone as the plan assumed, so the 2 % budget
   for Q+ against Q- holds to about 2 sigma of the OTA offset. The worst of the ten
   samples was 1.6 %. This stands in signoff/pending.
+
+Q+ and Q- apart by 2.08 % at slow_cold
+  The injection per packet cycle was -0.095, -0.130 and -0.034 fC at tt, slow_cold and
+  fast_hot, so slow_cold split Q+ from Q- by just over the plan's 2 %. A wider
+  precharge PMOS moves every corner positive: at 4.6 um the packet deck read +0.125,
+  +0.050 and +0.156 fC, about 0.2 fC a micrometre. At 4.0 um it reads -0.037, -0.079
+  and +0.024 fC (0.69, 1.25 and 0.53 %), and the core's layout keeps the PMOS's bottom
+  edge, so its well stays clear of the input pair's. DRC and LVS pass.
+
+Injection that spreads over the crossings (open)
+  Across the crossings the injection spans more than the plan's 2 % allows. With the
+  PMOS at 3.6 um the crossings read -0.135 fC at ss_cold_low_rc (3.00 %) and +0.073 fC
+  at ff_hot_low_supply. At 4.0 um they read -0.082 fC (1.83 %) and +0.128 fC (2.86 %),
+  and +0.066 fC at ff_hot_high_rc. The spread of about 0.21 fC is fixed by the
+  precharge pair, whose PMOS is barely on at ss and 0 C with 0.6 V of gate drive, so no
+  width brings both ends within 0.09 fC. A dummy NMOS on the top plate driven by the
+  complement of ``pre``, tried in place of the PMOS on the schematic, spread wider
+  (-0.045 to +0.209 fC over the corners and crossings). A 400 kOhm slow path brought
+  the crossings to 1.97 and 2.06 % but widened the spread under mismatch (see Transfer
+  slower than its budget). The conversion rows use each sign's own Q and are not
+  affected. This stands in signoff/pending with the best figure, 2.86 %.
+
+Packet charge that depends on the cycle before (open)
+  At ff_hot_high_rc a +Q packet straight after a -Q packet carried 12.82 fC, one after
+  a +Q packet 12.66 fC and one after an idle cycle 12.61 fC. At tt the three agree
+  within 0.05 %. In the loop at 1 nA every packet follows at least one idle cycle, so
+  the packet deck now leaves an idle cycle before each packet, which also makes it the
+  deck whose charges conv, agree and the model take. Under mismatch the effect is
+  larger: sample 4 at tt read 11.02 fC after an idle cycle and 10.73 fC after a -Q
+  packet. Its cause is not found yet. Near full scale, where packets come in
+  consecutive cycles, the charge a packet carries can therefore differ from the deck's
+  by a few percent at the corners and under mismatch. The recorded 15 nA run at
+  fast_hot still converted within 0.22 %.
 
 Drawn core
 ----------

@@ -142,11 +142,12 @@ are covered by the model's own tests in tests/test_model.py.
        switch edges. The driver holds the plates through both switch edges, the
        precharge PMOS cancels the NMOS's share and the T-switch opens its inner device
        slowly. No switch or phase was added.
-     - packet bench at every corner on the extracted core, trapezoidal rule: -0.094,
-       -0.130 and -0.034 fC, within the 0.2 fC budget, with Q+ and Q- 2.08 % apart at
-       slow_cold (``packet_asymmetry_slow_cold``); ten mismatch samples at tt
-       (doc/recorded_runs.rst), two of which split Q+ and Q- by more than 2 %
-       (``packet_offset_asymmetry`` in signoff/pending).
+     - the packet deck, which conv runs at every corner on the extracted core: -0.037,
+       -0.079 and +0.024 fC with the precharge PMOS at 4.0 um, within the 0.2 fC budget,
+       and Q+ and Q- within 1.25 % of each other; ten mismatch samples at tt and the
+       crossings (doc/recorded_runs.rst), where three samples and ff_hot_low_supply split
+       Q+ and Q- by more than 2 % (``packet_offset_asymmetry`` and
+       ``crossing_packet_asymmetry`` in signoff/pending).
    * - DR13
      - conv took about 37 CPU minutes a run and CI 48 minutes on 8 cores, so a 2-core
        machine could not land it within 120 minutes.

@@ -171,121 +171,46 @@ run again on 2026-12-21 with the packet bench on the trapezoidal rule:
 Two samples of ten now miss the plan's 2 % (2.54 % in sample 2 and 2.90 % in sample 8),
 which ``packet_offset_asymmetry`` in signoff/pending records.
 
-Leakage read-back
------------------
-
-``make leakcheck`` runs the leak bench at fast_hot with a known test current added into
-``inm`` by a bench source, once with the extracted core and once with its schematic. The
-bench takes the output drift as a difference inside the deck, so it must read the test
-current back. Run on 2026-12-21, all within the 10 % asked of it:
+``make mismatch`` was run again on 2026-12-21 after the precharge PMOS went to 4.0 um and
+the packet deck took one packet of each kind, each after an idle cycle:
 
 .. list-table::
    :header-rows: 1
 
-   * - Test current
-     - Core
-     - Read back
-     - Error
-     - Cint
-   * - 10 fA
-     - extracted
-     - 9.82 fA
-     - 1.9 %
-     - 0.927 pF
-   * - 10 fA
-     - schematic
-     - 9.56 fA
-     - 4.4 %
-     - 0.883 pF
-   * - 1 pA
-     - extracted
-     - 0.9998 pA
-     - 0.02 %
-     - 0.927 pF
-   * - 1 pA
-     - schematic
-     - 0.9996 pA
-     - 0.04 %
-     - 0.883 pF
+   * - Figure
+     - Mean
+     - Sigma
+     - Range or worst
+   * - Q+
+     - 10.646 fC
+     - 0.147 fC
+     - 10.482 to 11.022 fC
+   * - Q-
+     - 10.594 fC
+     - 0.174 fC
+     - 10.170 to 10.791 fC
+   * - Injection per cycle, (Q+ - Q-)/2
+     - +0.026 fC
+     - 0.117 fC
+     - +0.237 fC (sample 10)
+   * - Q+ against Q-
+     -
+     -
+     - 4.55 % (sample 10)
 
-The bench's own leakage, about -0.4 fA on the schematic, accounts for most of the
-shortfall at 10 fA. Each run took about 47,000 Newton iterations.
+Three samples of ten miss the plan's 2 %: 2.90 % (sample 2), 3.48 % (sample 4) and
+4.55 % (sample 10), and sample 8 is just inside at 1.96 %. The spread grew with the new
+deck because under mismatch a packet after an idle cycle differs from one after a packet
+of the other sign (doc/design_notes.rst, Packet charge that depends on the cycle before).
+With the deck of one packet of each kind without idle cycles, the same samples left one
+of ten over 2 % (4.63 %, sample 10) with the slow-path resistor at 600 kOhm and three
+(worst 4.55 %, sample 10) at 400 kOhm. With the earlier deck of two single packets of
+each sign and the PMOS at 4.0 um, two were over (3.27 % in sample 10, 2.32 % in
+sample 2).
 
-Conversion on the core's schematic
-----------------------------------
-
-``make conv-schematic`` runs conv with the core's schematic at the three corners, beside
-the extracted core that sign-off uses. tt at +1 nA was run on 2026-12-21 with the conv
-deck of commit 4a79015, and the other five runs later that day with the same deck
-(``signoff sim signoff/radmote.toml conv --corner slow_cold,fast_hot --schematic``, and
-tt at ``--at iin=-1n``). Every run met the conversion row:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner and input
-     - Count
-     - Expected
-     - Error (limit 5 %)
-     - Q+, Q- (fC)
-     - Cint (pF)
-     - Power (uW)
-     - Iterations
-   * - tt, +1 nA
-     - 40
-     - 39.90
-     - 0.26 %
-     - 10.12, 10.03
-     - 1.000
-     - 38.3
-     - 338,000
-   * - tt, -1 nA
-     - -40
-     - -39.52
-     - 1.23 %
-     - 10.12, 9.94
-     - 1.000
-     - 38.3
-     - 337,075
-   * - slow_cold, +1 nA
-     - 33
-     - 33.46
-     - 1.39 %
-     - 11.98, 11.95
-     - 1.125
-     - 26.6
-     - 319,278
-   * - slow_cold, -1 nA
-     - -34
-     - -33.39
-     - 1.83 %
-     - 11.98, 11.94
-     - 1.125
-     - 26.6
-     - 326,895
-   * - fast_hot, +1 nA
-     - 48
-     - 48.27
-     - 0.55 %
-     - 8.35, 8.29
-     - 0.883
-     - 58.6
-     - 361,810
-   * - fast_hot, -1 nA
-     - -47
-     - -47.64
-     - 1.33 %
-     - 8.40, 8.20
-     - 0.883
-     - 58.5
-     - 356,243
-
-Crossings again, with the drawn core
-------------------------------------
-
-``make crossings`` was run again on 2026-12-21 with the extracted core, the packet fix
-and the cheaper trim bench, and with the packet bench added for the packet driver. The
-packet rows carry the plan's budgets (injection within 0.2 fC, Q+ within 2 % of Q-).
+The packet bench was run at the three crossings once more on 2026-12-21, after the
+precharge PMOS went to 4.0 um and the deck took each packet after an idle cycle
+(``signoff sim recorded/crossings.toml packet --corner C --samples 0``):
 
 .. list-table::
    :header-rows: 1
@@ -295,62 +220,36 @@ packet rows carry the plan's budgets (injection within 0.2 fC, Q+ within 2 % of 
      - ss_cold_low_rc
      - ff_hot_low_supply
      - ff_hot_high_rc
-   * - Bias settling after a 1 us ramp (startup)
-     - at most 20 us
-     - 7.5 us
-     - 10.2 us
-     - 9.1 us
-   * - Phase margin, worst of integration and reset (loop)
-     - at least 55 deg
-     - 76.6 deg
-     - 76.5 deg
-     - 77.6 deg
-   * - OTA tail margin above its Vdsat (loop)
-     - at least 50 mV (plan)
-     - 204 mV
-     - 434 mV
-     - 821 mV
-   * - Q+ and Q- (packet)
+   * - Q+ and Q-
      -
-     - 8.86, 9.10 fC
-     - 9.05, 8.90 fC
-     - 12.59, 12.51 fC
-   * - Injection per packet cycle (packet)
+     - 8.885, 9.049 fC
+     - 9.109, 8.853 fC
+     - 12.613, 12.482 fC
+   * - Injection per packet cycle
      - within 0.2 fC (plan)
-     - -0.119 fC
-     - +0.075 fC
-     - +0.038 fC
-   * - Q+ against Q- (packet)
+     - -0.082 fC
+     - +0.128 fC
+     - +0.066 fC
+   * - Q+ against Q-
      - at most 2 % (plan)
-     - 2.65 %, missed
-     - 1.68 %
-     - 0.60 %
-   * - Trim residue, high and low (trim)
-     - at most 3 mV
-     - -1.40, 1.62 mV
-     - -0.05, 0.06 mV
-     - not measured
-   * - Trim time from bias start-up (trim)
-     - at most 64 cycles
-     - 45.2
-     - 48.9
-     - 48.2
-
-At ss_cold_low_rc, Q+ and Q- split by 2.65 %, over the plan's 2 %, which stands in
-signoff/pending (``crossing_packet_asymmetry``). At ff_hot_high_rc the trim bench's walk
-never reached either threshold, because its fixed walk currents move a Cint of 1.17 pF
-too little to get 4 mV past a threshold of 18.5 mV, so no residue was measured there.
-The trim itself finished in 48.2 cycles. The trim bench with the walk that follows the
-held thresholds, run alone at that crossing, found residues of -0.139 mV (high) and
-0.350 mV (low).
-That rerun was made on 2026-12-21 with ``signoff sim recorded/crossings.toml trim
---corner ff_hot_high_rc --samples 0`` and took 39,542 Newton iterations.
-
-The packet bench was run again at the three crossings on 2026-12-21 on the trapezoidal
-rule (``signoff sim recorded/crossings.toml packet``). Q+ and Q- split by 3.00 % at
-ss_cold_low_rc (8.83 and 9.10 fC, injection -0.135 fC), 1.63 % at ff_hot_low_supply
-(+0.073 fC) and 0.04 % at ff_hot_high_rc (+0.002 fC), so ss_cold_low_rc still misses
-the plan's 2 % (``crossing_packet_asymmetry``) and every injection is within 0.2 fC.
+     - 1.83 %
+     - 2.86 %, missed
+     - 1.04 %
+   * - Charge still to pass 100 ns after the switch closes
+     - 10 aC (plan)
+     - 69 aC
+     - 76 aC
+     - 559 aC
+   * - Top plate's largest distance from vref
+     - 50 mV (plan)
+     - 31.3 mV
+     - 18.4 mV
+     - 14.6 mV
+   * - Newton iterations
+     - 10,000 (plan)
+     - 8,335
+     - 8,781
+     - 8,500
 
 Supply ramp of 1 ms
 -------------------
