@@ -5,8 +5,8 @@ Radmote turns the current of one sensor electrode into a count. The input curren
 integrated on a 1 pF MIM capacitor, and a window comparator keeps the integrator output
 within about 15 mV of its reset level by ordering 10 fC charge packets of the opposite
 sign. The logic counts the packets, so the count over an acquisition window is the input
-charge in units of Q, the charge of one packet. A count of 9,304 over 100 ms at tt, for
-example, is 9,304 x 10.748 fC / 100 ms = 1.000 nA.
+charge in units of Q, the charge of one packet. A count of 9,353 over 100 ms at tt, for
+example, is 9,353 x 10.692 fC / 100 ms = 1.000 nA.
 
 Every switch that touches the integrating node is a T-switch whose inner PMOS sits in an
 n-well tied to Vref, with its midpoint driven to Vref while it is off, so the inner device
@@ -121,7 +121,7 @@ Characteristics
 ---------------
 
 Unless a row says otherwise, the figures come from one CI run (``bash .ci/run`` on commit
-6b20a66 in a fresh clone with an empty HOME, 2026-12-21, ``signoff run
+53803c6 in a fresh clone with an empty HOME, 2026-12-21, ``signoff run
 signoff/radmote.toml``), with the integrating core extracted from its layout
 (capacitance only) and the other blocks as schematics. The corners are tt (1.8 V, 27 C),
 slow_cold (ss, 1.62 V, 0 C, resistors and MIM capacitors high) and fast_hot (ff, 1.98 V,
@@ -143,16 +143,16 @@ the OTA and the comparators.
      - Source
    * - Conversion error at +1 nA and -1 nA, 400 cycles, against I T / Q
      - at most 5 %
-     - 0.58 %, 0.31 %
-     - 1.82 %, 0.74 %
-     - 1.05 %, 1.79 %
+     - 1.57 %, 0.87 %
+     - 2.17 %, 0.27 %
+     - 0.55 %, 1.16 %
      - extracted, conv bench; schematic worst 1.83 % (slow_cold, ``make conv-schematic``,
        2026-12-21, with the earlier replica core)
    * - Count over 400 cycles at +1 nA and -1 nA
      - I T / Q within 5 %
-     - 37, -38 (37.22, -37.88)
-     - 31, -32 (31.57, -32.24)
-     - 44, -44 (44.47, -44.80)
+     - 38, -38 (37.41, -37.67)
+     - 31, -32 (31.69, -32.09)
+     - 45, -44 (44.75, -44.52)
      - extracted, conv bench
    * - Trim yield, 20 mismatch samples at slow_cold
      - at least 19 within 3 mV
@@ -170,7 +170,7 @@ the OTA and the comparators.
      - at most 5 pA at fast_hot
      - 
      - 
-     - 0.19 fA
+     - 0.18 fA
      - extracted, leak bench (whole channel after the trim)
    * - Phase margin, integration and reset
      - at least 55 deg
@@ -186,25 +186,25 @@ the OTA and the comparators.
      - extracted, conv bench (analog supply; the logic adds 11.0 uW at tt)
    * - Input noise at 100 ms and 1 nA
      - at most 100 fA
-     - 53.7 fA
+     - 53.3 fA
      - 63.2 fA
-     - 45.0 fA
+     - 44.8 fA
      - model, worst of ten inputs a tenth of a count apart from 1 nA, 200 records each
    * - Model count against transistors, same 400 cycles at 1 nA
      - at most 2 counts
-     - 0 (37, 37)
+     - 0 (38, 38)
      - 0 (31, 31)
-     - 0 (44, 44)
+     - 0 (45, 45)
      - model against the extracted channel, agree bench
    * - Noise floor at 100 ms (stretch)
      - at most 40 fA
-     - 44.9 fA, unmet
+     - 45.2 fA, unmet
      - 54.4 fA, unmet
      - 37.8 fA
      - model, inputs spread over one count around zero
    * - Dynamic range against 10 nA (stretch)
      - at least 100 dB
-     - 107.0 dB
+     - 106.9 dB
      - 105.3 dB
      - 108.5 dB
      - model
@@ -276,35 +276,45 @@ block takes 6,197 um2.
      - fast_hot
      - Source
    * - Q+ (adding packet, counts down)
-     - 10.559 fC
-     - 12.408 fC
-     - 8.928 fC
+     - 10.618 fC
+     - 12.466 fC
+     - 8.985 fC
      - packet deck, extracted
    * - Q- (removing packet, counts up)
-     - 10.748 fC
-     - 12.669 fC
-     - 8.995 fC
+     - 10.692 fC
+     - 12.623 fC
+     - 8.938 fC
      - packet deck
    * - Q2+, Q2- (double packets)
-     - 21.16, 21.35 fC
-     - 24.90, 25.13 fC
-     - 17.85, 17.92 fC
+     - 21.22, 21.31 fC
+     - 24.97, 25.01 fC
+     - 17.94, 17.85 fC
      - packet deck
    * - Cint, from a 100 pA step less the drift before it
-     - 1.044 pF
+     - 1.045 pF
      - 1.169 pF
      - 0.926 pF
      - packet deck
    * - Charge injected per packet cycle, whatever its sign
-     - -0.095 fC
-     - -0.130 fC
-     - -0.034 fC
+     - -0.037 fC
+     - -0.079 fC
+     - +0.024 fC
      - packet deck
    * - Split of Q+ and Q-
-     - 1.78 %
-     - 2.08 %
-     - 0.75 %
+     - 0.69 %
+     - 1.25 %
+     - 0.53 %
      - packet deck (plan's budget 2 %)
+   * - Charge still to pass the packet switch 100 ns after it closes
+     - 177 aC
+     - 532 aC
+     - 67 aC
+     - packet deck (plan's budget 10 aC)
+   * - Top plate's largest distance from vref during a transfer
+     - 15.1 mV
+     - 26.6 mV
+     - 17.0 mV
+     - packet deck (plan's budget 50 mV)
    * - Window threshold Vth, high and low
      - 14.80, 14.99 mV
      - 12.38, 12.52 mV
@@ -351,9 +361,9 @@ block takes 6,197 um2.
      - -0.33 fA
      - model bench, leakage deck (negative: out of ``inm``)
    * - Mean error of the model's estimate at 1 nA
-     - -3.3 fA
-     - -4.0 fA
-     - -3.8 fA
+     - -1.3 fA
+     - -1.9 fA
+     - -2.0 fA
      - model
 
 Runs outside CI, each recorded with its command and date in doc/recorded_runs.rst:
@@ -369,9 +379,9 @@ Runs outside CI, each recorded with its command and date in doc/recorded_runs.rs
    * - Whole channel from a 1 ms supply ramp at slow_cold
      - trim done at 976 us, conversion 1.49 %
    * - Ten mismatch samples of Q+ and Q- at tt
-     - split up to 2.90 %, two samples over the plan's 2 %
+     - split up to 4.55 %, three samples over the plan's 2 %
    * - Crossings (ss, 0 C, 1.62 V, passives low; ff, 70 C, 1.62 V; ff, 70 C, 1.98 V, passives high)
-     - every row met; Q+ and Q- split by 3.00 % at the first
+     - every row met; Q+ and Q- split by 2.86 % at the second
    * - Leakage read-back of 10 fA and 1 pA test currents
      - within 4.4 % on the schematic and 1.9 % on the extracted core
 
@@ -388,7 +398,7 @@ Plots
 
    Input noise of the model at exactly 1 nA against the acquisition time. At one fixed
    input the quantization noise depends on the fraction of a count that the input carries,
-   so the noise row takes the worst of ten inputs near 1 nA (53.7 fA at tt).
+   so the noise row takes the worst of ten inputs near 1 nA (53.3 fA at tt).
 
 .. figure:: radmote_startup.png
 
@@ -414,13 +424,17 @@ Open items
 
 The items below are not met yet and stand in signoff/pending:
 
-* conv and agree take 316,000 to 361,000 Newton iterations a run and trim 38,000 to
-  46,000, against budgets of 150,000 and 20,000. CI as a whole took 97 CPU minutes,
+* conv and agree take 316,675 to 359,122 Newton iterations a run and trim 38,180 to
+  45,765, against budgets of 150,000 and 20,000. CI as a whole took 91 CPU minutes,
   within its 200.
-* Q+ and Q- split by 2.08 % at slow_cold, by 3.00 % at the crossing ss_cold_low_rc and
-  by up to 2.90 % under mismatch at tt, against the plan's 2 %. Each count is converted
-  with the charge of its own sign, so the conversion figures are not affected.
-* At slow_cold 0.33 fC is still to pass the packet switch 100 ns after it closes, against
-  the plan's 10 aC. The transfer completes within the cycle.
-* The packet deck takes up to 10,435 Newton iterations against its budget of 10,000.
+* Q+ and Q- split by up to 4.55 % under mismatch at tt and by 2.86 % at the crossing
+  ff_hot_low_supply, against the plan's 2 %. Each count is converted with the charge of
+  its own sign, so the conversion figures are not affected.
+* 100 ns after the packet switch closes, 532 aC is still to pass at slow_cold, against
+  the plan's 10 aC, because the top plate follows ``inm`` as the loop settles. The
+  transfer completes within the cycle.
 * The packet size is not trimmed yet against a reference current.
+
+A packet's charge depends on the cycle before it, by up to 2.5 % at ff_hot_high_rc and
+more under mismatch, so near full scale, where packets come in consecutive cycles, the
+gain can differ from the one that Q of the packet deck gives by a few percent.

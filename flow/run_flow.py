@@ -10,7 +10,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from radmote.measure import MeasureError
+from radmote.measure import MeasureError, run_post
 from radmote.reports import corner_power_w, count, figures, route_drc_errors, violations, worst_slacks
 
 LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
@@ -99,8 +99,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main)

@@ -9,7 +9,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from radmote.measure import MeasureError
+from radmote.measure import MeasureError, run_post
 from radmote.reports import count, figures
 
 RTL = ROOT / "rtl/radmote_ctrl.sv"
@@ -63,8 +63,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main)

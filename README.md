@@ -36,7 +36,7 @@ parameters taken from block decks at each corner. The logic has its own bench, r
 test and OpenROAD flow (see Logic below). The datasheet (doc/datasheet.rst) lists every
 figure with its source. What is still open stands in `signoff/pending`, which CI prints.
 
-The figures below come from one CI run (`bash .ci/run` on commit 6b20a66 in a fresh
+The figures below come from one CI run (`bash .ci/run` on commit 53803c6 in a fresh
 clone with an empty HOME, 2026-12-21). `signoff run signoff/radmote.toml` ended SIGNOFF
 OPEN, with all 16 rows and the three planted faults passed and only the iteration goals of
 conv, agree and trim open, and `signoff run signoff/radmote_core.toml` ended SIGNOFF PASS.
@@ -46,29 +46,31 @@ comparators.
 
 | Row of the specification | Limit | Result, worst corner | Source |
 |---|---|---|---|
-| Conversion at tt, +1 nA and -1 nA over 400 cycles | at most 5 % | 0.58 % (+1 nA, count 37 against 37.22) | extracted core, CI |
-| Conversion at every corner | at most 5 % | 1.82 % (slow_cold, +1 nA, count 31 against 31.57) | extracted core, CI; 1.83 % on the schematic (`make conv-schematic`, 2026-12-21) |
+| Conversion at tt, +1 nA and -1 nA over 400 cycles | at most 5 % | 1.57 % (+1 nA, count 38 against 37.41) | extracted core, CI |
+| Conversion at every corner | at most 5 % | 2.17 % (slow_cold, +1 nA, count 31 against 31.69) | extracted core, CI; 1.83 % on the schematic (`make conv-schematic`, 2026-12-21, before the precharge PMOS went to 4.0 um) |
 | Power while converting, tt | at most 200 uW | 38.3 uW, and 11.0 uW of logic from the flow's power report | extracted core, CI |
 | Trim yield, 20 mismatch samples at slow_cold | at least 19 of 20 within 3 mV | 20 of 20, largest residue 1.38 mV | CI |
 | Trim time from bias start-up | at most 64 cycles | 48.5 cycles (slow_cold) | CI |
-| Leakage into the integrating node, fast_hot | at most 5 pA | 0.19 fA | extracted core, CI |
+| Leakage into the integrating node, fast_hot | at most 5 pA | 0.18 fA | extracted core, CI |
 | OTA phase margin, integration and reset | at least 55 deg | 76.8 deg (fast_hot, reset) | extracted core, CI |
 | Bias start-up, 1 us and 1 ms ramps | at most 20 us | 8.9 us (slow_cold, 1 us ramp) | schematic, CI |
 | Bias current after start-up | at least 0.5 uA | 0.77 uA (slow_cold) | schematic, CI |
-| Noise at 100 ms and 1 nA | at most 100 fA | 63.2 fA (slow_cold) | model, CI |
+| Noise at 100 ms and 1 nA | at most 100 fA | 63.2 fA (slow_cold), 53.3 fA at tt | model, CI |
 | Model against transistors, same 400 cycles at 1 nA | at most 2 counts | 0 at every corner | model and extracted core, CI |
 | Logic bench and reset test | no failure, no unknown output | 0 of 497 checks failed, 0 unknown outputs | Icarus, CI |
 | Flow | no violation, no negative slack at slow and fast with 5 % derate | 0 violations, setup 390.19 ns (slow), hold 0.195 ns (fast) | OpenROAD, CI |
-| Noise floor at zero input (stretch) | at most 40 fA | 54.4 fA (slow_cold), unmet; 44.9 fA at tt | model, CI |
+| Noise floor at zero input (stretch) | at most 40 fA | 54.4 fA (slow_cold), unmet; 45.2 fA at tt | model, CI |
 | Dynamic range against 10 nA (stretch) | at least 100 dB | 105.3 dB (slow_cold) | model, CI |
 
 The datasheet gives each figure at every corner. The noise floor is the quantization of
 the count itself, about Q/(sqrt(6) T), so the 40 fA stretch row needs a read-out of the
 integrator's residue, which the channel does not have.
 
-The Q+/Q- split of the packet deck is 1.78, 2.08 and 0.75 % at tt, slow_cold and
-fast_hot. The plan's 2 % is missed at slow_cold, at the crossing ss_cold_low_rc (3.00 %)
-and by two of ten mismatch samples at tt (up to 2.90 %), which stand in `signoff/pending`
+The packet deck (each packet after an idle cycle, as in the loop at 1 nA) gives a
+charge of its own in each packet cycle of -0.037, -0.079 and +0.024 fC at tt, slow_cold
+and fast_hot with the precharge PMOS at 4.0 um, and splits Q+ from Q- by 0.69, 1.25 and
+0.53 %. The plan's 2 % is missed at the crossing ff_hot_low_supply (2.86 %) and by three
+of ten mismatch samples at tt (up to 4.55 %), which stand in `signoff/pending`
 (doc/recorded_runs.rst). The conversion rows judge each sign with its own Q, so they are
 not affected.
 
@@ -104,19 +106,19 @@ bounds each. From the same CI run:
 
 | Bench | Budget a run | tt | slow_cold | fast_hot | Runs | Total |
 |---|---|---|---|---|---|---|
-| conv, +1 nA and -1 nA | 150,000 | 332,834 and 335,595 | 316,568 and 317,855 | 358,385 and 360,865 | 6 | 2,022,102 |
-| agree | 150,000 | 332,834 | 316,568 | 358,385 | 3 | 1,007,787 |
-| trim | 20,000 | 39,018 | 42,792, samples 40,858 to 46,105 | 38,196 | 23 | 978,015 |
-| leak | 60,000 | | | 47,290 | 1 | 47,290 |
-| model | 30,000 | 12,637 | 12,835 | 14,392 | 3 | 39,864 |
+| conv, +1 nA and -1 nA | 150,000 | 332,018 and 333,053 | 316,675 and 319,053 | 354,446 and 359,122 | 6 | 2,014,367 |
+| agree | 150,000 | 332,018 | 316,675 | 354,446 | 3 | 1,003,139 |
+| trim | 20,000 | 38,922 | 43,173, samples 40,535 to 45,765 | 38,180 | 23 | 978,134 |
+| leak | 60,000 | | | 47,232 | 1 | 47,232 |
+| model | 30,000 | 11,253 | 11,532 | 12,063 | 3 | 34,848 |
 | loop, channel and core configurations | 5,000 | 1,309 | 1,386 | 1,260 | 6 | 7,910 |
 | startup, 1 us and 1 ms ramps | 30,000 | 2,014 and 21,831 | 1,984 and 21,755 | 2,135 and 21,856 | 6 | 71,575 |
 
-The whole CI run took 4.17 million Newton iterations (the faults' runs not counted) and
-97.3 CPU minutes, 17 minutes 15 seconds on 8 cores. That is within the 200 CPU minutes
+The whole CI run took 4.16 million Newton iterations (the faults' runs not counted) and
+91.1 CPU minutes, 17 minutes 38 seconds on 8 cores. That is within the 200 CPU minutes
 that CI may take, and about 50 minutes on a 2-core machine, an estimate from the CPU time
-and not a run on such a machine. The previous CI run took 178.5 CPU minutes for 3.10
-million iterations, before the replica core left the conv deck (doc/design_notes.rst,
+and not a run on such a machine. The CI run of commit e89e914 took 178.5 CPU minutes for
+3.10 million iterations, before the replica core left the conv deck (doc/design_notes.rst,
 Replica core doubling the time of an iteration). conv, agree and trim still miss their
 iteration budgets, because every clock edge runs both comparators through a chain of
 full-swing transitions at the tolerances that the trim residues need (see
@@ -157,7 +159,7 @@ no workload is read.
 | Hold slack, worst of slow and fast | 0.195 ns (fast) | at least 0 |
 | Logic power at tt | 11.0 uW | 20 uW |
 | Area | 6,197 um2 at 51 % utilization | |
-| CPU time | bench and reset test 10 s, flow 152 s | 5 minutes together |
+| CPU time | bench and reset test 10 s, flow 179 s | 5 minutes together |
 
 These come from the CI run above, and `signoff sim signoff/radmote.toml logic` and
 `... flow` gave the same figures.
