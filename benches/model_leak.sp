@@ -4,7 +4,8 @@ Radmote leakage of the integrating core for the channel model
 * output's slope.
 .include benches/window_load.inc
 
-Vsup vdd 0 {vdd}
+Vsup vdd_src 0 {vdd}
+Rsup vdd_src vdd 2
 Vrefs vref_src 0 {vref}
 Rref vref_src vref 100
 
@@ -15,8 +16,10 @@ Relec elec inm 50
 * Reset released at 2 us, clock held low, no packet requests
 Vrst rst_src 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
 Rrst rst_src rst 1k
-Vclk clk 0 0
-Vidle idle 0 0
+Vclk clk_src 0 0
+Rclk clk_src clk 100
+Vidle idle_src 0 0
+Ridle idle_src idle 1k
 
 Xbias vdd 0 ib_ota ib_cmp_hi ib_cmp_lo ib_th bias_ok radmote_bias
 Xcore vdd 0 vref inm out out rst pkt pre bot_a bot_b ib_ota radmote_core

@@ -5,17 +5,21 @@ Radmote noise estimates for the channel model
 * .noise figures are the model's estimates of the comparator and OTA noise.
 .include benches/window_load.inc
 
-Vsup vdd 0 {vdd}
+Vsup vdd_src 0 {vdd}
+Rsup vdd_src vdd 2
 Vrefs vref_src 0 {vref}
 Rref vref_src vref 100
 
-* Comparators, references on vref and trim codes at 16
-Vclk clk 0 0
-Vsel sel_trim 0 {vdd}
-Vrst rst 0 {vdd}
-Voff off 0 0
-Vpre pre 0 {vdd}
-Vt4 t4 0 {vdd}
+* Comparators, references on vref and trim codes at 16, each control through 1 kOhm
+Vclk clk_src 0 0
+Rclk clk_src clk 100
+Vhigh high 0 {vdd}
+Vlow low 0 0
+Rsel high sel_trim 1k
+Rrst high rst 1k
+Roff low off 1k
+Rpre high pre 1k
+Rt4 high t4 1k
 
 Relec elec inm 50
 Celec elec 0 2p
