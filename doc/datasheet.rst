@@ -121,7 +121,7 @@ Characteristics
 ---------------
 
 Unless a row says otherwise, the figures come from one CI run (``bash .ci/run`` on commit
-53803c6 in a fresh clone with an empty HOME, 2026-12-21, ``signoff run
+970b87b in a fresh clone with an empty HOME, 2026-12-21, ``signoff run
 signoff/radmote.toml``), with the integrating core extracted from its layout
 (capacitance only) and the other blocks as schematics. The corners are tt (1.8 V, 27 C),
 slow_cold (ss, 1.62 V, 0 C, resistors and MIM capacitors high) and fast_hot (ff, 1.98 V,
@@ -186,7 +186,7 @@ the OTA and the comparators.
      - extracted, conv bench (analog supply; the logic adds 11.0 uW at tt)
    * - Input noise at 100 ms and 1 nA
      - at most 100 fA
-     - 53.3 fA
+     - 53.4 fA
      - 63.2 fA
      - 44.8 fA
      - model, worst of ten inputs a tenth of a count apart from 1 nA, 200 records each
@@ -361,7 +361,7 @@ block takes 6,197 um2.
      - -0.33 fA
      - model bench, leakage deck (negative: out of ``inm``)
    * - Mean error of the model's estimate at 1 nA
-     - -1.3 fA
+     - -1.9 fA
      - -1.9 fA
      - -2.0 fA
      - model
@@ -398,7 +398,7 @@ Plots
 
    Input noise of the model at exactly 1 nA against the acquisition time. At one fixed
    input the quantization noise depends on the fraction of a count that the input carries,
-   so the noise row takes the worst of ten inputs near 1 nA (53.3 fA at tt).
+   so the noise row takes the worst of ten inputs near 1 nA (53.4 fA at tt).
 
 .. figure:: radmote_startup.png
 
@@ -425,7 +425,7 @@ Open items
 The items below are not met yet and stand in signoff/pending:
 
 * conv and agree take 316,675 to 359,122 Newton iterations a run and trim 38,180 to
-  45,765, against budgets of 150,000 and 20,000. CI as a whole took 91 CPU minutes,
+  45,765, against budgets of 150,000 and 20,000. CI as a whole took 87 CPU minutes,
   within its 200.
 * Q+ and Q- split by up to 4.55 % under mismatch at tt and by 2.86 % at the crossing
   ff_hot_low_supply, against the plan's 2 %. Each count is converted with the charge of

@@ -156,9 +156,9 @@ are covered by the model's own tests in tests/test_model.py.
        in the configuration.
      - every bench's ``iterations`` row and goal. conv (315,000 to 352,000) and trim
        (38,000 to 46,000) still miss their budgets and stand in signoff/pending. The CI
-       run on commit e89e914 took 178.5 CPU minutes, and the one on commit 53803c6,
+       run on commit e89e914 took 178.5 CPU minutes, and the one on commit 970b87b,
        with the model, agree and logic benches added and the replica core gone from
-       conv, 91.1 CPU minutes, within the 200 allowed.
+       conv, 86.9 CPU minutes, within the 200 allowed.
    * - DR14
      - The loop bench's tail margin took a fixed 0.13 V for Vdsat and read an inner node
        by a name that extraction changes.
@@ -272,4 +272,4 @@ level, reset level, residues and Q together under 0.3 of a packet step); C_top w
 wiring (about 1 fA on the total); white comparator and OTA noise, whose effect on the
 count is bounded; the 10 Hz to 1 GHz band and the 1 TH inductor; the noise fault's run
 without a crash; CI within 200 CPU minutes and 120 minutes on 2 cores (about 130 to 150
-CPU minutes estimated before the run, 91.1 measured in the CI run of commit 53803c6).
+CPU minutes estimated before the run, 86.9 measured in the CI run of commit 970b87b).

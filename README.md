@@ -36,7 +36,7 @@ parameters taken from block decks at each corner. The logic has its own bench, r
 test and OpenROAD flow (see Logic below). The datasheet (doc/datasheet.rst) lists every
 figure with its source. What is still open stands in `signoff/pending`, which CI prints.
 
-The figures below come from one CI run (`bash .ci/run` on commit 53803c6 in a fresh
+The figures below come from one CI run (`bash .ci/run` on commit 970b87b in a fresh
 clone with an empty HOME, 2026-12-21). `signoff run signoff/radmote.toml` ended SIGNOFF
 OPEN, with all 16 rows and the three planted faults passed and only the iteration goals of
 conv, agree and trim open, and `signoff run signoff/radmote_core.toml` ended SIGNOFF PASS.
@@ -55,7 +55,7 @@ comparators.
 | OTA phase margin, integration and reset | at least 55 deg | 76.8 deg (fast_hot, reset) | extracted core, CI |
 | Bias start-up, 1 us and 1 ms ramps | at most 20 us | 8.9 us (slow_cold, 1 us ramp) | schematic, CI |
 | Bias current after start-up | at least 0.5 uA | 0.77 uA (slow_cold) | schematic, CI |
-| Noise at 100 ms and 1 nA | at most 100 fA | 63.2 fA (slow_cold), 53.3 fA at tt | model, CI |
+| Noise at 100 ms and 1 nA | at most 100 fA | 63.2 fA (slow_cold), 53.4 fA at tt | model, CI |
 | Model against transistors, same 400 cycles at 1 nA | at most 2 counts | 0 at every corner | model and extracted core, CI |
 | Logic bench and reset test | no failure, no unknown output | 0 of 497 checks failed, 0 unknown outputs | Icarus, CI |
 | Flow | no violation, no negative slack at slow and fast with 5 % derate | 0 violations, setup 390.19 ns (slow), hold 0.195 ns (fast) | OpenROAD, CI |
@@ -110,12 +110,12 @@ bounds each. From the same CI run:
 | agree | 150,000 | 332,018 | 316,675 | 354,446 | 3 | 1,003,139 |
 | trim | 20,000 | 38,922 | 43,173, samples 40,535 to 45,765 | 38,180 | 23 | 978,134 |
 | leak | 60,000 | | | 47,232 | 1 | 47,232 |
-| model | 30,000 | 11,253 | 11,532 | 12,063 | 3 | 34,848 |
+| model | 30,000 | 11,255 | 11,877 | 12,525 | 3 | 35,657 |
 | loop, channel and core configurations | 5,000 | 1,309 | 1,386 | 1,260 | 6 | 7,910 |
 | startup, 1 us and 1 ms ramps | 30,000 | 2,014 and 21,831 | 1,984 and 21,755 | 2,135 and 21,856 | 6 | 71,575 |
 
 The whole CI run took 4.16 million Newton iterations (the faults' runs not counted) and
-91.1 CPU minutes, 17 minutes 38 seconds on 8 cores. That is within the 200 CPU minutes
+86.9 CPU minutes, 16 minutes 26 seconds on 8 cores. That is within the 200 CPU minutes
 that CI may take, and about 50 minutes on a 2-core machine, an estimate from the CPU time
 and not a run on such a machine. The CI run of commit e89e914 took 178.5 CPU minutes for
 3.10 million iterations, before the replica core left the conv deck (doc/design_notes.rst,
@@ -159,7 +159,7 @@ no workload is read.
 | Hold slack, worst of slow and fast | 0.195 ns (fast) | at least 0 |
 | Logic power at tt | 11.0 uW | 20 uW |
 | Area | 6,197 um2 at 51 % utilization | |
-| CPU time | bench and reset test 10 s, flow 179 s | 5 minutes together |
+| CPU time | bench and reset test 8 s, flow 142 s | 5 minutes together |
 
 These come from the CI run above, and `signoff sim signoff/radmote.toml logic` and
 `... flow` gave the same figures.
