@@ -315,6 +315,11 @@ block takes 6,197 um2.
      - 26.6 mV
      - 17.0 mV
      - packet deck (plan's budget 50 mV)
+   * - Output at the latching edge against its level 0.45 us later, after a packet
+     - 0.38 mV
+     - 0.34 mV
+     - 0.91 mV
+     - packet deck (plan's budget 0.5 mV; includes the switch's turn-off step)
    * - Window threshold Vth, high and low
      - 14.80, 14.99 mV
      - 12.38, 12.52 mV
@@ -366,7 +371,10 @@ block takes 6,197 um2.
      - -2.0 fA
      - model
 
-Runs outside CI, each recorded with its command and date in doc/recorded_runs.rst:
+Runs outside CI, each recorded with its command and date in doc/recorded_runs.rst. The
+15 nA run, the 1 ms ramp and the crossings of start-up, loop and trim were made with the
+precharge PMOS at 3.6 um and the conv deck's earlier replica core; the mismatch and
+crossing packet runs were made on the present core and packet deck:
 
 .. list-table::
    :header-rows: 1
@@ -381,7 +389,8 @@ Runs outside CI, each recorded with its command and date in doc/recorded_runs.rs
    * - Ten mismatch samples of Q+ and Q- at tt
      - split up to 4.55 %, three samples over the plan's 2 %
    * - Crossings (ss, 0 C, 1.62 V, passives low; ff, 70 C, 1.62 V; ff, 70 C, 1.98 V, passives high)
-     - every row met; Q+ and Q- split by 2.86 % at the second
+     - every row met; Q+ and Q- split by 2.86 % at the second, and 559 aC still to pass
+       100 ns into a transfer at the third
    * - Leakage read-back of 10 fA and 1 pA test currents
      - within 4.4 % on the schematic and 1.9 % on the extracted core
 
@@ -433,6 +442,10 @@ The items below are not met yet and stand in signoff/pending:
 * 100 ns after the packet switch closes, 532 aC is still to pass at slow_cold, against
   the plan's 10 aC, because the top plate follows ``inm`` as the loop settles. The
   transfer completes within the cycle.
+* At fast_hot the output at the latching edge is 0.91 mV from its level later in the
+  cycle, against the plan's 0.5 mV. The figure includes the packet switch's own turn-off
+  step (0.43 mV), which lands after the edge.
+* The 40 fA noise floor (a stretch row) is unmet at tt and slow_cold.
 * The packet size is not trimmed yet against a reference current.
 
 A packet's charge depends on the cycle before it, by up to 2.5 % at ff_hot_high_rc and

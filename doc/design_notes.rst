@@ -211,8 +211,9 @@ Transfer slower than its budget at slow_cold (open)
   complete well within the cycle. The packet deck now measures it in the single -Q
   packet from the plate levels 100 ns after the switch closes and just before it opens
   (``transfer_left_ac``), with the top plate's largest distance from vref
-  (``top_excursion_mv``). With the slow-path resistor at 600 kOhm this read 532 aC and
-  27 mV at slow_cold. At 400 kOhm it read 163 aC and 40 mV, and at 300 kOhm 117 aC and
+  (``top_excursion_mv``). On the extracted core (``signoff sim signoff/radmote.toml
+  packet``, with the driver's resistors changed in a scratch copy for the trials,
+  2026-12-21) the slow-path resistor at 600 kOhm read 532 aC and 27 mV at slow_cold. At 400 kOhm it read 163 aC and 40 mV, and at 300 kOhm 117 aC and
   52 mV, over the 50 mV that keeps the inner PMOS's diffusions off. The remainder no
   longer falls with the ramp's time constant because the top plate follows ``inm``,
   which settles with the loop (1.5 MHz crossover, about 100 ns), so 10 aC within
@@ -239,14 +240,16 @@ Q+ against Q- under OTA offset
 Q+ and Q- apart by 2.08 % at slow_cold
   The injection per packet cycle was -0.095, -0.130 and -0.034 fC at tt, slow_cold and
   fast_hot, so slow_cold split Q+ from Q- by just over the plan's 2 %. A wider
-  precharge PMOS moves every corner positive: at 4.6 um the packet deck read +0.125,
+  precharge PMOS moves every corner positive. In the packet deck on the extracted core
+  (``signoff sim signoff/radmote.toml packet``, 2026-12-21), at 4.6 um it read +0.125,
   +0.050 and +0.156 fC, about 0.2 fC a micrometre. At 4.0 um it reads -0.037, -0.079
   and +0.024 fC (0.69, 1.25 and 0.53 %), and the core's layout keeps the PMOS's bottom
   edge, so its well stays clear of the input pair's. DRC and LVS pass.
 
 Injection that spreads over the crossings (open)
-  Across the crossings the injection spans more than the plan's 2 % allows. With the
-  PMOS at 3.6 um the crossings read -0.135 fC at ss_cold_low_rc (3.00 %) and +0.073 fC
+  Across the crossings the injection spans more than the plan's 2 % allows
+  (``signoff sim recorded/crossings.toml packet``, extracted core). With the PMOS at
+  3.6 um the crossings read -0.135 fC at ss_cold_low_rc (3.00 %) and +0.073 fC
   at ff_hot_low_supply. At 4.0 um they read -0.082 fC (1.83 %) and +0.128 fC (2.86 %),
   and +0.066 fC at ff_hot_high_rc. The spread of about 0.21 fC is fixed by the
   precharge pair, whose PMOS is barely on at ss and 0 C with 0.6 V of gate drive, so no
@@ -258,7 +261,9 @@ Injection that spreads over the crossings (open)
   affected. This stands in signoff/pending with the best figure, 2.86 %.
 
 Packet charge that depends on the cycle before (open)
-  At ff_hot_high_rc a +Q packet straight after a -Q packet carried 12.82 fC, one after
+  In the packet deck at ff_hot_high_rc (extracted core, PMOS at 4.0 um, the deck in its
+  three orders of packets, 2026-12-21) a +Q packet straight after a -Q packet carried
+  12.82 fC, one after
   a +Q packet 12.66 fC and one after an idle cycle 12.61 fC. At tt the three agree
   within 0.05 %. In the loop at 1 nA every packet follows at least one idle cycle, so
   the packet deck now leaves an idle cycle before each packet, which also makes it the
@@ -591,13 +596,15 @@ Replica charges that differ between runs
   which gives the same charges in every run of a corner.
 
 Replica core doubling the time of an iteration
-  A 40 us cut of the conv deck at tt took 20,800 iterations in 58 s with the replica core
+  A 40 us cut of the conv deck at tt (the deck that ``signoff sim`` wrote, cut short by
+  hand, extracted core, 2026-12-21) took 20,800 iterations in 58 s with the replica core
   and 20,959 iterations in 29 s without it, run side by side, and its matrix held 28,750
   non-zeros against 18,596. The replica did its work in the first 150 us of the 500 us
   run and cost as much as the channel for the rest of it. conv is now a command bench
   that runs the packet deck (about 10,000 iterations) and then the channel deck without
   the replica, both through signoff's header and netlist at the same corner. The whole
-  conv run at tt and +1 nA took 6.2 CPU minutes instead of about 15, with the count at 37
+  conv run at tt and +1 nA (``signoff sim signoff/radmote.toml conv --corner tt --at
+  iin=1n``, extracted core) took 6.2 CPU minutes instead of about 15, with the count at 37
   as before and Q+ and Q- of 10.559 and 10.748 fC against the replica's 10.549 and
   10.708 fC.
 
@@ -627,8 +634,8 @@ Model
 -----
 
 Leakage deck resolving nothing at reltol 1e-4
-  The model's leakage deck (the core alone, released from reset, no clock) took steps of
-  up to 5 us, and between them the output jumped by 1.4 uV, more than the whole drift of
+  The model's leakage deck (the core alone, released from reset, no clock), run by hand
+  at tt with the header and extracted netlist of a conv run, took steps of up to 5 us, and between them the output jumped by 1.4 uV, more than the whole drift of
   0.1 uV over 1 ms. Newton stops once a step moves by less than reltol times the level,
   60 uV on 0.6 V, so the solution carried that much error. At reltol 1e-7 the drift is a
   straight line (95.6 nV over 0.99 ms at tt, -0.10 fA out of ``inm``) for 1,821 iterations.
@@ -636,7 +643,7 @@ Leakage deck resolving nothing at reltol 1e-4
 Model refusing a narrow window
   The first cut of the model raised an error for a window narrower than one packet step.
   Under the planted noise fault (three times Q) the step at slow_cold is 29.5 mV against a
-  window of 24.9 mV, so the model bench would have crashed there rather than report the
+  window of 24.9 mV (the model bench on the patched schematic, 2026-12-21), so the model bench would have crashed there rather than report the
   noise, and a crash is no catch. A narrow window is a poor design, not an impossible one,
   so the model now runs it, and the loop answers each packet with one of the other sign.
 
@@ -644,7 +651,8 @@ Noise that depends on the exact input
   At one fixed input the start residue of a record is uniform, but its end residue follows
   from the start, so the quantization noise is Q sqrt(f (1 - f)) / T, where f is the
   fraction of a count that the input carries over 100 ms. At exactly 1 nA and tt f is
-  about 0.05, and the noise came out 35.3 fA, below the 41 fA that the plan budgets for a
+  about 0.05, and the noise came out 35.3 fA (``signoff sim ... model --corner tt``,
+  extracted core), below the 41 fA that the plan budgets for a
   uniform residue at both ends. A review of the model bench showed that the planted
   noise fault could then be missed at a corner by the same chance. The bench now takes
   the worst of ten inputs a tenth of a count apart from 1 nA (53.7 fA at tt), and a model

@@ -447,7 +447,7 @@ def channel_model():
     except ModuleNotFoundError as error:
         if error.name != "radmote.model":
             raise
-        raise MeasureError("radmote.model is not built yet, and the transfer and noise plots need it") from None
+        raise MeasureError("radmote.model cannot be imported, and the transfer and noise plots need it") from None
 
 
 def model_parameters(model, results):

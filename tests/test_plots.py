@@ -199,8 +199,8 @@ def test_model_plots_fail_clearly_without_the_model(tmp_path, monkeypatch, capsy
     write(tmp_path / "spec" / "conv" / "tt_iin_1n", "command.log", "count = 37\nexpected_count = 37.36\n")
     assert plots.main([str(tmp_path), "--out", str(tmp_path), "--only", "transfer,noise"]) == 1
     err = capsys.readouterr().err
-    assert "transfer: failed: radmote.model is not built yet" in err
-    assert "noise: failed: radmote.model is not built yet" in err
+    assert "transfer: failed: radmote.model cannot be imported" in err
+    assert "noise: failed: radmote.model cannot be imported" in err
     assert not list(tmp_path.glob("*.png"))
 
 
