@@ -100,7 +100,8 @@ conv-schematic: build venv
 clean:
 	rm -rf build
 
-# Leak bench reading back known currents into inm at fast_hot, outside CI
+# Leak bench reading back known currents into inm at fast_hot, and its spread over ten
+# fixed-seed mismatch samples there, outside CI
 .PHONY: leakcheck
 leakcheck: build venv
 	mkdir -p build/recorded
@@ -108,3 +109,5 @@ leakcheck: build venv
 	  $(SIGNOFF) sim $(CONFIG) leak --corner fast_hot --at itest=$$current --out build/recorded/leakcheck_$$current || exit 1; \
 	  $(SIGNOFF) sim $(CONFIG) leak --corner fast_hot --at itest=$$current --schematic --out build/recorded/leakcheck_schematic_$$current || exit 1; \
 	done 2>&1 | tee build/recorded/leakcheck.log
+	$(SIGNOFF) sim $(CONFIG) leak --corner fast_hot --samples 10 -j 2 --out build/recorded/leakcheck_mismatch 2>&1 | tee -a build/recorded/leakcheck.log
+	$(PYTHON) benches/leak_post.py --mismatch build/recorded/leakcheck_mismatch | tee -a build/recorded/leakcheck.log

@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from radmote.measure import (print_run_cost, bench_values, drift_current, MeasureError, need, readback_error_pct,
-                             run_post, step_capacitance)
+                             run_post, sample_figures, spread, step_capacitance)
 
 STEP_A, STEP_S, DRIFT_S = 100e-12, 7e-6, 18e-6
 TRIM_DEADLINE_US = 56.0
@@ -38,5 +38,20 @@ def main():
         raise MeasureError(f"a test current of {test:g} fA read back {error:.1f} % off")
 
 
+def mismatch(folder):
+    """Leakage over the mismatch samples of a signoff sim run, read from each sample's post log."""
+    currents = []
+    for sample, (current,) in sample_figures(folder, "leak", ("i_signed_pa",)):
+        currents.append(current)
+        print(f"{sample}: i_signed_pa = {current:.4g}")
+    mean, sigma, low, high = spread(currents)
+    print(f"i_mean_pa = {mean:.4g}")
+    print(f"i_sigma_pa = {sigma:.4g}")
+    print(f"i_worst_pa = {max(abs(low), abs(high)):.4g}")
+
+
 if __name__ == "__main__":
-    run_post(main)
+    if sys.argv[1:2] == ["--mismatch"] and len(sys.argv) == 3:
+        run_post(lambda: mismatch(sys.argv[2]))
+    else:
+        run_post(main)

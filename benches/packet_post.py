@@ -4,14 +4,21 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from radmote.measure import (MeasureError, bench_values, charge_asymmetry_pct, charge_injection, charge_to_transfer, packet_charge,
-                             drift_corrected_capacitance, incremental_gain, need, parse_values,
-                             print_run_cost, run_post, spread, worst_deviation)
+from radmote.measure import (MeasureError, bench_values, charge_asymmetry_pct, charge_injection, charge_memory_pct,
+                             charge_to_transfer, packet_charge,
+                             drift_corrected_capacitance, incremental_gain, need,
+                             print_run_cost, run_post, sample_figures, spread, worst_deviation)
 
 RAMP_A, RAMP_S, DRIFT_S = 100e-12, 10e-6, 2e-6
-CYCLES = 8
-PACKET_CYCLES = (1, 3, 5, 7)
-PREAMP_CYCLES = PACKET_CYCLES
+CYCLES = 12
+IDLE_CYCLES = (2, 8, 10)
+PREAMP_CYCLES = (1, 3, 9, 11)
+
+# cycle of each packet and whether it removes charge from inm
+MINUS, PLUS, MINUS_DOUBLE, PLUS_DOUBLE = 1, 3, 9, 11
+PLUS_AFTER_PLUS, MINUS_AFTER_PLUS, MINUS_AFTER_MINUS, PLUS_AFTER_MINUS = 4, 5, 6, 7
+REMOVING = {MINUS: True, PLUS: False, PLUS_AFTER_PLUS: False, MINUS_AFTER_PLUS: True,
+            MINUS_AFTER_MINUS: True, PLUS_AFTER_MINUS: False, MINUS_DOUBLE: True, PLUS_DOUBLE: False}
 IDLE_STEP_V = 0.5e-3
 
 
@@ -21,33 +28,44 @@ def figures(values):
     cint = drift_corrected_capacitance(RAMP_A, RAMP_S, *need(values, "ramp0", "ramp1"),
                                        DRIFT_S, *need(values, "drift0", "drift1"))
 
-    # -Q, +Q, double -Q and double +Q, each after an idle cycle
-    idle = worst_deviation([levels[n] - levels[n - 1] for n in (2, 4, 6)], 0.0)
+    # every packet's charge from the output before and after its cycle
+    idle = worst_deviation([levels[n] - levels[n - 1] for n in IDLE_CYCLES], 0.0)
     if idle > IDLE_STEP_V:
         raise MeasureError(f"the output moved {idle * 1e3:.2f} mV in an idle cycle")
-    q_minus, q_plus, q2_minus, q2_plus = (packet_charge(levels[n - 1], levels[n], cint, removing)
-                                          for n, removing in zip(PACKET_CYCLES, (True, False, True, False)))
+    charge = {n: packet_charge(levels[n - 1], levels[n], cint, removing) for n, removing in REMOVING.items()}
+    q_minus, q_plus, q2_minus, q2_plus = (charge[n] for n in (MINUS, PLUS, MINUS_DOUBLE, PLUS_DOUBLE))
+    memory = max(charge_memory_pct(q_plus, (charge[PLUS_AFTER_PLUS], charge[PLUS_AFTER_MINUS])),
+                 charge_memory_pct(q_minus, (charge[MINUS_AFTER_PLUS], charge[MINUS_AFTER_MINUS])))
 
     # Residual at the latching edge, and the step in the 5 ns after it. The step is taken
     # against the slope of the 5 ns before, because out and the preamps are still settling.
     before = need(values, *(f"before{n}" for n in range(CYCLES)))
     edges = need(values, *(f"edge{n}" for n in range(CYCLES)))
     latches = need(values, *(f"latch{n}" for n in range(CYCLES)))
-    settle = worst_deviation([edges[n] - levels[n] for n in PACKET_CYCLES], 0.0)
+    settle = worst_deviation([edges[n] - levels[n] for n in REMOVING], 0.0)
     steps = [latch - 2 * edge + early for early, edge, latch in zip(before, edges, latches)]
-    switch_off = worst_deviation([steps[n] for n in PACKET_CYCLES], steps[0])
+    switch_off = worst_deviation([steps[n] for n in REMOVING], steps[0])
     openings = [switch - clock for clock, switch in
-                (need(values, f"clock_rise{n}", f"switch_open{n}") for n in (1, 7))]
+                (need(values, f"clock_rise{n}", f"switch_open{n}") for n in (MINUS, PLUS_DOUBLE))]
     if not all(0 < opening < 300e-9 for opening in openings):
         raise MeasureError(f"packet switch opened {openings} s after the clock edge")
     opening = max(openings)
 
-    # Transfer of the single -Q packet. The top plate's capacitance is taken from the
-    # double packet, without its wiring, which matters little once the plate has settled.
+    # Transfer of the single -Q packet 100 ns after the switch closes, and of both single
+    # packets as the switch opens. The top plate's capacitance is taken from the double
+    # packets, without its wiring, which matters little once the plate has settled.
     vref, top, bottom, top_end, bottom_end, top_high, top_low = need(
         values, "vref_level", "top_100", "bottom_100", "top_end", "bottom_end", "top_high", "top_low")
-    left = charge_to_transfer(q_minus / vref, q2_minus / vref, bottom, bottom_end, top, top_end)
+    after_100ns = charge_to_transfer(q_minus / vref, q2_minus / vref, bottom, bottom_end, top, top_end)
+    at_opening = []
+    for n, q, q2 in ((MINUS, q_minus, q2_minus), (PLUS, q_plus, q2_plus)):
+        top, inm, bottom, end = need(values, f"open_top{n}", f"open_inm{n}", f"open_bottom{n}", f"open_end{n}")
+        at_opening.append(charge_to_transfer(q / vref, q2 / vref, bottom, end, top, inm))
     excursion = max(top_high - vref, vref - top_low)
+
+    # vref pin in every packet cycle, against its level in an idle cycle
+    pin_current = worst_deviation(need(values, *(f"vref_out_{side}{n}" for n in REMOVING for side in ("max", "min"))), 0.0)
+    pin_dip = worst_deviation(need(values, *(f"vref_{side}{n}" for n in REMOVING for side in ("max", "min"))), vref)
 
     # preamp steps referred to out with the gain between cycles 0 and 1
     preamp = preamp_in = 0.0
@@ -71,9 +89,13 @@ def figures(values):
         "injection_double_fc": charge_injection(q2_plus, q2_minus) * 1e15,
         "asymmetry_pct": charge_asymmetry_pct(q_plus, q_minus),
         "asymmetry_double_pct": charge_asymmetry_pct(q2_plus, q2_minus),
+        "memory_pct": memory,
         "settle_mv": settle * 1e3,
-        "transfer_left_ac": left * 1e18,
+        "transfer_open_ac": max(at_opening) * 1e18,
+        "transfer_100ns_ac": after_100ns * 1e18,
         "top_excursion_mv": excursion * 1e3,
+        "vref_peak_ua": pin_current * 1e6,
+        "vref_dip_mv": pin_dip * 1e3,
         "switch_open_ns": opening * 1e9,
         "switch_off_uv": switch_off * 1e6,
         "preamp_step_uv": preamp * 1e6,
@@ -90,15 +112,10 @@ def main():
 
 def mismatch(folder):
     """Q+ and Q- over the mismatch samples of a signoff sim run, read from each sample's post log."""
-    logs = sorted(pathlib.Path(folder).glob("spec/packet/*_sample_*/post.log"),
-                  key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
-    if len(logs) < 2:
-        raise MeasureError(f"fewer than two sample logs under {folder}")
     rows = []
-    for log in logs:
-        q_plus, q_minus = need(parse_values(log.read_text()), "q_plus_fc", "q_minus_fc")
-        rows.append((log.parent.name, q_plus, q_minus))
-        print(f"{log.parent.name}: q_plus_fc = {q_plus:.4f}  q_minus_fc = {q_minus:.4f}  "
+    for sample, (q_plus, q_minus) in sample_figures(folder, "packet", ("q_plus_fc", "q_minus_fc")):
+        rows.append((sample, q_plus, q_minus))
+        print(f"{sample}: q_plus_fc = {q_plus:.4f}  q_minus_fc = {q_minus:.4f}  "
               f"injection_fc = {(q_plus - q_minus) / 2:+.4f}")
     for name, column in (("q_plus", 1), ("q_minus", 2)):
         mean, sigma, low, high = spread(row[column] for row in rows)

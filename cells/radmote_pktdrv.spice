@@ -41,6 +41,7 @@ Xclk1 clk clkb vdd vss radmote_pktdrv_inv
 Xp1 pkt_p pb vdd vss radmote_pktdrv_inv
 Xp2 pb p vdd vss radmote_pktdrv_inv
 Xn1 pkt_n nb vdd vss radmote_pktdrv_inv
+Xn2 nb n vdd vss radmote_pktdrv_inv
 Xt1 pkt_2 twob vdd vss radmote_pktdrv_inv
 Xt2 twob two vdd vss radmote_pktdrv_inv
 
@@ -87,20 +88,41 @@ Xs3 s2 fast_a vdd vss radmote_pktdrv_inv wn=0.42 wp=0.84 l=0.5
 Xs4 fast_a slow_a vdd vss radmote_pktdrv_inv
 Xsb slow_a two slow_bb vdd vss radmote_pktdrv_nand2
 Xsb1 slow_bb slow_b vdd vss radmote_pktdrv_inv
-* plate b stays on its fast path through a single packet
-Xfb s2 two fast_b vdd vss radmote_pktdrv_nand2
+* Plate b joins start only in a double packet. Through a single packet it rests at lo,
+* so a single packet moves one plate and draws half the current from vref.
+Xfb s2 twob fast_b vdd vss radmote_pktdrv_nor2
 
 * Start and end levels
-* +Q starts at vss and ends at vref, -Q the other way. nfet switches pass both levels
-* with at least 1 V of drive.
-XMs0 start p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMs1 start pb vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Between packets both plates rest at the low level, where a +Q packet starts, and start
+* moves to vref only for a -Q packet. The low level then has the whole idle cycle to
+* settle, and the precharge only ever has to reach vref.
+XMs0 start nb lo vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs1 start n vref_drv vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMe0 end pb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMe1 end p vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMe1 end p vref_drv vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Edge control
+* Every current that the driver draws from vref passes 60 kOhm (65 um of 0.35 um poly),
+* and every swing toward the low level passes 100 kOhm (108 um). A plate with its slow
+* resistor's far end then moves with a time constant of about 4 ns instead of 0.2 ns, so
+* the precharge switch in the core draws a few uA from vref while the top plate follows,
+* and a plate still settles within 0.01 % of its swing in the 45 ns precharge.
+XRv vref vref_drv vss sky130_fd_pr__res_high_po w=0.35 l=65 mult=1
+XRl vss lo vss sky130_fd_pr__res_high_po w=0.35 l=108 mult=1
 
 * Fast paths
+* The far end of each slow resistor follows start with its plate. Left to follow through
+* its own 600 kOhm, it held a plate 0.5 % short of vref at the end of the precharge.
 XMfa bot_a fast_a start vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMfra ra fast_a start vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMfb bot_b fast_b start vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMfrb rb fast_b start vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Rest of plate b
+* Its own 100 kOhm, because on the low level of start a falling plate a would lift it.
+XRlb vss lo_b vss sky130_fd_pr__res_high_po w=0.35 l=108 mult=1
+XMrb bot_b twob lo_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMrrb rb twob lo_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Slow paths
 * 600 kOhm against the 17 fF plate and the resistor's own capacitance on the plate side

@@ -205,7 +205,7 @@ Output 0.5 mV short of its final value at the latching edge, slow_cold
   went from 1.2 MOhm to 600 kOhm, and the top plate still stays within 27 mV of vref at
   slow_cold.
 
-Transfer slower than its budget at slow_cold (open)
+Transfer slower than its budget at slow_cold
   100 ns after the T-switch closes, 0.33 fC was still to pass at slow_cold (24 aC at
   200 ns and 7 aC at 300 ns), against the plan's 10 aC within 100 ns. The transfer is
   complete well within the cycle. The packet deck now measures it in the single -Q
@@ -221,6 +221,13 @@ Transfer slower than its budget at slow_cold (open)
   resistor stays at 600 kOhm, because at 400 kOhm three mismatch samples of ten split
   Q+ from Q- by more than 2 % against one at 600 kOhm with the same deck. This stands
   in signoff/pending with its three attempts.
+  The 100 ns figure turned out to be the wrong measure: what reaches the integrator is
+  whatever has passed when the switch opens. The packet deck now also takes the plates,
+  ``inm`` and the end level 1 ns before the clock edge that opens the switch
+  (``transfer_open_ac``). With the driver of the next entries and the deck at reltol
+  1e-5 it reads 0.16, 0.75 and 0.04 aC at tt, slow_cold and fast_hot against 10 aC
+  (extracted core, 2026-12-21), so the transfer is complete. The 100 ns figure stays
+  in the datasheet as ``transfer_100ns_ac``.
 
 Switch-off at the latching edge
   The packet switch opens 0.7 to 1.3 ns after the rising edge, inside the 0.7 to 5 ns in
@@ -260,19 +267,57 @@ Injection that spreads over the crossings (open)
   slower than its budget). The conversion rows use each sign's own Q and are not
   affected. This stands in signoff/pending with the best figure, 2.86 %.
 
-Packet charge that depends on the cycle before (open)
-  In the packet deck at ff_hot_high_rc (extracted core, PMOS at 4.0 um, the deck in its
-  three orders of packets, 2026-12-21) a +Q packet straight after a -Q packet carried
-  12.82 fC, one after
-  a +Q packet 12.66 fC and one after an idle cycle 12.61 fC. At tt the three agree
-  within 0.05 %. In the loop at 1 nA every packet follows at least one idle cycle, so
-  the packet deck now leaves an idle cycle before each packet, which also makes it the
-  deck whose charges conv, agree and the model take. Under mismatch the effect is
-  larger: sample 4 at tt read 11.02 fC after an idle cycle and 10.73 fC after a -Q
-  packet. Its cause is not found yet. Near full scale, where packets come in
-  consecutive cycles, the charge a packet carries can therefore differ from the deck's
-  by a few percent at the corners and under mismatch. The recorded 15 nA run at
-  fast_hot still converted within 0.22 %.
+Packet charge that depends on the cycle before
+  In the packet deck at ff_hot_high_rc (extracted core, PMOS at 4.0 um, 2026-12-21) a +Q
+  packet straight after a -Q packet carried 12.82 fC, one after a +Q packet 12.66 fC and
+  one after an idle cycle 12.61 fC, and under mismatch the spread was larger. A scratch
+  deck of 21 cycles with packets in every order showed the cause. At reltol 1e-4 the
+  same packet after an idle cycle read 10.47 mV in one cycle and 10.67 mV in another,
+  and +Q after -Q 1.7 % more than +Q alone. At reltol 1e-6 the whole deck agreed within
+  0.1 % for equal cases, and +Q after -Q was 0.04 % from +Q alone. So the memory was the
+  trapezoidal rule's error on the plates' fast steps, which depends on the time steps
+  that the cycles before happened to take, and not the circuit. The packet deck now runs
+  at reltol 1e-5 and measures each single packet straight after a packet of either sign
+  (``memory_pct``). Against reltol 1e-6 its charges agree within about 0.1 % and its
+  memory within 0.005 points, at about 26,000 iterations instead of 14,500. With the
+  driver below the memory is 0.13, 0.13 and 0.16 % at tt, slow_cold and fast_hot, under
+  the plan's 0.3 %, and the worst case is +Q straight after -Q. The earlier charges and
+  splits in these notes and in the recorded runs were read at reltol 1e-4 and carry up
+  to 3 % of this error (Q+ at slow_cold read 12.86 fC at 1e-4 and 12.46 fC at 1e-5).
+
+Plates resting at vref
+  Between packets ``start`` sat at vref, so a +Q packet's plate fell to vss inside the
+  precharge, and on the packet trim's low level through a tap of up to 250 kOhm it would
+  not settle there. Both plates now rest at the low level, and ``start`` moves to vref
+  only for a -Q packet. Two faults showed in the first try of this, in a scratch deck at
+  tt. Plate b rested on the same low node as ``start``, so plate a falling after a -Q
+  packet lifted it by 280 mV just before the next +Q packet, and that packet came out
+  5 % small at ff_hot_high_rc. Plate b now rests on its own 100 kOhm and joins ``start`` only in a double
+  packet. The far end of each 600 kOhm slow-path resistor followed its plate only
+  through the resistor, about 10 ns, and held a -Q plate 0.5 % short of vref at the end
+  of the precharge. A switch now takes that end along with the plate.
+
+Current out of the vref pin (open)
+  In the packet deck at tt the plates stepped through the fast path in about 1 ns, and
+  with the top plate held by the precharge switch the vref pin (100 Ohm in the bench)
+  carried up to 36 to 76 uA at tt and up to 118 uA at ff_hot_high_rc (the 21-cycle
+  scratch deck, 2026-12-21). Every current that the driver draws from vref now passes
+  60 kOhm and every step toward the low level 100 kOhm, so a plate moves with a time
+  constant of about 4 ns. Outside the 20 ns in which the packet switch closes, the pin
+  then carries at most 4.7 uA as a request starts and 7.2 to 9.3 uA as a +Q packet's
+  switch opens, where its plate falls to the low level and the precharge switch closes
+  (scratch deck, tt and ff_hot_high_rc). As the switch closes it carries 22.3, 16.4 and
+  25.5 uA at tt, slow_cold and fast_hot (packet deck), and that comes from the core. A
+  scratch copy of the extracted core with the vref connections split by group put 24 uA
+  in the packet T-switch's tie and inner-device well there, whose gate falls in about
+  0.1 ns. Two trials on
+  the core's schematic, whose own peak is 52 uA at tt: a pull-down of 0.42/0.5 and
+  0.42/1 um in the T-switch's gate inverter gave 40 and 30 uA and moved Q+ by -1.8 and
+  -3.2 %, because the tie now overlaps the inner device. A separate fast inverter for
+  the tie with the slow pull-down on the inner device's gate (1 and 2 um) gave 30 and
+  22 uA, with Q+ and Q- about 5 % apart, and the precharge switch's own 19 uA peak left
+  alone. Meeting 10 uA needs slower gate edges on both switches with the injection
+  balance drawn again, so this stands in signoff/pending.
 
 Drawn core
 ----------

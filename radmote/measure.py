@@ -303,6 +303,31 @@ def charge_asymmetry_pct(q_plus, q_minus):
     return 100.0 * abs(2 * injection) / ((q_plus + q_minus) / 2)
 
 
+def sample_figures(folder, bench, names):
+    """Figures of each mismatch sample of a signoff sim run, from the samples' post logs.
+
+    Returns (sample name, values in the order of names) in the order of the samples' seeds.
+    """
+    import pathlib
+    logs = sorted(pathlib.Path(folder).glob(f"spec/{bench}/*_sample_*/post.log"),
+                  key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
+    if len(logs) < 2:
+        raise MeasureError(f"fewer than two sample logs of {bench} under {folder}")
+    return [(log.parent.name, need(parse_values(log.read_text()), *names)) for log in logs]
+
+
+def charge_memory_pct(alone, following):
+    """Largest change of a packet's charge with the packet before it, in percent.
+
+    alone is the charge of the packet after an idle cycle, following the charges of the
+    same packet straight after other packets.
+    """
+    following = list(following)
+    if not alone > 0 or not following or not all(math.isfinite(charge) and charge > 0 for charge in following):
+        raise MeasureError(f"packet charges must be positive: {alone!r} {following!r}")
+    return 100.0 * worst_deviation(following, alone) / alone
+
+
 def drift_corrected_capacitance(current, seconds, ramp_start, ramp_end, idle_seconds, idle_start, idle_end):
     """Integrating capacitance from a current step, less the output drift measured before it.
 

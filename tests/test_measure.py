@@ -1,3 +1,7 @@
+import pathlib
+import subprocess
+import sys
+
 import pytest
 
 from radmote.measure import (MeasureError, conversion_error_pct, decode_count,
@@ -248,3 +252,30 @@ def test_tail_margin_known_answer_and_bad_input():
         tail_margin(1.62, 1.70, 0.12)
     with pytest.raises(MeasureError):
         tail_margin(1.62, 1.28, -0.12)
+
+
+def test_leak_mismatch_summary_picks_the_worst_of_either_sign(tmp_path):
+    root = pathlib.Path(__file__).resolve().parents[1]
+
+    def summary(currents):
+        for sample, current in enumerate(currents, start=1):
+            folder = tmp_path / f"spec/leak/fast_hot_sample_{sample}"
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "post.log").write_text(f"i_signed_pa = {current}\ni_pa = {abs(current)}\n")
+        return subprocess.run([sys.executable, str(root / "benches/leak_post.py"), "--mismatch", str(tmp_path)],
+                              capture_output=True, text=True)
+
+    result = summary([0.002, -0.005, 0.001])
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if ":" not in line)
+    assert float(figures["i_worst_pa"]) == pytest.approx(0.005)
+    assert float(figures["i_mean_pa"]) == pytest.approx(-0.000667, abs=1e-6)
+    result = summary([-0.002, 0.005, 0.001])
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if ":" not in line)
+    assert float(figures["i_worst_pa"]) == pytest.approx(0.005)
+
+    (tmp_path / "spec/leak/fast_hot_sample_2/post.log").write_text("i_pa = 0.005\n")
+    assert subprocess.run([sys.executable, str(root / "benches/leak_post.py"), "--mismatch", str(tmp_path)],
+                          capture_output=True, text=True).returncode != 0
+    assert subprocess.run([sys.executable, str(root / "benches/leak_post.py"), "--mismatch", str(tmp_path / "none")],
+                          capture_output=True, text=True).returncode != 0

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from radmote.measure import (MeasureError, charge_asymmetry_pct, charge_injection, charge_to_transfer, packet_charge,
+from radmote.measure import (MeasureError, charge_asymmetry_pct, charge_injection, charge_memory_pct, charge_to_transfer,
+                             packet_charge,
                              drift_corrected_capacitance,
                              incremental_gain, spread, worst_deviation)
 
@@ -83,6 +84,19 @@ def test_incremental_gain_sign_and_size():
         incremental_gain(0.600, 0.6001, 0.10, 0.04)
 
 
+# -Q in 1, +Q in 3, +Q after +Q in 4, -Q after +Q in 5, -Q after -Q in 6, +Q after -Q in 7,
+# double -Q in 9 and double +Q in 11; Cint 1 pF
+STEPS = {1: 10.4e-3, 3: -9.6e-3, 4: -9.61e-3, 5: 10.4e-3, 6: 10.42e-3, 7: -9.6e-3, 9: 20.8e-3, 11: -19.2e-3}
+PACKETS = tuple(STEPS)
+
+
+def deck_levels(steps=STEPS):
+    levels = [0.6]
+    for n in range(1, 12):
+        levels.append(levels[-1] + steps.get(n, 0.0))
+    return levels
+
+
 def packet_log(levels, drop=1e-3):
     lines = [f"level{n} = {level}" for n, level in enumerate(levels)]
     # out drifts by 10 uV in 5 ns and packet cycles add a 20 uV step after the edge
@@ -90,14 +104,22 @@ def packet_log(levels, drop=1e-3):
         lines += [f"before{n} = {level - 10e-6}", f"edge{n} = {level}",
                   f"latch{n} = {level + 10e-6 + 20e-6 * (n > 0)}"]
     for side, gain in (("hi", -5.0), ("lo", 5.0)):
-        for n in (0, 1, 3, 5, 7):
+        for n in (0, 1, 3, 9, 11):
             edge = 0.1 + gain * (levels[n] - levels[0])
             lines += [f"{side}_before{n} = {edge + 30e-6}", f"{side}_edge{n} = {edge}",
                       f"{side}_latch{n} = {edge - 30e-6 + 50e-6 * (n > 0)}"]
-    lines += ["clock_rise1 = 1.501e-6", "switch_open1 = 1.581e-6", "clock_rise7 = 7.501e-6", "switch_open7 = 7.580e-6"]
+    lines += ["clock_rise1 = 1.501e-6", "switch_open1 = 1.581e-6", "clock_rise11 = 11.501e-6", "switch_open11 = 11.580e-6"]
     # 100 ns into the -Q transfer the bottom plate is 6 mV short and the top plate 1 mV low
     lines += ["vref_level = 0.6", "top_100 = 0.599", "bottom_100 = 0.006", "top_end = 0.6", "bottom_end = 0.0",
               "top_high = 0.6003", "top_low = 0.5725"]
+    # As the switch opens, the -Q bottom plate is 0.3 mV short of its end level and the +Q
+    # top plate 0.5 mV above inm
+    lines += ["open_top1 = 0.6001", "open_inm1 = 0.6001", "open_bottom1 = 0.0003", "open_end1 = 0.0",
+              "open_top3 = 0.6006", "open_inm3 = 0.6001", "open_bottom3 = 0.6", "open_end3 = 0.6"]
+    # 8 uA out of the pin in cycle 5 and 3 uA back in cycle 9, dipping 0.8 mV in cycle 5
+    for n in PACKETS:
+        lines += [f"vref_out_max{n} = {8e-6 if n == 5 else 1e-6}", f"vref_out_min{n} = {-3e-6 if n == 9 else -1e-6}",
+                  f"vref_max{n} = 0.6001", f"vref_min{n} = {0.5992 if n == 5 else 0.5999}"]
     lines += ["drift0 = 0.6", "drift1 = 0.6", "ramp0 = 0.6", f"ramp1 = {0.6 - drop}"]
     lines += ["Transient iterations = 9000", "Accepted timepoints = 2000", "Rejected timepoints = 500",
               "Total iterations = 9100"]
@@ -112,10 +134,8 @@ def run_post(tmp_path, text):
 
 
 def test_post_script_figures(tmp_path):
-    # a -Q step of 10.4 mV, a +Q step of 9.6 mV, then 20.8 and 19.2 mV doubles, Cint 1 pF,
-    # each after an idle cycle
-    levels = [0.6, 0.6104, 0.6104, 0.6008, 0.6008, 0.6216, 0.6216, 0.6024]
-    result = run_post(tmp_path, packet_log(levels))
+    # a -Q step of 10.4 mV, a +Q step of 9.6 mV, then 20.8 and 19.2 mV doubles, Cint 1 pF
+    result = run_post(tmp_path, packet_log(deck_levels()))
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["q_minus_fc"]) == pytest.approx(10.4, abs=1e-3)
@@ -125,30 +145,72 @@ def test_post_script_figures(tmp_path):
     assert float(figures["cint_pf"]) == pytest.approx(1.0, abs=1e-4)
     assert float(figures["injection_fc"]) == pytest.approx(-0.4, abs=1e-3)
     assert float(figures["asymmetry_pct"]) == pytest.approx(8.0, abs=1e-2)
+    # -Q after -Q carries 0.02 mV more than -Q alone, +Q after +Q 0.01 mV more
+    assert float(figures["memory_pct"]) == pytest.approx(100 * 0.02 / 10.4, abs=1e-3)
     assert float(figures["switch_off_uv"]) == pytest.approx(20.0, abs=0.01)
     assert float(figures["preamp_step_uv"]) == pytest.approx(50.0, abs=0.01)
     assert float(figures["preamp_step_in_uv"]) == pytest.approx(10.0, abs=0.01)
     assert float(figures["switch_open_ns"]) == pytest.approx(80.0)
     # Cpa = 10.4 fC / 0.6 V, C_top = 20.8 fC / 0.6 V: the falling bottom plate still owes
     # 6 mV on 17.33 fF and the top plate rises 1 mV on 34.67 fF, both drawn from inm
-    assert float(figures["transfer_left_ac"]) == pytest.approx(138.67, abs=0.01)
+    assert float(figures["transfer_100ns_ac"]) == pytest.approx(138.67, abs=0.01)
+    # at the opening the -Q packet owes 0.3 mV on 17.33 fF (5.2 aC) and the +Q packet
+    # 0.5 mV on C_top = 19.2 fC / 0.6 V (16 aC)
+    assert float(figures["transfer_open_ac"]) == pytest.approx(16.0, abs=0.01)
     assert float(figures["top_excursion_mv"]) == pytest.approx(27.5, abs=0.01)
+    assert float(figures["vref_peak_ua"]) == pytest.approx(8.0, abs=1e-3)
+    assert float(figures["vref_dip_mv"]) == pytest.approx(0.8, abs=1e-3)
     assert figures["iterations"] == "9000"
 
 
+def test_post_script_picks_the_worst_in_both_orders(tmp_path):
+    # memory on the +Q side, larger than the -Q side's
+    steps = {**STEPS, 7: -9.7e-3}
+    figures = dict(line.split(" = ") for line in run_post(tmp_path, packet_log(deck_levels(steps))).stdout.splitlines())
+    assert float(figures["memory_pct"]) == pytest.approx(100 * 0.1 / 9.6, abs=1e-3)
+    # the pin's largest current flowing back into the source
+    text = packet_log(deck_levels()).replace("vref_out_min9 = -3e-06", "vref_out_min9 = -9e-06")
+    figures = dict(line.split(" = ") for line in run_post(tmp_path, text).stdout.splitlines())
+    assert float(figures["vref_peak_ua"]) == pytest.approx(9.0, abs=1e-3)
+    # a rise of the pin counts as well as a dip
+    text = packet_log(deck_levels()).replace("vref_max3 = 0.6001", "vref_max3 = 0.6012")
+    figures = dict(line.split(" = ") for line in run_post(tmp_path, text).stdout.splitlines())
+    assert float(figures["vref_dip_mv"]) == pytest.approx(1.2, abs=1e-3)
+    # the -Q packet owing more at the opening than the +Q one
+    text = packet_log(deck_levels()).replace("open_bottom1 = 0.0003", "open_bottom1 = 0.0012")
+    figures = dict(line.split(" = ") for line in run_post(tmp_path, text).stdout.splitlines())
+    assert float(figures["transfer_open_ac"]) == pytest.approx(10.4e-15 / 0.6 * 1.2e-3 * 1e18, abs=0.01)
+
+
 def test_post_script_fails_on_missing_or_garbled_measure(tmp_path):
-    levels = [0.6, 0.6104, 0.6104, 0.6008, 0.6008, 0.6216, 0.6216, 0.6024]
-    text = packet_log(levels)
+    text = packet_log(deck_levels())
     assert run_post(tmp_path, text.replace("level3 = ", "levelx = ")).returncode != 0
     assert run_post(tmp_path, text.replace("ramp1 = ", "ramp1 = nan\nxx = ")).returncode != 0
     # a switch that opens before the clock edge
-    assert run_post(tmp_path, text.replace("switch_open7 = 7.580e-6", "switch_open7 = 7.4e-6")).returncode != 0
+    assert run_post(tmp_path, text.replace("switch_open11 = 11.580e-6", "switch_open11 = 11.4e-6")).returncode != 0
     # an idle cycle that moved the output by 1 mV
-    assert run_post(tmp_path, text.replace("level4 = 0.6008", "level4 = 0.5998")).returncode != 0
+    assert run_post(tmp_path, packet_log(deck_levels({**STEPS, 8: 1e-3}))).returncode != 0
     assert run_post(tmp_path, text.replace("top_100 = ", "top_x = ")).returncode != 0
+    assert run_post(tmp_path, text.replace("open_inm3 = ", "open_inmx = ")).returncode != 0
+    assert run_post(tmp_path, text.replace("vref_out_max7 = ", "vref_out_maxx = ")).returncode != 0
     # packets the wrong way round
-    swapped = [0.6, 0.5896, 0.5896, 0.5992, 0.5992, 0.5784, 0.5784, 0.5976]
-    assert run_post(tmp_path, packet_log(swapped)).returncode != 0
+    swapped = {n: -step for n, step in STEPS.items()}
+    assert run_post(tmp_path, packet_log(deck_levels(swapped))).returncode != 0
+    # a packet after a packet that went the wrong way
+    assert run_post(tmp_path, packet_log(deck_levels({**STEPS, 6: -10.4e-3}))).returncode != 0
+
+
+def test_charge_memory_known_answers():
+    assert charge_memory_pct(10e-15, [10.1e-15, 10e-15]) == pytest.approx(1.0)
+    assert charge_memory_pct(10e-15, [10e-15, 9.8e-15]) == pytest.approx(2.0)
+    assert charge_memory_pct(10e-15, [9.8e-15, 10.1e-15]) == pytest.approx(2.0)
+    assert charge_memory_pct(20e-15, [20.1e-15]) == pytest.approx(0.5)
+    with pytest.raises(MeasureError):
+        charge_memory_pct(10e-15, [])
+    with pytest.raises(MeasureError):
+        charge_memory_pct(0.0, [10e-15])
+    with pytest.raises(MeasureError):
+        charge_memory_pct(10e-15, [math.nan])
 
 
 def test_mismatch_summary(tmp_path):
