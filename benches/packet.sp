@@ -64,8 +64,9 @@ Rp2 p2_src pkt_2 1k
 
 * At reltol 1e-4 a packet's charge moved by up to 3 % with the time steps that the
 * cycles before it happened to take, which read as a charge that depends on the packet
-* before. At 1e-5 every charge lies within 0.1 % of a 1e-6 run, at twice the iterations.
-.options reltol=1e-5 method=trap klu
+* before. At 2e-5 every charge lies within 0.15 % of a 1e-6 run, at 1.5 times the
+* iterations, and 1e-5 would leave the model bench no margin on its budget.
+.options reltol=2e-5 method=trap klu
 .control
 save v(out) v(clk) v(vref) v(inm) v(bot_a) v(xdrv.end) i(vrefs) v(xcore.top) v(xcore.pkt_on) v(xwin.xhi.pa_i) v(xwin.xhi.pa_r) v(xwin.xlo.pa_i) v(xwin.xlo.pa_r)
 tran 10n 26u 0 200n

@@ -225,7 +225,7 @@ Transfer slower than its budget at slow_cold
   whatever has passed when the switch opens. The packet deck now also takes the plates,
   ``inm`` and the end level 1 ns before the clock edge that opens the switch
   (``transfer_open_ac``). With the driver of the next entries and the deck at reltol
-  1e-5 it reads 0.16, 0.75 and 0.04 aC at tt, slow_cold and fast_hot against 10 aC
+  2e-5 it reads 0.15, 0.46 and 0.05 aC at tt, slow_cold and fast_hot against 10 aC
   (extracted core, 2026-12-21), so the transfer is complete. The 100 ns figure stays
   in the datasheet as ``transfer_100ns_ac``.
 
@@ -277,13 +277,15 @@ Packet charge that depends on the cycle before
   0.1 % for equal cases, and +Q after -Q was 0.04 % from +Q alone. So the memory was the
   trapezoidal rule's error on the plates' fast steps, which depends on the time steps
   that the cycles before happened to take, and not the circuit. The packet deck now runs
-  at reltol 1e-5 and measures each single packet straight after a packet of either sign
-  (``memory_pct``). Against reltol 1e-6 its charges agree within about 0.1 % and its
-  memory within 0.005 points, at about 26,000 iterations instead of 14,500. With the
-  driver below the memory is 0.13, 0.13 and 0.16 % at tt, slow_cold and fast_hot, under
-  the plan's 0.3 %, and the worst case is +Q straight after -Q. The earlier charges and
-  splits in these notes and in the recorded runs were read at reltol 1e-4 and carry up
-  to 3 % of this error (Q+ at slow_cold read 12.86 fC at 1e-4 and 12.46 fC at 1e-5).
+  at reltol 2e-5 and measures each single packet straight after a packet of either sign
+  (``memory_pct``). Against reltol 1e-6 (tt and slow_cold, scratch copies of the deck)
+  its charges agree within 0.15 %, its split within 0.2 points and its memory within
+  0.03 points, at about 21,500 iterations instead of 14,500 at 1e-4. At 1e-5 they agree
+  within 0.1 % at 26,000 iterations, which would leave the model bench 200 iterations
+  under its 30,000. The worst case is +Q straight after -Q, about 0.14 % at 1e-6. The
+  earlier charges and splits in these notes and in the recorded runs were read at
+  reltol 1e-4 and carry up to 3 % of this error (Q+ at slow_cold read 12.86 fC at 1e-4
+  and 12.45 fC at 1e-6).
 
 Plates resting at vref
   Between packets ``start`` sat at vref, so a +Q packet's plate fell to vss inside the
@@ -306,8 +308,8 @@ Current out of the vref pin (open)
   constant of about 4 ns. Outside the 20 ns in which the packet switch closes, the pin
   then carries at most 4.7 uA as a request starts and 7.2 to 9.3 uA as a +Q packet's
   switch opens, where its plate falls to the low level and the precharge switch closes
-  (scratch deck, tt and ff_hot_high_rc). As the switch closes it carries 22.3, 16.4 and
-  25.5 uA at tt, slow_cold and fast_hot (packet deck), and that comes from the core. A
+  (scratch deck, tt and ff_hot_high_rc). As the switch closes it carries 22.4, 16.5 and
+  25.6 uA at tt, slow_cold and fast_hot (packet deck), and that comes from the core. A
   scratch copy of the extracted core with the vref connections split by group put 24 uA
   in the packet T-switch's tie and inner-device well there, whose gate falls in about
   0.1 ns. Two trials on

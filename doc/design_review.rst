@@ -265,6 +265,43 @@ cases through them by hand. No limit was eased.
        At 1 nA the output is at least 9 mV from a threshold at that edge.
      - conv at every corner (``switch_off_uv``, ``preamp_step_in_uv``); the recorded
        15 nA run at fast_hot.
+   * - DR24
+     - Between packets ``start`` sat at vref, so a +Q packet's plates had to fall to
+       their low level inside the 45 ns precharge. Through a ladder tap of about 170 kOhm
+       that is 3.5 to 4 time constants, and Q+ would come out 4 to 6 % low at tt.
+     - blocks a row
+     - Both plates rest at the low level between packets, and ``start`` selects vref
+       only for a -Q packet. Plate b rests on its own 100 kOhm and joins ``start`` only in
+       a double packet, and the far end of each slow-path resistor moves with its plate.
+       The deck at codes 0, 32 and 63 comes with the ladder.
+     - conv's packet deck at every corner: ``memory_pct`` under the 0.3 % goal
+       (``packet_memory``) and ``transfer_open_ac`` under 10 aC (``packet_transfer``);
+       the crossings and ten mismatch samples in doc/recorded_runs.rst. The codes stand in
+       signoff/pending under ``radmote_pktref``.
+   * - DR28
+     - CI was budgeted in CPU minutes at 4.4 ms an iteration, while the same conv run took
+       1.25 ms an iteration on one machine and 2.3 ms on another of the same kind. The
+       agree bench ran a second conv deck at +1 nA, a million iterations of CI.
+     - blocks landing
+     - CI is budgeted in Newton iterations, at most 5 million with the faults. The
+       agreement row reads conv's own run at +1 nA and -1 nA, and the agree bench is
+       gone.
+     - every bench's ``iterations`` and its goal; the CI run's total iterations, CPU
+       time and load in the README.
+   * - DR34
+     - The bottom plates stepped through the fast path in about 1 ns at the start of a
+       +Q request, at the switch's opening and at the request's end, and the vref pin
+       (100 Ohm in the bench) dipped by up to 9 mV. An array shares vref, and the dip at
+       the rising edge lands on the comparators' latch.
+     - erodes margin
+     - The driver draws from vref through 60 kOhm and moves plates to the low level
+       through 100 kOhm, so a plate moves with a time constant of about 4 ns and the
+       driver's share at the pin is at most 9.3 uA. The packet T-switch's closing still
+       puts 16 to 26 uA through the pin from its inner device's vref well. Slower switch
+       gates moved the injection balance in two trials (doc/design_notes.rst, Current out
+       of the vref pin).
+     - conv's packet deck prints ``vref_peak_ua`` and ``vref_dip_mv`` at every corner;
+       the ``packet_vref_current`` goal stands in signoff/pending.
 
 Checked and found to hold: Q from the packet deck against the loop (the inm level, vref
 loading, kickback and leakage each move Q by under 0.1 %); agree's error budget (start
