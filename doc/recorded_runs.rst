@@ -251,6 +251,170 @@ precharge PMOS went to 4.0 um and the deck took each packet after an idle cycle
      - 8,781
      - 8,500
 
+Packet injector with plates at rest on the low level
+----------------------------------------------------
+
+The packet driver now rests both plates at the low level and moves them through 60 and
+100 kOhm, and the packet deck runs at reltol 2e-5 with each single packet also straight
+after a packet of either sign (doc/design_notes.rst, Packet injector). The charges in the
+sections above were read at reltol 1e-4, which moved a charge by up to 3 % with the time
+steps of the cycles before it. The packet bench was run again on 2026-12-21 with the
+extracted core, at the sign-off corners (``signoff sim signoff/radmote.toml packet
+--corner C``) and at the crossings (``signoff sim recorded/crossings.toml packet --corner
+C --samples 0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget (plan)
+     - tt
+     - slow_cold
+     - fast_hot
+     - ss_cold_low_rc
+     - ff_hot_low_supply
+     - ff_hot_high_rc
+   * - Q+, Q- (fC)
+     -
+     - 10.603, 10.699
+     - 12.463, 12.623
+     - 8.968, 8.970
+     - 8.873, 9.068
+     - 9.051, 8.889
+     - 12.594, 12.508
+   * - Injection per packet cycle (fC)
+     - within 0.2
+     - -0.048
+     - -0.080
+     - -0.001
+     - -0.097
+     - +0.081
+     - +0.043
+   * - Q+ against Q-
+     - at most 2 %
+     - 0.90 %
+     - 1.28 %
+     - 0.02 %
+     - 2.17 %, missed
+     - 1.80 %
+     - 0.69 %
+   * - Charge change after a packet of either sign
+     - at most 0.3 %
+     - 0.115 %
+     - 0.133 %
+     - 0.145 %
+     - 0.073 %
+     - 0.098 %
+     - 0.146 %
+   * - Charge still to pass as the switch opens
+     - at most 10 aC
+     - 0.15 aC
+     - 0.46 aC
+     - 0.05 aC
+     - 0.26 aC
+     - 0.07 aC
+     - 0.48 aC
+   * - Charge still to pass 100 ns after the switch closes
+     - 10 aC
+     - 192 aC
+     - 533 aC
+     - 73 aC
+     - 71 aC
+     - 78 aC
+     - 561 aC
+   * - Peak current through the vref pin
+     - at most 10 uA
+     - 22.4 uA
+     - 16.5 uA
+     - 25.6 uA
+     - 16.4 uA
+     - 16.7 uA
+     - 25.7 uA
+   * - Output at the latching edge against its level 0.45 us later
+     - 0.5 mV
+     - 0.40 mV
+     - 0.39 mV
+     - 0.90 mV
+     - 0.15 mV
+     - 1.06 mV
+     - 0.99 mV
+   * - Newton iterations
+     - 10,000
+     - 21,855
+     - 21,252
+     - 22,059
+     - 21,379
+     - 21,328
+     - 22,634
+
+``make mismatch`` (ten fixed-seed mismatch samples at tt, extracted core, 2026-12-21) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Range or worst
+   * - Q+
+     - 10.595 fC
+     - 0.067 fC
+     - 0.221 fC
+   * - Q-
+     - 10.674 fC
+     - 0.061 fC
+     - 0.171 fC
+   * - Injection per cycle, (Q+ - Q-)/2
+     - -0.040 fC
+     - 0.062 fC
+     - -0.168 fC (sample 2)
+   * - Q+ against Q-
+     -
+     -
+     - 3.17 % (sample 2), then 2.00 % (sample 8)
+   * - Charge change after a packet of either sign
+     -
+     -
+     - 0.148 % (sample 8)
+   * - Peak current through the vref pin
+     -
+     -
+     - 23.5 uA (sample 7)
+
+One sample of ten misses the plan's 2 % between Q+ and Q-, which
+``packet_offset_asymmetry`` in signoff/pending records. The charge's change after a
+packet stays under 0.15 % in every sample, where the earlier deck at reltol 1e-4 read
+up to 0.3 fC under mismatch.
+
+Leakage read-back and spread
+----------------------------
+
+``make leakcheck`` runs the leak bench at fast_hot with a known test current of 10 fA
+and of 1 pA into ``inm``, on the extracted core and on the core's schematic, and then
+over ten fixed-seed mismatch samples (seeds 1 to 10) on the extracted core. Run on
+2026-12-21 with the packet driver that rests its plates at the low level:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - 10 fA read back, extracted and schematic
+     - 9.82 and 9.56 fA, 1.83 and 4.42 % off (limit of the read-back 10 %)
+   * - 1 pA read back, extracted and schematic
+     - 0.9998 and 0.9996 pA, 0.02 and 0.04 % off
+   * - Leakage without mismatch
+     - -0.19 fA (out of ``inm``)
+   * - Leakage over ten mismatch samples
+     - mean -0.48 fA, sigma 3.9 fA, from -8.86 fA (sample 8) to +3.65 fA (sample 7)
+   * - Newton iterations a run
+     - 46,991 to 51,462
+
+Under mismatch the OTA offset puts a few mV across the inner PMOS of each T-switch,
+the likely source of the spread, which this run does not separate from the other
+devices on ``inm``. The worst sample is still 560 times below the specification's
+5 pA.
+
 Supply ramp of 1 ms
 -------------------
 
