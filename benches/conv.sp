@@ -49,7 +49,9 @@ Vacq acq 0 pwl(0 0 {100.75u+tshift} 0 {100.752u+tshift} {vdd} {500.75u+tshift} {
 * runs inside this bench, so it keeps the trim bench's settings, KLU included.
 .options reltol=1e-4 method=trap xtrtol=7 klu
 .control
-save v(out) v(iin_mon) v(vdd) v(vref) v(xafe.xwin.th_hi) v(xafe.xwin.th_lo) v(c19) v(c18) v(c17) v(c16) v(c15) v(c14) v(c13) v(c12) v(c11) v(c10)
+save v(xafe.xwin.xhi.pa_i) v(xafe.xwin.xhi.pa_r) v(xafe.xwin.xlo.pa_i) v(xafe.xwin.xlo.pa_r) v(sel_trim)
++ v(th4) v(th3) v(th2) v(th1) v(th0) v(tl4) v(tl3) v(tl2) v(tl1) v(tl0)
++ v(out) v(iin_mon) v(vdd) v(vref) v(xafe.xwin.th_hi) v(xafe.xwin.th_lo) v(c19) v(c18) v(c17) v(c16) v(c15) v(c14) v(c13) v(c12) v(c11) v(c10)
 + v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(trim_done) v(count_valid) i(vsup)
 let tstop = 502e-6 + tshift
 tran 10n $&tstop 0 200n
@@ -64,8 +66,8 @@ meas tran vdd_v find v(vdd) at=$&t_vdd_v_at
 let t_iin_na_at = 300e-6 + tshift
 meas tran iin_na find v(iin_mon) at=$&t_iin_na_at
 
-* For the agree bench: the reset level that the trim worked against, the output at
-* the first counted rising edge, and both thresholds
+* Model start: the reset level that the trim worked against, the output at the first
+* counted rising edge, and both thresholds
 let t_reset_from = trim_done_s - 2.9e-6
 let t_reset_to = trim_done_s - 0.6e-6
 meas tran reset_v avg v(out) from=$&t_reset_from to=$&t_reset_to
@@ -74,6 +76,46 @@ meas tran start_v find v(out) at=$&t_start_at
 meas tran th_hi_v find v(xafe.xwin.th_hi) at=$&t_iin_na_at
 meas tran th_lo_v find v(xafe.xwin.th_lo) at=$&t_iin_na_at
 meas tran vref_v find v(vref) at=$&t_iin_na_at
+
+* Model trip points: each comparator's preamp difference at the decision of every trim
+* bit (10 ns before the rising edges 19.5 to 3.5 us before trim_done), half a cycle and
+* two and a half cycles after sel_trim falls, and the final codes
+let hi_diff = v(xafe.xwin.xhi.pa_i) - v(xafe.xwin.xhi.pa_r)
+let lo_diff = v(xafe.xwin.xlo.pa_i) - v(xafe.xwin.xlo.pa_r)
+let t_bit4 = trim_done_s - 19.51e-6
+let t_bit3 = trim_done_s - 15.51e-6
+let t_bit2 = trim_done_s - 11.51e-6
+let t_bit1 = trim_done_s - 7.51e-6
+let t_bit0 = trim_done_s - 3.51e-6
+meas tran hi_bit4 find hi_diff at=$&t_bit4
+meas tran hi_bit3 find hi_diff at=$&t_bit3
+meas tran hi_bit2 find hi_diff at=$&t_bit2
+meas tran hi_bit1 find hi_diff at=$&t_bit1
+meas tran hi_bit0 find hi_diff at=$&t_bit0
+meas tran lo_bit4 find lo_diff at=$&t_bit4
+meas tran lo_bit3 find lo_diff at=$&t_bit3
+meas tran lo_bit2 find lo_diff at=$&t_bit2
+meas tran lo_bit1 find lo_diff at=$&t_bit1
+meas tran lo_bit0 find lo_diff at=$&t_bit0
+let t_sel_from = trim_done_s - 4e-6
+meas tran sel_off_s when v(sel_trim)=0.9 fall=1 from=$&t_sel_from
+let t_settling = trim_done_s - 2.51e-6
+let t_settled = trim_done_s - 0.51e-6
+meas tran hi_settling find hi_diff at=$&t_settling
+meas tran lo_settling find lo_diff at=$&t_settling
+meas tran hi_settled find hi_diff at=$&t_settled
+meas tran lo_settled find lo_diff at=$&t_settled
+let t_code = trim_done_s + 0.5e-6
+meas tran th4_v find v(th4) at=$&t_code
+meas tran th3_v find v(th3) at=$&t_code
+meas tran th2_v find v(th2) at=$&t_code
+meas tran th1_v find v(th1) at=$&t_code
+meas tran th0_v find v(th0) at=$&t_code
+meas tran tl4_v find v(tl4) at=$&t_code
+meas tran tl3_v find v(tl3) at=$&t_code
+meas tran tl2_v find v(tl2) at=$&t_code
+meas tran tl1_v find v(tl1) at=$&t_code
+meas tran tl0_v find v(tl0) at=$&t_code
 let t_end = 501.9e-6 + tshift
 meas tran bit19 find v(c19) at=$&t_end
 meas tran bit18 find v(c18) at=$&t_end
@@ -96,6 +138,7 @@ meas tran bit2 find v(c2) at=$&t_end
 meas tran bit1 find v(c1) at=$&t_end
 meas tran bit0 find v(c0) at=$&t_end
 echo "tshift_s = $&tshift"
+echo "settling_s = $&t_settling"
 rusage all
 .endc
 .end

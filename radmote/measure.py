@@ -27,8 +27,8 @@ def need(values, *names):
     return [values[name] for name in names]
 
 
-def decode_count(levels, vdd):
-    """Two's complement count from bit levels in volts, most significant bit first."""
+def decode_count(levels, vdd, signed=True):
+    """Two's complement count (or an unsigned code) from bit levels in volts, most significant bit first."""
     if not levels:
         raise MeasureError("no count bits")
     value = 0
@@ -36,7 +36,7 @@ def decode_count(levels, vdd):
         if 0.3 * vdd < level < 0.7 * vdd or not -0.1 * vdd < level < 1.1 * vdd:
             raise MeasureError(f"count bit at {level:.3g} V is neither 0 nor 1")
         value = 2 * value + (level > 0.5 * vdd)
-    if levels[0] > 0.5 * vdd:
+    if signed and levels[0] > 0.5 * vdd:
         value -= 1 << len(levels)
     return value
 
@@ -125,6 +125,37 @@ def trim_residues(reset, trip_hi, trip_lo, th_hi, th_lo, vref):
     if intended_hi <= 0 or intended_lo <= 0:
         raise MeasureError(f"thresholds do not straddle vref: {th_lo:.4f} {vref:.4f} {th_hi:.4f}")
     return (trip_hi - reset) - intended_hi, (reset - trip_lo) - intended_lo
+
+
+def trimmed_trip(tests, restore, code, threshold):
+    """Trip point of a trimmed comparator against the reset level, and its preamp gain.
+
+    tests holds the preamp difference (input side less reference side) at the decision
+    of each trim bit, most significant first, with the reset level at the input and vref
+    as reference. restore holds it with the final code against the comparator's own
+    threshold, which lies threshold (th less vref) from vref. The search ends on the
+    code of the last bit it kept, so that bit's decision saw the final code against
+    vref, and the two differences give the gain and then the trip.
+    """
+    bits = len(tests)
+    if not 0 < code < 1 << bits:
+        raise MeasureError(f"trim code {code} leaves no kept bit among {bits}")
+    if threshold == 0:
+        raise MeasureError("threshold at vref")
+    kept = tests[bits - (code & -code).bit_length()]
+    gain = (restore - kept) / threshold
+    if not gain > 0:
+        raise MeasureError(f"preamp differences {kept:.4g} and {restore:.4g} V give a gain of {gain:.3g}")
+    return restore / gain, gain
+
+
+def settling_constant(before, after, final, seconds):
+    """Time constant of a first-order step from before towards final, with after taken seconds into it."""
+    if seconds <= 0:
+        raise MeasureError("settling time must be positive")
+    if before == final or not 0 < (after - final) / (before - final) < 1:
+        raise MeasureError(f"{after:.4g} does not lie between {before:.4g} and its final {final:.4g}")
+    return -seconds / math.log((after - final) / (before - final))
 
 
 def tail_margin(vdd, tail, vdsat):

@@ -28,8 +28,10 @@ FIGURES = {
     "noise_lo_uv": ("noise_lo", 1e-6),
     "noise_ota_uv": ("noise_ota", 1e-6),
     "leakage_fa": ("leakage", 1e-15),
+    "delay_ns": ("delay", 1e-9),
 }
-OPTIONAL_FIGURES = ("residue_hi_mv", "residue_lo_mv", "noise_hi_uv", "noise_lo_uv", "noise_ota_uv", "leakage_fa")
+OPTIONAL_FIGURES = ("residue_hi_mv", "residue_lo_mv", "noise_hi_uv", "noise_lo_uv", "noise_ota_uv", "leakage_fa",
+                    "delay_ns")
 
 
 class ModelError(ValueError):
@@ -44,7 +46,13 @@ def _real(name, value):
 
 @dataclasses.dataclass(frozen=True, kw_only=True)
 class ChannelParameters:
-    """Block figures of one corner, in SI units, with voltages relative to Vref."""
+    """Block figures of one corner, in SI units, with voltages relative to Vref.
+
+    delay is the settling time constant of the comparators' preamps. On a ramp a
+    preamp's output trails its input by that time, so the comparators decide on the
+    output as it was that long before the edge. The tail of a packet's own step, which
+    lands a few time constants before the next edge, is left out.
+    """
 
     period: float
     cint: float
@@ -61,12 +69,13 @@ class ChannelParameters:
     noise_lo: float = 0.0
     noise_ota: float = 0.0
     leakage: float = 0.0
+    delay: float = 0.0
     temperature: float
     noiseless: bool = False
 
     POSITIVE = ("period", "cint", "q_plus", "q_minus", "q2_plus", "q2_minus", "c_top",
                 "vth_hi", "vth_lo", "temperature")
-    NON_NEGATIVE = ("noise_hi", "noise_lo", "noise_ota")
+    NON_NEGATIVE = ("noise_hi", "noise_lo", "noise_ota", "delay")
 
     def __post_init__(self):
         for field in dataclasses.fields(self):
@@ -191,6 +200,7 @@ def simulate(params, current, cycles, v_start, rng=None, noise=True, last=None):
     comparator_noise = any((sigma_ota, sigma_hi, sigma_lo))
 
     ramp = -(current + params.leakage) * params.period / params.cint
+    lag = ramp * params.delay / params.period
     jump = np.array([-params.q2_plus, -params.q_plus, 0.0, params.q_minus, params.q2_minus]) / params.cint
     count = np.zeros(records, np.int64)
     packets = np.zeros(records, np.int64)
@@ -215,9 +225,10 @@ def simulate(params, current, cycles, v_start, rng=None, noise=True, last=None):
             ktc = sigma_ktc * rng.standard_normal(shape)
 
         for k in range(size):
-            # Comparators latch v[k] on the rising edge
-            hi = v > upper[k]
-            lo = v < lower[k]
+            # Comparators latch v[k] on the rising edge, as their preamps pass it on
+            seen = v - lag
+            hi = seen > upper[k]
+            lo = seen < lower[k]
 
             # Logic registers the request on the falling edge
             want = lo.view(np.int8) - hi.view(np.int8)

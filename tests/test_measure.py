@@ -18,6 +18,14 @@ def test_decode_count_positive_and_negative():
     assert decode_count(bits("01111111111111111111"), vdd) == (1 << 19) - 1
 
 
+def test_decode_code_unsigned():
+    vdd = 1.62
+    bits = lambda text: [vdd if c == "1" else 0.0 for c in text]
+    assert decode_count(bits("10000"), vdd, signed=False) == 16
+    assert decode_count(bits("01111"), vdd, signed=False) == 15
+    assert decode_count(bits("10000"), vdd) == -16
+
+
 def test_decode_count_rejects_a_level_between_rails():
     with pytest.raises(MeasureError):
         decode_count([0.0] * 19 + [0.9], 1.8)
@@ -248,3 +256,64 @@ def test_tail_margin_known_answer_and_bad_input():
         tail_margin(1.62, 1.70, 0.12)
     with pytest.raises(MeasureError):
         tail_margin(1.62, 1.28, -0.12)
+
+
+def search(reset, threshold, gain=7.0, lsb=1.4e-3, offset=0.0):
+    """Preamp differences of a 5-bit search against vref and the final code's against its threshold.
+
+    All levels are against vref. A code c puts the trip at offset + (c - 16) lsb, a
+    bit is kept while the input lies above the trip, and the difference is gain times
+    the trip less the input.
+    """
+    trip = lambda code: offset + (code - 16) * lsb
+    code, tests = 0, []
+    for bit in range(4, -1, -1):
+        difference = gain * (trip(code | 1 << bit) - reset)
+        tests.append(difference)
+        if difference < 0:
+            code |= 1 << bit
+    return tests, gain * (threshold + trip(code) - reset), code
+
+
+def test_trimmed_trip_from_the_kept_bit():
+    from radmote.measure import trimmed_trip
+    # Reset 0.8 mV above vref keeps code 16 (bit 4) and 0.6 mV below keeps 15 (bit 0). Both
+    # leave the trip 0.8 mV below the reset level, so the high trip sits 14.2 mV above
+    # it and the low one 15.8 mV below.
+    for reset, code in ((0.8e-3, 16), (-0.6e-3, 15)):
+        for threshold, expected in ((15e-3, 14.2e-3), (-15e-3, -15.8e-3)):
+            tests, restore, found = search(reset, threshold)
+            assert found == code
+            trip, gain = trimmed_trip(tests, restore, code, threshold)
+            assert trip == pytest.approx(expected, rel=1e-9, abs=0)
+            assert gain == pytest.approx(7.0, rel=1e-9)
+
+    # A kept bit in the middle (code 20, bit 2), with another gain and an offset, so that
+    # code 20 trips at 5.9 mV against a reset level of 6.2 mV
+    tests, restore, code = search(6.2e-3, -15e-3, gain=3.5, offset=0.3e-3)
+    assert code == 20
+    assert trimmed_trip(tests, restore, code, -15e-3) == pytest.approx((-15.3e-3, 3.5), rel=1e-9)
+
+    # Taking the last test instead of the kept bit's would be 1.4 mV off
+    tests, restore, code = search(0.8e-3, 15e-3)
+    assert trimmed_trip(tests, restore, 17, 15e-3)[0] != pytest.approx(14.2e-3, abs=0.1e-3)
+
+
+def test_trimmed_trip_rejects_a_bad_code_or_sign():
+    from radmote.measure import trimmed_trip
+    tests, restore, code = search(0.8e-3, 15e-3)
+    for bad in ((tests, restore, 0, 15e-3), (tests, restore, 32, 15e-3), (tests, restore, code, 0.0),
+                (tests, -restore, code, 15e-3), (tests, restore, code, -15e-3)):
+        with pytest.raises(MeasureError):
+            trimmed_trip(*bad)
+
+
+def test_settling_constant_known_answer():
+    import math
+    from radmote.measure import settling_constant
+    assert settling_constant(0.0, 1 - math.exp(-2), 1.0, 0.2e-6) == pytest.approx(0.1e-6, rel=1e-9, abs=0)
+    assert settling_constant(-8e-3, -0.1e-3 - 7.9e-3 * math.exp(-4), -0.1e-3, 0.5e-6) == pytest.approx(
+        0.125e-6, rel=1e-9, abs=0)
+    for bad in ((1.0, 0.5, 0.0, 0.0), (0.0, 1.5, 1.0, 1e-7), (0.0, -0.5, 1.0, 1e-7), (1.0, 0.5, 1.0, 1e-7)):
+        with pytest.raises(MeasureError):
+            settling_constant(*bad)

@@ -58,6 +58,20 @@ def test_residues_move_the_trips_away_from_vref():
     assert predict_count(channel(residue_hi=2e-3), -1e-9, -0.5e-3, 17) == 0
 
 
+def test_preamp_delay_makes_both_signs_trip_later():
+    # The comparators see v less the ramp over the delay. At +1 nA v[16] = -15.5 mV is seen
+    # 0.4 mV higher after 0.4 us, still past the trip, and 0.6 mV higher after 0.6 us, which
+    # holds the first packet back to cycle 17. At -1 nA the same happens on the high side.
+    for delay, expected in ((0.0, 1), (0.4e-6, 1), (0.6e-6, 0)):
+        assert predict_count(channel(delay=delay), 1e-9, 0.5e-3, 17) == expected
+        assert predict_count(channel(delay=delay), -1e-9, -0.5e-3, 17) == -expected
+
+    # At 2 nA v[8] = -15.5 mV, and the lag doubles with the ramp: 0.2 us still trips, 0.3 us not
+    assert predict_count(channel(delay=0.2e-6), 2e-9, 0.5e-3, 9) == 1
+    assert predict_count(channel(delay=0.3e-6), 2e-9, 0.5e-3, 9) == 0
+    assert predict_count(channel(delay=0.3e-6), -2e-9, -0.5e-3, 9) == 0
+
+
 # Double packets
 
 def test_double_packets_by_hand_for_both_signs():
@@ -232,6 +246,8 @@ def test_figures_in_bench_units():
     assert params.leakage == pytest.approx(0.2e-15, rel=1e-9, abs=0)
     assert params.temperature == pytest.approx(300.15)
     assert params.residue_hi == 0.0
+    assert params.delay == 0.0
+    assert ChannelParameters.from_figures(dict(FIGURES, delay_ns=122.0)).delay == pytest.approx(122e-9, rel=1e-9, abs=0)
 
     quiet = params.without_noise()
     assert (quiet.noise_hi, quiet.noise_lo, quiet.noise_ota, quiet.noiseless) == (0.0, 0.0, 0.0, True)
@@ -241,7 +257,7 @@ def test_figures_in_bench_units():
 @pytest.mark.parametrize("field, changes", [
     ("cint", dict(cint=float("nan"))), ("cint", dict(cint=-1e-12)), ("cint", dict(cint="1p")),
     ("q_plus", dict(q_plus=True)), ("vth_hi", dict(vth_hi=0.0)), ("noise_ota", dict(noise_ota=-1e-6)),
-    ("leakage", dict(leakage=float("inf"))), ("q2_minus", dict(q2_minus=5e-15)),
+    ("leakage", dict(leakage=float("inf"))), ("q2_minus", dict(q2_minus=5e-15)), ("delay", dict(delay=-1e-9)),
     ("vth_hi, vth_lo", dict(vth_hi=6e-3, vth_lo=6e-3, residue_hi=-13e-3)),
     ("vth_hi, vth_lo", dict(vth_hi=6e-3, vth_lo=6e-3, residue_lo=-12e-3)),
 ])
