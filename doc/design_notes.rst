@@ -267,7 +267,7 @@ Packet charge that depends on the cycle before (open)
   a +Q packet 12.66 fC and one after an idle cycle 12.61 fC. At tt the three agree
   within 0.05 %. In the loop at 1 nA every packet follows at least one idle cycle, so
   the packet deck now leaves an idle cycle before each packet, which also makes it the
-  deck whose charges conv, agree and the model take. Under mismatch the effect is
+  deck whose charges conv and the model take. Under mismatch the effect is
   larger: sample 4 at tt read 11.02 fC after an idle cycle and 10.73 fC after a -Q
   packet. Its cause is not found yet. Near full scale, where packets come in
   consecutive cycles, the charge a packet carries can therefore differ from the deck's
@@ -657,6 +657,81 @@ Noise that depends on the exact input
   noise fault could then be missed at a corner by the same chance. The bench now takes
   the worst of ten inputs a tenth of a count apart from 1 nA (53.7 fA at tt), and a model
   test checks the noise against sqrt(f (1 - f)) at three fractions of both signs.
+
+Model count one packet above the transistors
+  With the window's thresholds as its trip points, the model counted one packet more
+  in magnitude than the transistors at +0.9498 and +1.07 nA at tt (36 against 35, 41
+  against 40) and at -1.306 nA at slow_cold (-42 against -41). These runs, and others at
+  +0.7, +1.3 and -1.3 nA that agreed, went through a scratch copy of the conv bench that
+  also wrote the waveforms (extracted core, 2026-12-21). The decisions at the 400 counted
+  edges bracket each active trip point, taken from the reset level, to within 0.01 to
+  0.04 mV where enough edges fall near it. Beside them are the residue and the lag that
+  conv now measures, taken here from the same runs' waveforms:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Run
+       - Trip beyond its threshold, from the decisions (mV)
+       - Trim residue (mV)
+       - Preamp lag (mV)
+     * - tt, +0.7 nA
+       - 1.230 to 1.240
+       - 1.140
+       - 0.082
+     * - tt, +0.9498 nA
+       - 1.127 to 1.168
+       - 1.026
+       - 0.111
+     * - tt, +1.3 nA
+       - 1.033 to 1.052
+       - 0.867
+       - 0.152
+     * - slow_cold, -1.3 nA
+       - -0.540 to -0.517
+       - -0.716
+       - 0.179
+
+  The trim's search keeps a bit only while the comparator still sees the reset level
+  above its trip, so it ends with each trip up to one LSB (1.4 mV) below the reset
+  level. In the conversion the low trip then lies up to an LSB beyond th_lo and the high
+  trip up to an LSB short of th_hi. The input current already flows during the trim and
+  moves the reset level through the reset path by -0.45 mV a nanoampere at tt, so the
+  residue changes with the input. The rest is the preamps' settling, whose time constant
+  (about 0.12 us at tt and 0.16 us at slow_cold, from the 200 fF on each output and its
+  510 kOhm load) makes the comparators decide on the output as it was that long before the
+  edge. At a positive input both delay every low trip, which cost the packet at the end
+  of the window at +0.9498 and +1.07 nA.
+
+  The bottom plates' snap at the latching edge after each packet is real (``vref`` dips
+  by 0.18 mV and ``inm`` by 0.26 mV for about 5 ns at slow_cold), but at these inputs the
+  output at that edge lies about 9 mV from the nearer trip, so it moved no decision.
+
+  conv now gives the model both residues and the settling constant from the trim of the
+  same run. Each residue comes from the preamp differences at the decisions of the
+  search, against vref, and after it, against the threshold, whose difference gives the
+  preamp gain. The settling constant comes from the step of the preamp difference when
+  ``sel_trim`` falls. It reads about 10 % short of the lag that the decisions show, which
+  moves a trip by under 0.02 mV at 1 nA. With these the model counts 35 and 40 at tt,
+  as the transistors do, and conv itself at +1.07 nA (``signoff sim
+  signoff/radmote.toml conv --corner tt --at iin=1.07n``, extracted core, 2026-12-21)
+  printed a count of 40, a model count of 40, residues of -0.972 and +0.972 mV and a
+  settling constant of 121.7 ns.
+
+Packet charge that follows the time step in the channel deck (open)
+  At -1.306 nA at slow_cold the mended model still counts -42 against -41, in the
+  scratch run and in conv itself (``count_diff`` 1, extracted core, 2026-12-21). Most packets
+  in the channel deck carry the packet deck's charge within 0.3 %, but at -1.3 nA at
+  slow_cold five of 41 carried 3.1 % more, and at +1.3 nA at tt six of 49 carried 1.6
+  to 4.4 % less. The 3 % ones came in cycles where ngspice took about 105 time points
+  during the transfer instead of 140 to 165. On the same deck cut at 135 us, reltol 1e-5
+  gave the packet deck's charge within 0.02 % in all three packets, where reltol 1e-4 gave 3.1 and 0.3 % more in two of them (scratch runs
+  from the run folder's deck, 2026-12-21). Over the window the +Q packets averaged
+  0.44 % above the packet deck's, a fifth of a packet in 400 cycles at 1.3 nA, which cost
+  the count here. The model is right, and the error is the channel deck's tolerance.
+  reltol 1e-5 took 149,265 iterations for the first 135 us, as many as the budget of a
+  whole run, so the deck keeps reltol 1e-4, and the agreement row keeps the margin of
+  its second count for it.
 
 Crossings
 ---------

@@ -236,8 +236,8 @@ cases through them by hand. No limit was eased.
      - erodes margin
      - Each command bench prints the sum of its decks' iterations, and a goal bounds it.
        The channel deck without the replica takes about 1.1 to 1.4 ms an iteration.
-     - ``conv_iterations`` and ``agree_iterations`` goals (signoff/pending); the CPU time
-       of the CI run in the README.
+     - ``conv_iterations`` goal (signoff/pending; agree and its goal have since gone
+       into conv); the CPU time of the CI run in the README.
    * - DR20
      - A Cint read from the 100 pA step alone would carry the leakage as an error of
        I_leak / 100 pA in Q.
@@ -255,7 +255,8 @@ cases through them by hand. No limit was eased.
        time.
      - minor
      - No change. Each locked row names its bench, and benches share no results.
-     - the CI run's CPU time in the README.
+     - Since closed: the agreement row now reads conv's own runs at +1 nA and -1 nA, and
+       the agree bench is gone.
    * - DR23
      - With the window's clock held low in the packet deck, no bench shows that the
        packet switch's opening at the latching edge moves no decision (DR12).

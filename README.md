@@ -39,7 +39,7 @@ figure with its source. What is still open stands in `signoff/pending`, which CI
 The figures below come from one CI run (`bash .ci/run` on commit 970b87b in a fresh
 clone with an empty HOME, 2026-12-21). `signoff run signoff/radmote.toml` ended SIGNOFF
 OPEN, with all 16 rows and the three planted faults passed and only the iteration goals of
-conv, agree and trim open, and `signoff run signoff/radmote_core.toml` ended SIGNOFF PASS.
+conv, agree and trim open (agree has since gone into conv), and `signoff run signoff/radmote_core.toml` ended SIGNOFF PASS.
 The noise of the clocked circuit cannot be simulated in ngspice, whose devices are silent
 in transient, so the model's noise figures rest on `.noise` estimates of the OTA and the
 comparators.
@@ -56,7 +56,7 @@ comparators.
 | Bias start-up, 1 us and 1 ms ramps | at most 20 us | 8.9 us (slow_cold, 1 us ramp) | schematic, CI |
 | Bias current after start-up | at least 0.5 uA | 0.77 uA (slow_cold) | schematic, CI |
 | Noise at 100 ms and 1 nA | at most 100 fA | 63.2 fA (slow_cold), 53.4 fA at tt | model, CI |
-| Model against transistors, same 400 cycles at 1 nA | at most 2 counts | 0 at every corner | model and extracted core, CI |
+| Model against transistors, same 400 cycles at +1 nA and -1 nA | at most 2 counts | 0 at every corner at +1 nA (agree bench, CI); 0 at tt at both signs from conv itself, with the trim residues and preamp settling in the model (`signoff sim signoff/radmote.toml conv --corner tt --at iin=1n,-1n`, 2026-12-21) | model and extracted core |
 | Logic bench and reset test | no failure, no unknown output | 0 of 497 checks failed, 0 unknown outputs | Icarus, CI |
 | Flow | no violation, no negative slack at slow and fast with 5 % derate | 0 violations, setup 390.19 ns (slow), hold 0.195 ns (fast) | OpenROAD, CI |
 | Noise floor at zero input (stretch) | at most 40 fA | 54.4 fA (slow_cold), unmet; 45.2 fA at tt | model, CI |
@@ -85,13 +85,12 @@ planted layout fault.
 
 | Bench | What it runs | Rows |
 |---|---|---|
-| conv (command) | the packet deck for Q+, Q-, Q2+, Q2- and Cint, then the whole channel from a 10 us supply ramp through the trim, 40 settling cycles and 400 counted cycles | conversion, power |
+| conv (command) | the packet deck for Q+, Q-, Q2+, Q2- and Cint, then the whole channel from a 10 us supply ramp through the trim, 40 settling cycles and 400 counted cycles, then the model's count of the same cycles from the channel's own output at the first counted edge | conversion, power, agreement |
 | trim | bias, thresholds, both comparators, the core in reset and the logic; a servo walks the output across each threshold after the trim | trim yield, trim time |
 | leak | the whole channel at zero input after the trim | leakage |
 | loop | the core with its electrode and the real window, Tian probe between `out` and `fb` | phase margin |
 | startup | the bias block on 1 us and 1 ms supply ramps | start-up |
 | model (command) | the packet deck, a leakage deck of the core alone and `.noise` decks of the OTA and comparators, then the model | noise, floor, dynamic range |
-| agree (command) | the packet deck and the channel deck at 1 nA, then the model from the channel's own output at the first counted edge | agreement |
 | logic, flow (command) | the logic's bench and reset test in Icarus; the OpenROAD flow and OpenSTA | logic and flow rows |
 
 The command benches run their decks through signoff's header and netlist
@@ -107,19 +106,20 @@ bounds each. From the same CI run:
 | Bench | Budget a run | tt | slow_cold | fast_hot | Runs | Total |
 |---|---|---|---|---|---|---|
 | conv, +1 nA and -1 nA | 150,000 | 332,018 and 333,053 | 316,675 and 319,053 | 354,446 and 359,122 | 6 | 2,014,367 |
-| agree | 150,000 | 332,018 | 316,675 | 354,446 | 3 | 1,003,139 |
 | trim | 20,000 | 38,922 | 43,173, samples 40,535 to 45,765 | 38,180 | 23 | 978,134 |
 | leak | 60,000 | | | 47,232 | 1 | 47,232 |
 | model | 30,000 | 11,255 | 11,877 | 12,525 | 3 | 35,657 |
 | loop, channel and core configurations | 5,000 | 1,309 | 1,386 | 1,260 | 6 | 7,910 |
 | startup, 1 us and 1 ms ramps | 30,000 | 2,014 and 21,831 | 1,984 and 21,755 | 2,135 and 21,856 | 6 | 71,575 |
 
-The whole CI run took 4.16 million Newton iterations (the faults' runs not counted) and
+The whole CI run took 4.16 million Newton iterations (the faults' runs not counted, and
+1,003,139 of them in the agree bench's three runs, a second channel deck at +1 nA that
+conv's own runs have since replaced) and
 86.9 CPU minutes, 16 minutes 26 seconds on 8 cores. That is within the 200 CPU minutes
 that CI may take, and about 50 minutes on a 2-core machine, an estimate from the CPU time
 and not a run on such a machine. The CI run of commit e89e914 took 178.5 CPU minutes for
 3.10 million iterations, before the replica core left the conv deck (doc/design_notes.rst,
-Replica core doubling the time of an iteration). conv, agree and trim still miss their
+Replica core doubling the time of an iteration). conv and trim still miss their
 iteration budgets, because every clock edge runs both comparators through a chain of
 full-swing transitions at the tolerances that the trim residues need (see
 doc/design_notes.rst, Run cost), and their goals stand in `signoff/pending`.
