@@ -111,9 +111,9 @@ Trim runs voided by a co-simulation warning
 
 Comparator noise run inside the trim bench
   A .noise run after the transient needs the supply at its full value, and an
-  ``alterparam`` with ``reset`` restarted the co-simulation wrongly, so the operating point
-  failed and the preamp gain read 0.0015. The estimate now has its own static deck,
-  cmpnoise, with the integrator held in reset.
+  ``alterparam`` with ``reset`` restarted the co-simulation wrongly, so the operating
+  point failed and the preamp gain read 0.0015. The estimate now has its own static
+  deck, cmpnoise, with the integrator held in reset.
 
 Racy count in the first co-simulation check
   The stimulus moved ``acq`` at the same instant as the falling clock edge that samples
@@ -172,16 +172,16 @@ Packet injector
 Q+ and Q- apart by 7 % at tt and 14 % at fast_hot
   The conv replica measured Q+ = 9.69 fC and Q- = 10.36 fC at tt, a charge of its own in
   every packet cycle of about -0.34 fC whatever the sign. The packet bench, with series
-  probes added in scratch copies of the cells that are not kept, split it into three parts at tt. The precharge NMOS
-  left its channel charge on the floating top plate when ``pre`` opened (-0.25 fC). The
-  T-switch drew 0.17 fC from ``inm`` at turn-on and gave back 0.09 fC at turn-off. The
-  packet driver closed the slow path four gate delays before the T-switch, so the
-  resistor's end capacitance stepped ``bot_a`` by 130 mV and the floating top plate by
-  80 mV before it met ``inm``, and at turn-off both plates floated, so the slow-path
-  switch's charge landed on a top plate of a few fF. The fixes are in the next entries.
-  The packet bench now reads -0.03 fC at tt and slow_cold and +0.03 fC at fast_hot, and
-  Q+ and Q- lie within 0.8 % of each other at the three corners (schematic, run of
-  2026-12-21 listed in the README).
+  probes added in scratch copies of the cells that are not kept, split it into three
+  parts at tt. The precharge NMOS left its channel charge on the floating top plate when
+  ``pre`` opened (-0.25 fC). The T-switch drew 0.17 fC from ``inm`` at turn-on and gave
+  back 0.09 fC at turn-off. The packet driver closed the slow path four gate delays
+  before the T-switch, so the resistor's end capacitance stepped ``bot_a`` by 130 mV and
+  the floating top plate by 80 mV before it met ``inm``, and at turn-off both plates
+  floated, so the slow-path switch's charge landed on a top plate of a few fF. The fixes
+  are in the next entries. The packet bench now reads -0.03 fC at tt and slow_cold and
+  +0.03 fC at fast_hot, and Q+ and Q- lie within 0.8 % of each other at the three
+  corners (schematic, run of 2026-12-21 listed in the README).
 
 Plates floating while the packet switch moved
   The slow path's enable now follows ``pkt`` through the driver's stages, so the ramp
@@ -206,27 +206,27 @@ Output 0.5 mV short of its final value at the latching edge, slow_cold
   slow_cold.
 
 Transfer slower than its budget at slow_cold
-  100 ns after the T-switch closes, 0.33 fC was still to pass at slow_cold (24 aC at
-  200 ns and 7 aC at 300 ns), against the plan's 10 aC within 100 ns. The transfer is
+  100 ns after the T-switch closes, 0.33 fC was still to pass at slow_cold (24 aC at 200
+  ns and 7 aC at 300 ns), against the plan's 10 aC within 100 ns. The transfer is
   complete well within the cycle. The packet deck now measures it in the single -Q
   packet from the plate levels 100 ns after the switch closes and just before it opens
   (``transfer_left_ac``), with the top plate's largest distance from vref
   (``top_excursion_mv``). On the extracted core (``signoff sim signoff/radmote.toml
   packet``, with the driver's resistors changed in a scratch copy for the trials,
-  2026-12-21) the slow-path resistor at 600 kOhm read 532 aC and 27 mV at slow_cold. At 400 kOhm it read 163 aC and 40 mV, and at 300 kOhm 117 aC and
-  52 mV, over the 50 mV that keeps the inner PMOS's diffusions off. The remainder no
-  longer falls with the ramp's time constant because the top plate follows ``inm``,
-  which settles with the loop (1.5 MHz crossover, about 100 ns), so 10 aC within
-  100 ns would need a loop several times faster and the OTA's current with it. The
-  resistor stays at 600 kOhm, because at 400 kOhm three mismatch samples of ten split
-  Q+ from Q- by more than 2 % against one at 600 kOhm with the same deck. This stands
-  in signoff/pending with its three attempts.
-  The 100 ns figure turned out to be the wrong measure: what reaches the integrator is
-  whatever has passed when the switch opens. The packet deck now also takes the plates,
-  ``inm`` and the end level 1 ns before the clock edge that opens the switch
-  (``transfer_open_ac``). With the driver of the next entries and the deck at reltol
-  2e-5 it reads 0.15, 0.46 and 0.05 aC at tt, slow_cold and fast_hot against 10 aC
-  (extracted core, 2026-12-21), so the transfer is complete. The 100 ns figure stays
+  2026-12-21) the slow-path resistor at 600 kOhm read 532 aC and 27 mV at slow_cold. At
+  400 kOhm it read 163 aC and 40 mV, and at 300 kOhm 117 aC and 52 mV, over the 50 mV
+  that keeps the inner PMOS's diffusions off. The remainder no longer falls with the
+  ramp's time constant because the top plate follows ``inm``, which settles with the
+  loop (1.5 MHz crossover, about 100 ns), so 10 aC within 100 ns would need a loop
+  several times faster and the OTA's current with it. The resistor stays at 600 kOhm,
+  because at 400 kOhm three mismatch samples of ten split Q+ from Q- by more than 2 %
+  against one at 600 kOhm with the same deck. This stands in signoff/pending with its
+  three attempts. The 100 ns figure turned out to be the wrong measure: what reaches the
+  integrator is whatever has passed when the switch opens. The packet deck now also
+  takes the plates, ``inm`` and the end level 1 ns before the clock edge that opens the
+  switch (``transfer_open_ac``). With the driver of the next entries and the deck at
+  reltol 2e-5 it reads 0.15, 0.46 and 0.05 aC at tt, slow_cold and fast_hot against 10
+  aC (extracted core, 2026-12-21), so the transfer is complete. The 100 ns figure stays
   in the datasheet as ``transfer_100ns_ac``.
 
 Switch-off at the latching edge
@@ -293,18 +293,18 @@ Plates resting at vref
   not settle there. Both plates now rest at the low level, and ``start`` moves to vref
   only for a -Q packet. Two faults showed in the first try of this, in a scratch deck at
   tt. Plate b rested on the same low node as ``start``, so plate a falling after a -Q
-  packet lifted it by 280 mV just before the next +Q packet, and that packet came out
-  5 % small at ff_hot_high_rc. Plate b now rests on its own 100 kOhm and joins ``start`` only in a double
-  packet. The far end of each 600 kOhm slow-path resistor followed its plate only
-  through the resistor, about 10 ns, and held a -Q plate 0.5 % short of vref at the end
-  of the precharge. A switch now takes that end along with the plate.
+  packet lifted it by 280 mV just before the next +Q packet, and that packet came out 5
+  % small at ff_hot_high_rc. Plate b now rests on its own 100 kOhm and joins ``start``
+  only in a double packet. The far end of each 600 kOhm slow-path resistor followed its
+  plate only through the resistor, about 10 ns, and held a -Q plate 0.5 % short of vref
+  at the end of the precharge. A switch now takes that end along with the plate.
 
 Current out of the vref pin (open)
   In the packet deck at tt the plates stepped through the fast path in about 1 ns, and
   with the top plate held by the precharge switch the vref pin (100 Ohm in the bench)
   carried up to 36 to 76 uA at tt and up to 118 uA at ff_hot_high_rc (the 21-cycle
-  scratch deck, 2026-12-21). Every current that the driver draws from vref now passes
-  60 kOhm and every step toward the low level 100 kOhm, so a plate moves with a time
+  scratch deck, 2026-12-21). Every current that the driver draws from vref now passes 60
+  kOhm and every step toward the low level 100 kOhm, so a plate moves with a time
   constant of about 4 ns. Outside the 20 ns in which the packet switch closes, the pin
   then carries at most 4.7 uA as a request starts and 7.2 to 9.3 uA as a +Q packet's
   switch opens, where its plate falls to the low level and the precharge switch closes
@@ -312,14 +312,13 @@ Current out of the vref pin (open)
   25.6 uA at tt, slow_cold and fast_hot (packet deck), and that comes from the core. A
   scratch copy of the extracted core with the vref connections split by group put 24 uA
   in the packet T-switch's tie and inner-device well there, whose gate falls in about
-  0.1 ns. Two trials on
-  the core's schematic, whose own peak is 52 uA at tt: a pull-down of 0.42/0.5 and
-  0.42/1 um in the T-switch's gate inverter gave 40 and 30 uA and moved Q+ by -1.8 and
-  -3.2 %, because the tie now overlaps the inner device. A separate fast inverter for
-  the tie with the slow pull-down on the inner device's gate (1 and 2 um) gave 30 and
-  22 uA, with Q+ and Q- about 5 % apart, and the precharge switch's own 19 uA peak left
-  alone. Meeting 10 uA needs slower gate edges on both switches with the injection
-  balance drawn again, so this stands in signoff/pending.
+  0.1 ns. Two trials on the core's schematic, whose own peak is 52 uA at tt: a pull-down
+  of 0.42/0.5 and 0.42/1 um in the T-switch's gate inverter gave 40 and 30 uA and moved
+  Q+ by -1.8 and -3.2 %, because the tie now overlaps the inner device. A separate fast
+  inverter for the tie with the slow pull-down on the inner device's gate (1 and 2 um)
+  gave 30 and 22 uA, with Q+ and Q- about 5 % apart, and the precharge switch's own 19
+  uA peak left alone. Meeting 10 uA needs slower gate edges on both switches with the
+  injection balance drawn again, so this stands in signoff/pending.
 
 Drawn core
 ----------
@@ -682,17 +681,19 @@ Model
 
 Leakage deck resolving nothing at reltol 1e-4
   The model's leakage deck (the core alone, released from reset, no clock), run by hand
-  at tt with the header and extracted netlist of a conv run, took steps of up to 5 us, and between them the output jumped by 1.4 uV, more than the whole drift of
-  0.1 uV over 1 ms. Newton stops once a step moves by less than reltol times the level,
-  60 uV on 0.6 V, so the solution carried that much error. At reltol 1e-7 the drift is a
-  straight line (95.6 nV over 0.99 ms at tt, -0.10 fA out of ``inm``) for 1,821 iterations.
+  at tt with the header and extracted netlist of a conv run, took steps of up to 5 us,
+  and between them the output jumped by 1.4 uV, more than the whole drift of 0.1 uV over
+  1 ms. Newton stops once a step moves by less than reltol times the level, 60 uV on 0.6
+  V, so the solution carried that much error. At reltol 1e-7 the drift is a straight
+  line (95.6 nV over 0.99 ms at tt, -0.10 fA out of ``inm``) for 1,821 iterations.
 
 Model refusing a narrow window
   The first cut of the model raised an error for a window narrower than one packet step.
-  Under the planted noise fault (three times Q) the step at slow_cold is 29.5 mV against a
-  window of 24.9 mV (the model bench on the patched schematic, 2026-12-21), so the model bench would have crashed there rather than report the
-  noise, and a crash is no catch. A narrow window is a poor design, not an impossible one,
-  so the model now runs it, and the loop answers each packet with one of the other sign.
+  Under the planted noise fault (three times Q) the step at slow_cold is 29.5 mV against
+  a window of 24.9 mV (the model bench on the patched schematic, 2026-12-21), so the
+  model bench would have crashed there rather than report the noise, and a crash is no
+  catch. A narrow window is a poor design, not an impossible one, so the model now runs
+  it, and the loop answers each packet with one of the other sign.
 
 Noise that depends on the exact input
   At one fixed input the start residue of a record is uniform, but its end residue follows
@@ -704,6 +705,82 @@ Noise that depends on the exact input
   noise fault could then be missed at a corner by the same chance. The bench now takes
   the worst of ten inputs a tenth of a count apart from 1 nA (53.7 fA at tt), and a model
   test checks the noise against sqrt(f (1 - f)) at three fractions of both signs.
+
+Model count one packet above the transistors
+  With the window's thresholds as its trip points, the model counted one packet more
+  in magnitude than the transistors at +0.9498 and +1.07 nA at tt (36 against 35, 41
+  against 40) and at -1.306 nA at slow_cold (-42 against -41). These runs, and others at
+  +0.7, +1.3 and -1.3 nA that agreed, went through a scratch copy of the conv bench that
+  also wrote the waveforms (extracted core, 2026-12-21). The decisions at the 400 counted
+  edges bracket each active trip point, taken from the reset level, to within 0.01 to
+  0.04 mV where enough edges fall near it. Beside them are the residue and the lag that
+  conv now measures, taken here from the same runs' waveforms:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Run
+       - Trip beyond its threshold, from the decisions (mV)
+       - Trim residue (mV)
+       - Preamp lag (mV)
+     * - tt, +0.7 nA
+       - 1.230 to 1.240
+       - 1.140
+       - 0.082
+     * - tt, +0.9498 nA
+       - 1.127 to 1.168
+       - 1.026
+       - 0.111
+     * - tt, +1.3 nA
+       - 1.033 to 1.052
+       - 0.867
+       - 0.152
+     * - slow_cold, -1.3 nA
+       - -0.540 to -0.517
+       - -0.716
+       - 0.179
+
+  The trim's search keeps a bit only while the comparator still sees the reset level
+  above its trip, so it ends with each trip up to one LSB (1.4 mV) below the reset
+  level. In the conversion the low trip then lies up to an LSB beyond th_lo and the high
+  trip up to an LSB short of th_hi. The input current already flows during the trim and
+  moves the reset level through the reset path by -0.45 mV a nanoampere at tt, so the
+  residue changes with the input. The rest is the preamps' settling, whose time constant
+  (about 0.12 us at tt and 0.16 us at slow_cold, from the 200 fF on each output and its
+  510 kOhm load) makes the comparators decide on the output as it was that long before the
+  edge. At a positive input both delay every low trip, which cost the packet at the end
+  of the window at +0.9498 and +1.07 nA.
+
+  The bottom plates' snap at the latching edge after each packet is real (``vref`` dips
+  by 0.18 mV and ``inm`` by 0.26 mV for about 5 ns at slow_cold), but at these inputs the
+  output at that edge lies about 9 mV from the nearer trip, so it moved no decision.
+
+  conv now gives the model both residues and the settling constant from the trim of the
+  same run. Each residue comes from the preamp differences at the decisions of the
+  search, against vref, and after it, against the threshold, whose difference gives the
+  preamp gain. The settling constant comes from the step of the preamp difference when
+  ``sel_trim`` falls. It reads about 10 % short of the lag that the decisions show, which
+  moves a trip by under 0.02 mV at 1 nA. With these the model counts 35 and 40 at tt,
+  as the transistors do, and conv itself at +1.07 nA (``signoff sim
+  signoff/radmote.toml conv --corner tt --at iin=1.07n``, extracted core, 2026-12-21)
+  printed a count of 40, a model count of 40, residues of -0.972 and +0.972 mV and a
+  settling constant of 121.7 ns.
+
+Packet charge that follows the time step in the channel deck (open)
+  At -1.306 nA at slow_cold the mended model still counts -42 against -41, in the
+  scratch run and in conv itself (``count_diff`` 1, extracted core, 2026-12-21). Most
+  packets in the channel deck carry the packet deck's charge within 0.3 %, but at -1.3
+  nA at slow_cold five of 41 carried 3.1 % more, and at +1.3 nA at tt six of 49 carried
+  1.6 to 4.4 % less. The 3 % ones came in cycles where ngspice took about 105 time
+  points during the transfer instead of 140 to 165. On the same deck cut at 135 us,
+  reltol 1e-5 gave the packet deck's charge within 0.02 % in all three packets, where
+  reltol 1e-4 gave 3.1 and 0.3 % more in two of them (scratch runs from the run folder's
+  deck, 2026-12-21). Over the window the +Q packets averaged 0.44 % above the packet
+  deck's, a fifth of a packet in 400 cycles at 1.3 nA, which cost the count here. The
+  model is right, and the error is the channel deck's tolerance. reltol 1e-5 took
+  149,265 iterations for the first 135 us, as many as the budget of a whole run, so the
+  deck keeps reltol 1e-4, and the agreement row keeps the margin of its second count for
+  it.
 
 Crossings
 ---------
