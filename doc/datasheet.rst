@@ -121,7 +121,7 @@ Characteristics
 ---------------
 
 Unless a row says otherwise, the figures come from one CI run (``bash .ci/run`` on commit
-970b87b in a fresh clone with an empty HOME, 2026-12-21, ``signoff run
+3e4114d in a fresh clone with an empty HOME, 2026-12-21, ``signoff run
 signoff/radmote.toml``), with the integrating core extracted from its layout
 (capacitance only) and the other blocks as schematics. The corners are tt (1.8 V, 27 C),
 slow_cold (ss, 1.62 V, 0 C, resistors and MIM capacitors high) and fast_hot (ff, 1.98 V,
@@ -143,16 +143,16 @@ the OTA and the comparators.
      - Source
    * - Conversion error at +1 nA and -1 nA, 400 cycles, against I T / Q
      - at most 5 %
-     - 1.57 %, 0.87 %
-     - 2.17 %, 0.27 %
-     - 0.55 %, 1.16 %
+     - 1.64 %, 0.73 %
+     - 2.17 %, 0.30 %
+     - 0.91 %, 1.35 %
      - extracted, conv bench; schematic worst 1.83 % (slow_cold, ``make conv-schematic``,
-       2026-12-21, with the earlier replica core)
+       2026-12-21, with the earlier replica core and packet driver)
    * - Count over 400 cycles at +1 nA and -1 nA
      - I T / Q within 5 %
-     - 38, -38 (37.41, -37.67)
-     - 31, -32 (31.69, -32.09)
-     - 45, -44 (44.75, -44.52)
+     - 38, -38 (37.39, -37.72)
+     - 31, -32 (31.69, -32.10)
+     - 45, -44 (44.59, -44.60)
      - extracted, conv bench
    * - Trim yield, 20 mismatch samples at slow_cold
      - at least 19 within 3 mV
@@ -170,8 +170,9 @@ the OTA and the comparators.
      - at most 5 pA at fast_hot
      - 
      - 
-     - 0.18 fA
-     - extracted, leak bench (whole channel after the trim)
+     - 0.19 fA
+     - extracted, leak bench (whole channel after the trim); -8.9 to +3.7 fA over ten
+       mismatch samples (``make leakcheck``, 2026-12-21)
    * - Phase margin, integration and reset
      - at least 55 deg
      - 79.6, 77.2 deg
@@ -182,23 +183,21 @@ the OTA and the comparators.
      - at most 200 uW at tt
      - 38.3 uW
      - 26.6 uW
-     - 58.6 uW
+     - 58.7 uW
      - extracted, conv bench (analog supply; the logic adds 11.0 uW at tt)
    * - Input noise at 100 ms and 1 nA
      - at most 100 fA
-     - 53.4 fA
-     - 63.2 fA
-     - 44.8 fA
+     - 53.5 fA
+     - 63.3 fA
+     - 44.9 fA
      - model, worst of ten inputs a tenth of a count apart from 1 nA, 200 records each
    * - Model count against transistors, same 400 cycles at +1 nA and -1 nA
      - at most 2 counts
-     - 0 (38, 38); 0 (-38, -38)
-     - 0 (31, 31); not run
-     - 0 (45, 45); not run
-     - model against the extracted channel, agree bench at +1 nA; -1 nA from conv itself
-       with the trim residues and preamp settling in the model (``signoff sim
-       signoff/radmote.toml conv --corner tt --at iin=1n,-1n``, 2026-12-21), which also
-       gave 0 (38, 38) at +1 nA
+     - 1 (37, 38); 0 (-38, -38)
+     - 0 (31, 31); 0 (-32, -32)
+     - 1 (44, 45); 0 (-44, -44)
+     - model against the extracted channel in conv's own run, with the trim residues and
+       preamp settling of that run (model count first)
    * - Noise floor at 100 ms (stretch)
      - at most 40 fA
      - 45.2 fA, unmet
@@ -279,49 +278,64 @@ block takes 6,197 um2.
      - fast_hot
      - Source
    * - Q+ (adding packet, counts down)
-     - 10.618 fC
-     - 12.466 fC
-     - 8.985 fC
-     - packet deck, extracted
+     - 10.603 fC
+     - 12.463 fC
+     - 8.968 fC
+     - packet deck, extracted, reltol 2e-5
    * - Q- (removing packet, counts up)
-     - 10.692 fC
+     - 10.699 fC
      - 12.623 fC
-     - 8.938 fC
+     - 8.970 fC
      - packet deck
    * - Q2+, Q2- (double packets)
-     - 21.22, 21.31 fC
-     - 24.97, 25.01 fC
-     - 17.94, 17.85 fC
+     - 21.20, 21.27 fC
+     - 24.96, 25.06 fC
+     - 17.89, 17.87 fC
      - packet deck
    * - Cint, from a 100 pA step less the drift before it
      - 1.045 pF
      - 1.169 pF
-     - 0.926 pF
+     - 0.927 pF
      - packet deck
    * - Charge injected per packet cycle, whatever its sign
-     - -0.037 fC
-     - -0.079 fC
-     - +0.024 fC
+     - -0.048 fC
+     - -0.080 fC
+     - -0.001 fC
      - packet deck
    * - Split of Q+ and Q-
-     - 0.69 %
-     - 1.25 %
-     - 0.53 %
+     - 0.90 %
+     - 1.28 %
+     - 0.02 %
      - packet deck (plan's budget 2 %)
+   * - Change of a packet's charge straight after a packet of either sign
+     - 0.115 %
+     - 0.133 %
+     - 0.145 %
+     - packet deck (goal 0.3 %)
+   * - Charge still to pass the packet switch as it opens
+     - 0.15 aC
+     - 0.46 aC
+     - 0.05 aC
+     - packet deck (goal 10 aC)
    * - Charge still to pass the packet switch 100 ns after it closes
-     - 177 aC
-     - 532 aC
-     - 67 aC
-     - packet deck (plan's budget 10 aC)
+     - 192 aC
+     - 533 aC
+     - 73 aC
+     - packet deck (plan's 10 aC within 100 ns)
+   * - Peak current through the vref pin (100 Ohm) in a packet cycle
+     - 22.4 uA
+     - 16.5 uA
+     - 25.6 uA
+     - packet deck (goal 10 uA, unmet)
    * - Top plate's largest distance from vref during a transfer
-     - 15.1 mV
+     - 17.9 mV
      - 26.6 mV
-     - 17.0 mV
+     - 20.5 mV
      - packet deck (plan's budget 50 mV)
    * - Output at the latching edge against its level 0.45 us later, after a packet
-     - 0.38 mV
-     - 0.34 mV
-     - 0.91 mV
+     - 0.40 mV
+     - 0.39 mV
+     - 0.90 mV
      - packet deck (plan's budget 0.5 mV; includes the switch's turn-off step)
    * - Window threshold Vth, high and low
      - 14.80, 14.99 mV
@@ -376,8 +390,9 @@ block takes 6,197 um2.
 
 Runs outside CI, each recorded with its command and date in doc/recorded_runs.rst. The
 15 nA run, the 1 ms ramp and the crossings of start-up, loop and trim were made with the
-precharge PMOS at 3.6 um and the conv deck's earlier replica core; the mismatch and
-crossing packet runs were made on the present core and packet deck:
+precharge PMOS at 3.6 um, the conv deck's earlier replica core and the earlier packet
+driver; the packet runs at the crossings and over mismatch and the leakage runs were
+made with the present core, driver and packet deck:
 
 .. list-table::
    :header-rows: 1
@@ -390,12 +405,16 @@ crossing packet runs were made on the present core and packet deck:
    * - Whole channel from a 1 ms supply ramp at slow_cold
      - trim done at 976 us, conversion 1.49 %
    * - Ten mismatch samples of Q+ and Q- at tt
-     - split up to 4.55 %, three samples over the plan's 2 %
+     - split up to 3.17 %, one sample over the plan's 2 %; a packet's charge after a
+       packet within 0.148 % of its charge after an idle cycle
    * - Crossings (ss, 0 C, 1.62 V, passives low; ff, 70 C, 1.62 V; ff, 70 C, 1.98 V, passives high)
-     - every row met; Q+ and Q- split by 2.86 % at the second, and 559 aC still to pass
-       100 ns into a transfer at the third
-   * - Leakage read-back of 10 fA and 1 pA test currents
+     - start-up, loop and trim rows met (earlier driver); Q+ and Q- split by 2.17 % at
+       the first, a packet's charge after a packet within 0.146 %, and under 0.5 aC
+       still to pass as the switch opens
+   * - Leakage read-back of 10 fA and 1 pA test currents at fast_hot
      - within 4.4 % on the schematic and 1.9 % on the extracted core
+   * - Leakage at fast_hot over ten mismatch samples, extracted core
+     - -8.86 to +3.65 fA, sigma 3.9 fA (-0.19 fA without mismatch)
 
 Plots
 -----
@@ -410,7 +429,7 @@ Plots
 
    Input noise of the model at exactly 1 nA against the acquisition time. At one fixed
    input the quantization noise depends on the fraction of a count that the input carries,
-   so the noise row takes the worst of ten inputs near 1 nA (53.4 fA at tt).
+   so the noise row takes the worst of ten inputs near 1 nA (53.5 fA at tt).
 
 .. figure:: radmote_startup.png
 
@@ -436,21 +455,29 @@ Open items
 
 The items below are not met yet and stand in signoff/pending:
 
-* conv takes 316,675 to 359,122 Newton iterations a run and trim 38,180 to
-  45,765, against budgets of 150,000 and 20,000. CI as a whole took 87 CPU minutes,
-  within its 200.
-* Q+ and Q- split by up to 4.55 % under mismatch at tt and by 2.86 % at the crossing
-  ff_hot_low_supply, against the plan's 2 %. Each count is converted with the charge of
+* conv takes 329,519 to 372,677 Newton iterations a run and trim 38,180 to
+  45,765, against budgets of 150,000 and 20,000. CI as a whole took 3.36 million
+  iterations, faults included, within its 5 million.
+* Q+ and Q- split by up to 3.17 % under mismatch at tt and by 2.17 % at the crossing
+  ss_cold_low_rc, against the plan's 2 %. Each count is converted with the charge of
   its own sign, so the conversion figures are not affected.
-* 100 ns after the packet switch closes, 532 aC is still to pass at slow_cold, against
+* 100 ns after the packet switch closes, 533 aC is still to pass at slow_cold, against
   the plan's 10 aC, because the top plate follows ``inm`` as the loop settles. The
-  transfer completes within the cycle.
-* At fast_hot the output at the latching edge is 0.91 mV from its level later in the
+  transfer completes before the switch opens (0.46 aC left there).
+* At fast_hot the output at the latching edge is 0.90 mV from its level later in the
   cycle, against the plan's 0.5 mV. The figure includes the packet switch's own turn-off
-  step (0.43 mV), which lands after the edge.
+  step, which lands after the edge.
+* The vref pin carries up to 25.6 uA as the packet switch closes, against a goal of
+  10 uA. The packet driver's own share is at most 9.3 uA, and the rest is the packet
+  T-switch's inner device pulling on its vref well as its gate falls.
+* The packet deck takes about 22,000 Newton iterations against the plan's 10,000,
+  because it runs at reltol 2e-5 to resolve a packet's charge to 0.15 %.
 * The 40 fA noise floor (a stretch row) is unmet at tt and slow_cold.
 * The packet size is not trimmed yet against a reference current.
 
-A packet's charge depends on the cycle before it, by up to 2.5 % at ff_hot_high_rc and
-more under mismatch, so near full scale, where packets come in consecutive cycles, the
-gain can differ from the one that Q of the packet deck gives by a few percent.
+A packet's charge changes by at most 0.15 % with the packet before it, at every corner,
+crossing and mismatch sample that was run, so the charges of the packet deck hold near
+full scale too, where packets come in consecutive cycles. The channel deck itself runs
+at reltol 1e-4, where single packets in a run can carry a few percent more or less
+charge than the packet deck's with the time steps that ngspice takes
+(doc/design_notes.rst, Packet charge that follows the time step in the channel deck).

@@ -782,6 +782,14 @@ Packet charge that follows the time step in the channel deck (open)
   deck keeps reltol 1e-4, and the agreement row keeps the margin of its second count for
   it.
 
+  In the CI run of commit 3e4114d, with the packet driver that rests its plates at the
+  low level, conv printed ``count_diff`` 1 at +1 nA at tt (model 37, transistors 38) and
+  at fast_hot (44 against 45), and 0 in the other four runs. Both are the other way
+  round from the runs above: the transistors removed less charge than the model's Q-.
+  The packet deck at reltol 1e-4 read Q- 0.66 % below its reltol 2e-5 value at tt, and
+  the channel deck runs at 1e-4, which is the same direction. This was not traced packet
+  by packet.
+
 Crossings
 ---------
 

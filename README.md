@@ -36,29 +36,31 @@ parameters taken from block decks at each corner. The logic has its own bench, r
 test and OpenROAD flow (see Logic below). The datasheet (doc/datasheet.rst) lists every
 figure with its source. What is still open stands in `signoff/pending`, which CI prints.
 
-The figures below come from one CI run (`bash .ci/run` on commit 970b87b in a fresh
+The figures below come from one CI run (`bash .ci/run` on commit 3e4114d in a fresh
 clone with an empty HOME, 2026-12-21). `signoff run signoff/radmote.toml` ended SIGNOFF
-OPEN, with all 16 rows and the three planted faults passed and only the iteration goals of
-conv, agree and trim open (agree has since gone into conv), and `signoff run signoff/radmote_core.toml` ended SIGNOFF PASS.
-The noise of the clocked circuit cannot be simulated in ngspice, whose devices are silent
-in transient, so the model's noise figures rest on `.noise` estimates of the OTA and the
-comparators.
+OPEN, with 16 of its 17 rows and all three planted faults passed, the `packet_trim` row
+open because the packet-size trim is not built yet, and the goals on the vref pin's
+current and the iterations of conv, the packet deck and trim open. `signoff run
+signoff/radmote_core.toml` ended SIGNOFF PASS. The noise of the clocked circuit cannot be
+simulated in ngspice, whose devices are silent in transient, so the model's noise figures
+rest on `.noise` estimates of the OTA and the comparators.
 
 | Row of the specification | Limit | Result, worst corner | Source |
 |---|---|---|---|
-| Conversion at tt, +1 nA and -1 nA over 400 cycles | at most 5 % | 1.57 % (+1 nA, count 38 against 37.41) | extracted core, CI |
-| Conversion at every corner | at most 5 % | 2.17 % (slow_cold, +1 nA, count 31 against 31.69) | extracted core, CI; 1.83 % on the schematic (`make conv-schematic`, 2026-12-21, before the precharge PMOS went to 4.0 um) |
+| Conversion at tt, +1 nA and -1 nA over 400 cycles | at most 5 % | 1.64 % (+1 nA, count 38 against 37.39) | extracted core, CI |
+| Conversion at every corner | at most 5 % | 2.17 % (slow_cold, +1 nA, count 31 against 31.69) | extracted core, CI; 1.83 % on the schematic (`make conv-schematic`, 2026-12-21, with the earlier packet driver and before the precharge PMOS went to 4.0 um) |
 | Power while converting, tt | at most 200 uW | 38.3 uW, and 11.0 uW of logic from the flow's power report | extracted core, CI |
 | Trim yield, 20 mismatch samples at slow_cold | at least 19 of 20 within 3 mV | 20 of 20, largest residue 1.38 mV | CI |
 | Trim time from bias start-up | at most 64 cycles | 48.5 cycles (slow_cold) | CI |
-| Leakage into the integrating node, fast_hot | at most 5 pA | 0.18 fA | extracted core, CI |
+| Leakage into the integrating node, fast_hot | at most 5 pA | 0.19 fA; -8.9 to +3.7 fA over ten mismatch samples (`make leakcheck`, 2026-12-21) | extracted core, CI |
 | OTA phase margin, integration and reset | at least 55 deg | 76.8 deg (fast_hot, reset) | extracted core, CI |
 | Bias start-up, 1 us and 1 ms ramps | at most 20 us | 8.9 us (slow_cold, 1 us ramp) | schematic, CI |
 | Bias current after start-up | at least 0.5 uA | 0.77 uA (slow_cold) | schematic, CI |
-| Noise at 100 ms and 1 nA | at most 100 fA | 63.2 fA (slow_cold), 53.4 fA at tt | model, CI |
-| Model against transistors, same 400 cycles at +1 nA and -1 nA | at most 2 counts | 0 at every corner at +1 nA (agree bench, CI); 0 at tt at both signs from conv itself, with the trim residues and preamp settling in the model (`signoff sim signoff/radmote.toml conv --corner tt --at iin=1n,-1n`, 2026-12-21) | model and extracted core |
+| Noise at 100 ms and 1 nA | at most 100 fA | 63.3 fA (slow_cold), 53.5 fA at tt | model, CI |
+| Model against transistors, same 400 cycles at +1 nA and -1 nA | at most 2 counts | 1 (tt and fast_hot at +1 nA, 37 against 38 and 44 against 45), 0 in the other four runs | model and extracted core, conv, CI |
 | Logic bench and reset test | no failure, no unknown output | 0 of 497 checks failed, 0 unknown outputs | Icarus, CI |
 | Flow | no violation, no negative slack at slow and fast with 5 % derate | 0 violations, setup 390.19 ns (slow), hold 0.195 ns (fast) | OpenROAD, CI |
+| Packet-size trim | at most 2 % | not built yet | |
 | Noise floor at zero input (stretch) | at most 40 fA | 54.4 fA (slow_cold), unmet; 45.2 fA at tt | model, CI |
 | Dynamic range against 10 nA (stretch) | at least 100 dB | 105.3 dB (slow_cold) | model, CI |
 
@@ -66,13 +68,18 @@ The datasheet gives each figure at every corner. The noise floor is the quantiza
 the count itself, about Q/(sqrt(6) T), so the 40 fA stretch row needs a read-out of the
 integrator's residue, which the channel does not have.
 
-The packet deck (each packet after an idle cycle, as in the loop at 1 nA) gives a
-charge of its own in each packet cycle of -0.037, -0.079 and +0.024 fC at tt, slow_cold
-and fast_hot with the precharge PMOS at 4.0 um, and splits Q+ from Q- by 0.69, 1.25 and
-0.53 %. The plan's 2 % is missed at the crossing ff_hot_low_supply (2.86 %) and by three
-of ten mismatch samples at tt (up to 4.55 %), which stand in `signoff/pending`
-(doc/recorded_runs.rst). The conversion rows judge each sign with its own Q, so they are
-not affected.
+Between packets both bottom plates rest at the low level where a +Q packet starts, and
+the packet driver moves them through 60 and 100 kOhm, so a plate steps with a time
+constant of about 4 ns. The packet deck (single packets after an idle cycle and straight
+after a packet of each sign, then double packets, at reltol 2e-5) gives a charge of its
+own in each packet cycle of -0.048, -0.080 and -0.001 fC at tt, slow_cold and fast_hot,
+and splits Q+ from Q- by 0.90, 1.28 and 0.02 %. A packet's charge changes by at most
+0.145 % with the packet before it, and under 0.5 aC is still to pass the packet switch
+as it opens. The plan's 2 % split is missed at the crossing ss_cold_low_rc (2.17 %) and
+by one of ten mismatch samples at tt (3.17 %), and the vref pin still carries up to
+25.6 uA as the packet switch closes against a goal of 10 uA. These stand in
+`signoff/pending` (doc/recorded_runs.rst). The conversion rows judge each sign with its
+own Q, so they are not affected.
 
 The drawn core measures 49.48 by 95.04 um (4,703 um2) and fits the 50 um channel pitch.
 Its own configuration, signoff/radmote_core.toml, checks DRC, LVS, the capacitance-only
@@ -85,7 +92,7 @@ planted layout fault.
 
 | Bench | What it runs | Rows |
 |---|---|---|
-| conv (command) | the packet deck for Q+, Q-, Q2+, Q2- and Cint, then the whole channel from a 10 us supply ramp through the trim, 40 settling cycles and 400 counted cycles, then the model's count of the same cycles from the channel's own output at the first counted edge | conversion, power, agreement |
+| conv (command) | the packet deck (single packets after an idle cycle and after a packet of each sign, double packets, a 100 pA step) for Q+, Q-, Q2+, Q2-, Cint, the charge's memory, the vref pin's current and the charge left as the switch opens; then the whole channel from a 10 us supply ramp through the trim, 40 settling cycles and 400 counted cycles; then the model's count of the same cycles from the channel's own output at the first counted edge, with the trim residues and preamp settling of the same run | conversion, power, agreement, and the packet goals |
 | trim | bias, thresholds, both comparators, the core in reset and the logic; a servo walks the output across each threshold after the trim | trim yield, trim time |
 | leak | the whole channel at zero input after the trim | leakage |
 | loop | the core with its electrode and the real window, Tian probe between `out` and `fb` | phase margin |
@@ -105,24 +112,28 @@ bounds each. From the same CI run:
 
 | Bench | Budget a run | tt | slow_cold | fast_hot | Runs | Total |
 |---|---|---|---|---|---|---|
-| conv, +1 nA and -1 nA | 150,000 | 332,018 and 333,053 | 316,675 and 319,053 | 354,446 and 359,122 | 6 | 2,014,367 |
+| conv, +1 nA and -1 nA, with its packet deck | 150,000 | 345,926 and 348,693 | 333,962 and 329,519 | 372,677 and 368,083 | 6 | 2,098,860 |
+| packet deck, inside conv and model | 10,000 | 21,855 | 21,252 | 22,059 | 9 | (in conv and model) |
 | trim | 20,000 | 38,922 | 43,173, samples 40,535 to 45,765 | 38,180 | 23 | 978,134 |
-| leak | 60,000 | | | 47,232 | 1 | 47,232 |
-| model | 30,000 | 11,255 | 11,877 | 12,525 | 3 | 35,657 |
+| leak | 60,000 | | | 47,274 | 1 | 47,274 |
+| model | 30,000 | 24,624 | 25,287 | 25,575 | 3 | 75,486 |
 | loop, channel and core configurations | 5,000 | 1,309 | 1,386 | 1,260 | 6 | 7,910 |
 | startup, 1 us and 1 ms ramps | 30,000 | 2,014 and 21,831 | 1,984 and 21,755 | 2,135 and 21,856 | 6 | 71,575 |
+| faults: OTA (loop) and noise (model), on the core's schematic | | 1,309 and 27,299 | 1,576 and 26,755 | 1,253 and 27,131 | 6 | 85,323 |
 
-The whole CI run took 4.16 million Newton iterations (the faults' runs not counted, and
-1,003,139 of them in the agree bench's three runs, a second channel deck at +1 nA that
-conv's own runs have since replaced) and
-86.9 CPU minutes, 16 minutes 26 seconds on 8 cores. That is within the 200 CPU minutes
-that CI may take, and about 50 minutes on a 2-core machine, an estimate from the CPU time
-and not a run on such a machine. The CI run of commit e89e914 took 178.5 CPU minutes for
-3.10 million iterations, before the replica core left the conv deck (doc/design_notes.rst,
-Replica core doubling the time of an iteration). conv and trim still miss their
-iteration budgets, because every clock edge runs both comparators through a chain of
-full-swing transitions at the tolerances that the trim residues need (see
-doc/design_notes.rst, Run cost), and their goals stand in `signoff/pending`.
+The whole CI run took 3.36 million Newton iterations, faults included, against the 5
+million it may take. It ran alone on an 8-core machine (load average up to 8, all of it
+its own runs) and took 180 CPU minutes and 29 minutes of wall time, about 3.2 ms an
+iteration with the tests, the build and the flow included. The same project took 1.25 ms
+an iteration on another machine of the same kind (the CI run of commit 970b87b, 87 CPU
+minutes for 4.16 million iterations), so CPU time here is no measure of a run's cost. On
+a 2-core machine of this speed the run would take about 90 minutes, an estimate from the
+CPU time and not a run on such a machine. conv, the packet deck and trim miss their
+iteration budgets and their goals stand in `signoff/pending`. conv and trim pay for the
+comparators' full-swing transitions at every clock edge at the tolerances that the trim
+residues need (doc/design_notes.rst, Run cost), and the packet deck runs at reltol 2e-5,
+because at 1e-4 a packet's charge moved by up to 3 % with the time steps of the cycles
+before it.
 
 ### Logic
 
