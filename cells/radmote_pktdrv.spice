@@ -106,7 +106,8 @@ XMe1 end p vref_drv vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * and every swing toward the low level passes 100 kOhm (108 um). A plate with its slow
 * resistor's far end then moves with a time constant of about 4 ns instead of 0.2 ns, so
 * the precharge switch in the core draws a few uA from vref while the top plate follows,
-* and a plate still settles within 0.01 % of its swing in the 45 ns precharge.
+* and a plate still settles in the 45 ns precharge. The packet deck's memory figure shows
+* what is left, 0.15 % at most.
 XRv vref vref_drv vss sky130_fd_pr__res_high_po w=0.35 l=65 mult=1
 XRl vss lo vss sky130_fd_pr__res_high_po w=0.35 l=108 mult=1
 
