@@ -408,7 +408,8 @@ made with the present core, driver and packet deck:
      - split up to 3.17 %, one sample over the plan's 2 %; a packet's charge after a
        packet within 0.148 % of its charge after an idle cycle
    * - Crossings (ss, 0 C, 1.62 V, passives low; ff, 70 C, 1.62 V; ff, 70 C, 1.98 V, passives high)
-     - start-up, loop and trim rows met (earlier driver); Q+ and Q- split by 2.17 % at
+     - start-up, loop and trim rows met (benches without the packet driver, run
+       before it changed); Q+ and Q- split by 2.17 % at
        the first, a packet's charge after a packet within 0.146 %, and under 0.5 aC
        still to pass as the switch opens
    * - Leakage read-back of 10 fA and 1 pA test currents at fast_hot

@@ -271,7 +271,8 @@ Packet charge that depends on the cycle before
   In the packet deck at ff_hot_high_rc (extracted core, PMOS at 4.0 um, 2026-12-21) a +Q
   packet straight after a -Q packet carried 12.82 fC, one after a +Q packet 12.66 fC and
   one after an idle cycle 12.61 fC, and under mismatch the spread was larger. A scratch
-  deck of 21 cycles with packets in every order showed the cause. At reltol 1e-4 the
+  deck of 21 cycles with packets in every order (extracted core, ff_hot_high_rc and tt)
+  showed the cause. At reltol 1e-4 the
   same packet after an idle cycle read 10.47 mV in one cycle and 10.67 mV in another,
   and +Q after -Q 1.7 % more than +Q alone. At reltol 1e-6 the whole deck agreed within
   0.1 % for equal cases, and +Q after -Q was 0.04 % from +Q alone. So the memory was the
@@ -291,34 +292,36 @@ Plates resting at vref
   Between packets ``start`` sat at vref, so a +Q packet's plate fell to vss inside the
   precharge, and on the packet trim's low level through a tap of up to 250 kOhm it would
   not settle there. Both plates now rest at the low level, and ``start`` moves to vref
-  only for a -Q packet. Two faults showed in the first try of this, in a scratch deck at
-  tt. Plate b rested on the same low node as ``start``, so plate a falling after a -Q
-  packet lifted it by 280 mV just before the next +Q packet, and that packet came out 5
-  % small at ff_hot_high_rc. Plate b now rests on its own 100 kOhm and joins ``start``
-  only in a double packet. The far end of each 600 kOhm slow-path resistor followed its
-  plate only through the resistor, about 10 ns, and held a -Q plate 0.5 % short of vref
-  at the end of the precharge. A switch now takes that end along with the plate.
+  only for a -Q packet. Two faults showed in the first try of this, in a scratch deck of
+  21 cycles at tt and ff_hot_high_rc on the extracted core. Plate b rested on the same
+  low node as ``start``, so plate a falling after a -Q packet lifted it by 280 mV just
+  before the next +Q packet, and that packet came out 5 % small at ff_hot_high_rc. Plate
+  b now rests on its own 100 kOhm and joins ``start`` only in a double packet. The far
+  end of each 600 kOhm slow-path resistor followed its plate only through the resistor,
+  about 10 ns, and held a -Q plate 0.5 % short of vref at the end of the precharge. A
+  switch now takes that end along with the plate.
 
 Current out of the vref pin (open)
   In the packet deck at tt the plates stepped through the fast path in about 1 ns, and
   with the top plate held by the precharge switch the vref pin (100 Ohm in the bench)
   carried up to 36 to 76 uA at tt and up to 118 uA at ff_hot_high_rc (the 21-cycle
-  scratch deck, 2026-12-21). Every current that the driver draws from vref now passes 60
-  kOhm and every step toward the low level 100 kOhm, so a plate moves with a time
-  constant of about 4 ns. Outside the 20 ns in which the packet switch closes, the pin
-  then carries at most 4.7 uA as a request starts and 7.2 to 9.3 uA as a +Q packet's
-  switch opens, where its plate falls to the low level and the precharge switch closes
-  (scratch deck, tt and ff_hot_high_rc). As the switch closes it carries 22.4, 16.5 and
-  25.6 uA at tt, slow_cold and fast_hot (packet deck), and that comes from the core. A
-  scratch copy of the extracted core with the vref connections split by group put 24 uA
-  in the packet T-switch's tie and inner-device well there, whose gate falls in about
-  0.1 ns. Two trials on the core's schematic, whose own peak is 52 uA at tt: a pull-down
-  of 0.42/0.5 and 0.42/1 um in the T-switch's gate inverter gave 40 and 30 uA and moved
-  Q+ by -1.8 and -3.2 %, because the tie now overlaps the inner device. A separate fast
-  inverter for the tie with the slow pull-down on the inner device's gate (1 and 2 um)
-  gave 30 and 22 uA, with Q+ and Q- about 5 % apart, and the precharge switch's own 19
-  uA peak left alone. Meeting 10 uA needs slower gate edges on both switches with the
-  injection balance drawn again, so this stands in signoff/pending.
+  scratch deck with the earlier driver, extracted core, 2026-12-21). Every current that
+  the driver draws from vref now passes 60 kOhm and every step toward the low level 100
+  kOhm, so a plate moves with a time constant of about 4 ns. Outside the 20 ns in which
+  the packet switch closes, the pin then carries at most 4.7 uA as a request starts and
+  7.2 to 9.3 uA as a +Q packet's switch opens, where its plate falls to the low level
+  and the precharge switch closes (the scratch deck, extracted core, tt and
+  ff_hot_high_rc). As the switch closes it carries 22.4, 16.5 and 25.6 uA at tt,
+  slow_cold and fast_hot (packet deck), and that comes from the core. A scratch copy of
+  the extracted core with the vref connections split by group put 24 uA in the packet
+  T-switch's tie and inner-device well there, whose gate falls in about 0.1 ns. Two
+  trials on the core's schematic, whose own peak is 52 uA at tt: a pull-down of 0.42/0.5
+  and 0.42/1 um in the T-switch's gate inverter gave 40 and 30 uA and moved Q+ by -1.8
+  and -3.2 %, because the tie now overlaps the inner device. A separate fast inverter
+  for the tie with the slow pull-down on the inner device's gate (1 and 2 um) gave 30
+  and 22 uA, with Q+ and Q- about 5 % apart, and the precharge switch's own 19 uA peak
+  left alone. Meeting 10 uA needs slower gate edges on both switches with the injection
+  balance drawn again, so this stands in signoff/pending.
 
 Drawn core
 ----------

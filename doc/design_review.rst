@@ -297,7 +297,8 @@ cases through them by hand. No limit was eased.
      - erodes margin
      - The driver draws from vref through 60 kOhm and moves plates to the low level
        through 100 kOhm, so a plate moves with a time constant of about 4 ns and the
-       driver's share at the pin is at most 9.3 uA. The packet T-switch's closing still
+       driver's share at the pin is at most 9.3 uA (a scratch deck of 21 cycles,
+       extracted core, tt and ff_hot_high_rc). The packet T-switch's closing still
        puts 16 to 26 uA through the pin from its inner device's vref well. Slower switch
        gates moved the injection balance in two trials (doc/design_notes.rst, Current out
        of the vref pin).

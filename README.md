@@ -71,15 +71,15 @@ integrator's residue, which the channel does not have.
 Between packets both bottom plates rest at the low level where a +Q packet starts, and
 the packet driver moves them through 60 and 100 kOhm, so a plate steps with a time
 constant of about 4 ns. The packet deck (single packets after an idle cycle and straight
-after a packet of each sign, then double packets, at reltol 2e-5) gives a charge of its
-own in each packet cycle of -0.048, -0.080 and -0.001 fC at tt, slow_cold and fast_hot,
-and splits Q+ from Q- by 0.90, 1.28 and 0.02 %. A packet's charge changes by at most
-0.145 % with the packet before it, and under 0.5 aC is still to pass the packet switch
-as it opens. The plan's 2 % split is missed at the crossing ss_cold_low_rc (2.17 %) and
-by one of ten mismatch samples at tt (3.17 %), and the vref pin still carries up to
-25.6 uA as the packet switch closes against a goal of 10 uA. These stand in
-`signoff/pending` (doc/recorded_runs.rst). The conversion rows judge each sign with its
-own Q, so they are not affected.
+after a packet of each sign, then double packets, at reltol 2e-5; extracted core, in the
+conv runs of the CI run above) gives a charge of its own in each packet cycle of -0.048,
+-0.080 and -0.001 fC at tt, slow_cold and fast_hot, and splits Q+ from Q- by 0.90, 1.28
+and 0.02 %. A packet's charge changes by at most 0.145 % with the packet before it, and
+under 0.5 aC is still to pass the packet switch as it opens. The plan's 2 % split is
+missed at the crossing ss_cold_low_rc (2.17 %) and by one of ten mismatch samples at tt
+(3.17 %), and the vref pin still carries up to 25.6 uA as the packet switch closes
+against a goal of 10 uA. These stand in `signoff/pending` (doc/recorded_runs.rst). The
+conversion rows judge each sign with its own Q, so they are not affected.
 
 The drawn core measures 49.48 by 95.04 um (4,703 um2) and fits the 50 um channel pitch.
 Its own configuration, signoff/radmote_core.toml, checks DRC, LVS, the capacitance-only
