@@ -8,9 +8,11 @@ xota vdd vss vref inm out ib_ota radmote_ota
 * The capm plate faces inm because the metal3 plate carries the larger parasitic to substrate.
 xcint inm fb sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
-* packet capacitors, 2.74 x 2.74 um for 16.7 fF each
-xcpa top bot_a sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
-xcpb top bot_b sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
+* packet capacitors, 3.06 x 3.06 um for about 20.6 fF each
+* The packet-size trim can only lower Q, so the untrimmed packet of the worse sign must
+* stay above 10.5 fC at fast_hot with 3 sigma of mismatch.
+xcpa top bot_a sky130_fd_pr__cap_mim_m3_1 w=3.06 l=3.06
+xcpb top bot_b sky130_fd_pr__cap_mim_m3_1 w=3.06 l=3.06
 
 * control buffers
 * two minimum inverters per input, as the loads are single switch gates

@@ -47,8 +47,8 @@ set size(xppre)             {w 4.0 l 0.15}
 set dev_w_ppre [dict get $size(xppre) w]
 set size(xrrst)             {l 431 segments 19}
 set size(xcint)             {w 22.21 l 22.21}
-set size(xcpa)              {w 2.74 l 2.74}
-set size(xcpb)              {w 2.74 l 2.74}
+set size(xcpa)              {w 3.06 l 3.06}
+set size(xcpb)              {w 3.06 l 3.06}
 
 # Poly resistors are drawn as odd runs of straight segments in series, because
 # the kit draws res_high_po straight only, and netgen adds the lengths back up.
@@ -740,7 +740,7 @@ vwire m4 $x_inm $y_inm_via [expr {$y_cint - 10.5}] 0.4
 
 set x_cp 28.0
 set y_cpa 76.0
-set y_cpb 80.4
+set y_cpb 80.72
 place xcpa ${pdk}cap_mim_m3_1 $x_cp $y_cpa [list w [dict get $size(xcpa) w] l [dict get $size(xcpa) l]]
 place xcpb ${pdk}cap_mim_m3_1 $x_cp $y_cpb [list w [dict get $size(xcpb) w] l [dict get $size(xcpb) l]]
 # shared top plate between the pair, taken down to the precharge column
@@ -798,8 +798,8 @@ label_port fb m4 [expr {$x_cint + 11.775}] $y_cint 6
 label_port rst m1 $dev(rst1_n,x) $y_link 7
 label_port pkt m1 $dev(pkt1_n,x) $y_link 8
 label_port pre m1 $dev(pre1_n,x) $y_link 9
-label_port bot_a m4 [expr {$x_cp + 2.04}] $y_cpa 10
-label_port bot_b m4 [expr {$x_cp + 2.04}] $y_cpb 11
+label_port bot_a m4 [expr {$x_cp + 2.20}] $y_cpa 10
+label_port bot_b m4 [expr {$x_cp + 2.20}] $y_cpb 11
 label_port ib_ota m1 $dev(xpbias,x) $dev(xpbias,Gt) 12
 
 select top cell
