@@ -739,8 +739,8 @@ place xcint ${pdk}cap_mim_m3_1 $x_cint $y_cint [list w [dict get $size(xcint) w]
 vwire m4 $x_inm $y_inm_via [expr {$y_cint - 10.5}] 0.4
 
 set x_cp 28.0
-set y_cpa 76.0
-set y_cpb 80.72
+set y_cpa 76.2
+set y_cpb 80.92
 place xcpa ${pdk}cap_mim_m3_1 $x_cp $y_cpa [list w [dict get $size(xcpa) w] l [dict get $size(xcpa) l]]
 place xcpb ${pdk}cap_mim_m3_1 $x_cp $y_cpb [list w [dict get $size(xcpb) w] l [dict get $size(xcpb) l]]
 # shared top plate between the pair, taken down to the precharge column
