@@ -16,8 +16,8 @@ xnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.
 xns th_lo nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sinks I_th from th_lo
 
 * window resistors
-xrh th_hi vref vss sky130_fd_pr__res_high_po w=0.35 l=118 $ 118 kohm gives 15 mV at tt
-xrl vref th_lo vss sky130_fd_pr__res_high_po w=0.35 l=118 $ equal to xrh
+xrh th_hi vref vss sky130_fd_pr__res_high_po w=0.35 l=130 $ 130 kohm gives 16.3 mV at tt and at least 13.5 mV at slow_cold
+xrl vref th_lo vss sky130_fd_pr__res_high_po w=0.35 l=128 $ 2 um shorter than xrh, because the sink mirror gives more current at the corners
 
 * kickback filter
 * The caps go to vref, so a kick on vref moves both thresholds with it.
