@@ -43,13 +43,15 @@ def main():
 
     bench = simulate("bench", [RTL, BENCH / "radmote_channel_model.sv", BENCH / "radmote_ctrl_tb.sv"], out)
     reset = simulate("reset", [RTL, BENCH / "radmote_ctrl_reset_tb.sv"], out)
-    bench_values = figures(bench, ["failures", "checks", "trim_cycles_max"])
+    bench_values = figures(bench, ["failures", "checks", "trim_cycles_max", "ptrim_cycles_max", "packet_trims"])
     reset_values = figures(reset, ["unknown_outputs", "samples"])
     failures = count(bench_values["failures"], "failures")
     checks = count(bench_values["checks"], "checks")
     unknown = count(reset_values["unknown_outputs"], "unknown_outputs")
     if checks == 0 or count(reset_values["samples"], "samples") == 0:
         raise MeasureError("a bench ran without checking anything")
+    if count(bench_values["packet_trims"], "packet_trims") == 0:
+        raise MeasureError("the bench ran no packet-size trim")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     for line in bench.splitlines() + reset.splitlines():
@@ -59,6 +61,7 @@ def main():
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
     print(f"trim_cycles = {bench_values['trim_cycles_max']:.1f}")
+    print(f"ptrim_cycles = {bench_values['ptrim_cycles_max']:.1f}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
