@@ -107,7 +107,8 @@ Co-simulation hanging at the first step
 Trim runs voided by a co-simulation warning
   The count first went to d_cosim as a third bracket of nodes, which ngspice reads as
   inouts, so it warned of mismatched output counts and signoff voided the run. The
-  control and count bits now share the output bracket, 38 nodes over two Verilog ports.
+  control, count and packet-trim bits now share the output bracket, 52 nodes over three
+  Verilog ports.
 
 Comparator noise run inside the trim bench
   A .noise run after the transient needs the supply at its full value, and an

@@ -279,6 +279,29 @@ cases through them by hand. No limit was eased.
        (``packet_memory``) and ``transfer_open_ac`` under 10 aC (``packet_transfer``);
        the crossings and ten mismatch samples in doc/recorded_runs.rst. The codes stand in
        signoff/pending under ``radmote_pktref``.
+   * - DR25
+     - A fall of ``bias_ok`` or a ``trim_req`` during the packet trim's count left the
+       sign's code at 0, and ``ptrim_busy`` fell as after a finished trim. A tester would
+       store 0, and Q would stay 28 % high at tt and 51 % high at slow_cold until the next
+       reset.
+     - blocks a row
+     - An abort restores both codes held before the request, and ``ptrim_ok`` rises with
+       the fall of ``ptrim_busy`` only after a trim that finished within range.
+     - logic bench (``logic_bench`` row): a brown-out and a ``trim_req`` in each of the
+       trim's four phases, with the codes, ``ptrim_ok`` and the comparator trim after each.
+   * - DR27
+     - c = K - N0 went into 6 bits neither clamped nor flagged. A sign at 9.97 fC gives
+       N0 = 161 and the code wraps to 63 (Q 40 % low), and no reference gives N0 = 0 and a
+       plausible code of 32. The charge that the code does not scale leaves an error of
+       q c/K, a third of the sign's offset charge at slow_cold.
+     - blocks a row
+     - c is clamped to 0..63, and ``ptrim_ok`` stays low when N0 > K, N0 < K - 63 or a
+       count saturates. A trim that sees no packet leaves both codes as they were. A second
+       count at the chosen code moves it by one code when it is off by more than one.
+     - logic bench: trims just inside and past both ends of the range for each sign, at
+       25 nA where both counts saturate, without a reference and at 0.05 nA, and with a
+       charge of either sign that the code does not scale. The trim's accuracy at the
+       corners stands in signoff/pending under ``packet_trim``.
    * - DR28
      - CI was budgeted in CPU minutes at 4.4 ms an iteration, while the same conv run took
        1.25 ms an iteration on one machine and 2.3 ms on another of the same kind. The

@@ -139,16 +139,29 @@ before it.
 
 `radmote_ctrl` is verified outside ngspice. The self-checking bench in benches/logic runs
 it in Icarus around a behavioural channel: the integrator moves 1 mV a cycle for each nA,
-a packet moves it by 10 mV, the thresholds sit 15 mV either side of Vref, and each
-comparator has an offset and a 5-bit trim of 1.4 mV a code. The comparators decide on the
-rising edge, so the logic sees them half a cycle later as in the channel. The bench counts
-every packet that the logic orders and checks each window's count against it. Its
-scenarios are the trim at offsets across and past both ends of the range, conversion
-from -15 to +15 nA, double packets, back-to-back windows (DR9), a brown-out during a
-window and during a trim, `trim_req` in a window, an overrange, and saturation at
-+524,287 and -524,287 after 262,200 cycles of double packets. An unbiased comparator is
-taken to ask for packets, so a count that did not stop at a brown-out would show. The
-reset test holds the inputs at defined levels and looks for an unknown or floating
+a packet moves it by 10 mV at the packet codes loaded at start-up, the thresholds sit
+15 mV either side of Vref, and each comparator has an offset and a 5-bit trim of 1.4 mV a
+code. The comparators decide on the rising edge, so the logic sees them half a cycle later
+as in the channel. The bench counts every packet that the logic orders and checks each
+window's count against it. Its scenarios are the trim at offsets across and past both ends
+of the range, conversion from -15 to +15 nA, double packets, back-to-back windows (DR9), a
+brown-out during a window and during a trim, `trim_req` in a window, an overrange, and
+saturation at +524,287 and -524,287 after 262,200 cycles of double packets. An unbiased
+comparator is taken to ask for packets, so a count that did not stop at a brown-out would
+show.
+
+For the packet-size trim each sign's packet in the bench follows its code,
+Q(c) = Q(0) (1 - c/160), plus a charge that the code does not scale, and a reference
+current drives `inm`. A reference of the trim's rules in the bench checks `ptrim_p`,
+`ptrim_n`, `ptrim_busy` and `ptrim_ok` at every edge, and each trim is also held against
+the code that the model's charges call for. The scenarios are a trim of each sign, trims
+just inside and past both ends of the code range, 25 nA where both counts saturate, no
+reference and 0.05 nA, the second count's correction in both directions and at the edges
+of its band of 4 counts, a brown-out and a `trim_req` in each of the trim's four phases,
+windows during a trim, a reset with codes loaded from the pins, and requests held through
+a comparator trim.
+
+The reset test holds the inputs at defined levels and looks for an unknown or floating
 output during reset and in the first 12 cycles after it.
 
 The flow (flow/run_flow.py) runs the stock OpenROAD-flow-scripts flow on sky130hd at
