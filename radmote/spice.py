@@ -80,18 +80,23 @@ def inline(text, root, depth=0):
 
 
 def compose(body, environment, params=None):
-    """A whole deck: the body's title, signoff's header and netlist, parameters, the body."""
+    """A whole deck: the body's title, signoff's header and netlist, parameters, the body.
+
+    The includes are read in before the given parameters are taken out of the body, so
+    that a parameter also replaces a .param line of an included file.
+    """
     lines = body.splitlines()
     if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
         raise MeasureError("a deck needs its title line")
-    settings = "".join(f".param {name}={value}\n" for name, value in (params or {}).items())
-    rest = inline("\n".join(lines[1:]), environment.root)
+    params = params or {}
+    settings = "".join(f".param {name}={value}\n" for name, value in params.items())
+    rest = override(inline("\n".join(lines[1:]), environment.root), params)
     return (f"{lines[0]}\n.include {environment.header}\n.include {environment.netlist}\n"
             f"{settings}{rest}\n")
 
 
 def override(body, params):
-    """Body with its own .param lines for the given names removed, so that compose sets them."""
+    """Body with its .param lines for the given names removed, so that compose sets them."""
     for name in params:
         pattern = re.compile(rf"^\s*\.param\s+{re.escape(name)}\s*=.*$", re.IGNORECASE | re.MULTILINE)
         body = pattern.sub("", body)
@@ -112,7 +117,7 @@ def run(name, body, environment, params=None, minutes=60):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / f"{name}.sp"
-    deck.write_text(compose(override(body, params or {}), environment, params))
+    deck.write_text(compose(body, environment, params))
     log = folder / f"{name}.log"
     with open(log, "w") as output:
         try:

@@ -66,6 +66,31 @@ def test_compose_inlines_project_includes_and_sets_root(tmp_path):
     assert ".include /abs/models.spice" in lines
 
 
+def test_params_replace_a_param_of_an_included_file(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "codes.inc").write_text(".param code_p=38\n.param code_n=40\n")
+    body = "Title line\n.include benches/codes.inc\nX1 a b sub cp={code_p} cn={code_n}\n.end\n"
+    env = environment(tmp_path)
+    lines = spice.compose(body, env, {"code_p": 5}).splitlines()
+    assert ".param code_p=5" in lines
+    assert ".param code_p=38" not in lines
+    assert ".param code_n=40" in lines
+    assert lines.index(".param code_p=5") < lines.index(".param code_n=40")
+    # without params the included values stand
+    lines = spice.compose(body, env).splitlines()
+    assert ".param code_p=38" in lines
+    assert ".param code_n=40" in lines
+
+
+def test_params_replace_the_body_param_without_its_neighbours(tmp_path):
+    body = "Title line\n.param iin=1n\n.param iin_step=2n\n.PARAM  Iin = 3n\n.end\n"
+    lines = spice.compose(body, environment(tmp_path), {"iin": "-1n"}).splitlines()
+    assert ".param iin=-1n" in lines
+    assert ".param iin=1n" not in lines
+    assert ".PARAM  Iin = 3n" not in lines
+    assert ".param iin_step=2n" in lines
+
+
 def test_compose_fails_on_a_missing_include_or_title(tmp_path):
     env = environment(tmp_path)
     with pytest.raises(MeasureError):
