@@ -1,8 +1,10 @@
 Radmote leakage of the integrating core for the channel model
-* The core alone with its bias, electrode, idle packet driver and the window's input load,
-* released from reset at zero input. Leakage is Cint (from the packet deck) times the
-* output's slope.
+* The core alone with its bias, electrode, idle packet driver and levels and the window's
+* input load, released from reset at zero input. Leakage is Cint (from the packet deck)
+* times the output's slope.
 .include benches/window_load.inc
+.include benches/packet_codes.inc
+.include benches/packet_code_pins.inc
 
 Vsup vdd_src 0 {vdd}
 Rsup vdd_src vdd 2
@@ -23,7 +25,9 @@ Ridle idle_src idle 1k
 
 Xbias vdd 0 ib_ota ib_cmp_hi ib_cmp_lo ib_th bias_ok radmote_bias
 Xcore vdd 0 vref inm out out rst pkt pre bot_a bot_b ib_ota radmote_core
-Xdrv vdd 0 vref clk idle idle idle pkt pre bot_a bot_b radmote_pktdrv
+Xdrv vdd 0 vref lo_p lo_n clk idle idle idle pkt pre bot_a bot_b radmote_pktdrv
+Xref vdd 0 vref cp5 cp4 cp3 cp2 cp1 cp0 cn5 cn4 cn3 cn2 cn1 cn0 lo_p lo_n radmote_pktref
+Xcodes cp5 cp4 cp3 cp2 cp1 cp0 cn5 cn4 cn3 cn2 cn1 cn0 0 radmote_code_pins cp1={code_p} cn1={code_n}
 Xload vdd 0 vref out ib_cmp_hi ib_cmp_lo ib_th radmote_window_load
 
 * At reltol 1e-4 the output jumped by 1.4 uV between long steps, more than the whole

@@ -3,6 +3,8 @@ Radmote packet charge bench
 * Single packets of each sign after an idle cycle and straight after a packet of each sign,
 * a double -Q and a double +Q packet after an idle cycle, then a 100 pA step for Cint.
 .include cells/radmote_window.spice
+.include benches/packet_codes.inc
+.include benches/packet_code_pins.inc
 
 * Supplies and reference
 Vsup vdd_src 0 {vdd}
@@ -28,7 +30,8 @@ Relec elec inm 50
 * Blocks
 Xbias vdd 0 ib_ota ib_cmp_hi ib_cmp_lo ib_th bias_ok radmote_bias
 Xcore vdd 0 vref inm out out rst pkt pre bot_a bot_b ib_ota radmote_core
-Xdrv vdd 0 vref clk pkt_p pkt_n pkt_2 pkt pre bot_a bot_b radmote_pktdrv
+Xdrv vdd 0 vref lo_p lo_n clk pkt_p pkt_n pkt_2 pkt pre bot_a bot_b radmote_pktdrv
+Xref vdd 0 vref cp5 cp4 cp3 cp2 cp1 cp0 cn5 cn4 cn3 cn2 cn1 cn0 lo_p lo_n radmote_pktref
 Xwin vdd 0 vref out wclk sel_trim th4 th3 th2 th1 th0 tl4 tl3 tl2 tl1 tl0
 + ib_cmp_hi ib_cmp_lo ib_th cmp_hi cmp_lo radmote_window
 
@@ -47,6 +50,9 @@ Rtl3 code_zero tl3 1k
 Rtl2 code_zero tl2 1k
 Rtl1 code_zero tl1 1k
 Rtl0 code_zero tl0 1k
+
+* Packet-size codes
+Xcodes cp5 cp4 cp3 cp2 cp1 cp0 cn5 cn4 cn3 cn2 cn1 cn0 0 radmote_code_pins cp1={code_p} cn1={code_n}
 
 * Reset, released at 0.25 us
 Vrst rst_src 0 pwl(0 {vdd} 0.25u {vdd} 0.252u 0)
@@ -68,7 +74,7 @@ Rp2 p2_src pkt_2 1k
 * iterations, and 1e-5 would leave the model bench no margin on its budget.
 .options reltol=2e-5 method=trap klu
 .control
-save v(out) v(clk) v(vref) v(inm) v(bot_a) v(xdrv.end) i(vrefs) v(xcore.top) v(xcore.pkt_on) v(xwin.xhi.pa_i) v(xwin.xhi.pa_r) v(xwin.xlo.pa_i) v(xwin.xlo.pa_r)
+save v(out) v(clk) v(vref) v(inm) v(bot_a) v(lo_p) v(lo_n) i(vrefs) @r.xref.xr19.xr8.rhead[i] v(xcore.top) v(xcore.pkt_on) v(xwin.xhi.pa_i) v(xwin.xhi.pa_r) v(xwin.xlo.pa_i) v(xwin.xlo.pa_r)
 tran 10n 26u 0 200n
 let hi_diff = v(xwin.xhi.pa_i) - v(xwin.xhi.pa_r)
 let lo_diff = v(xwin.xlo.pa_i) - v(xwin.xlo.pa_r)
@@ -145,16 +151,21 @@ meas tran top_high max v(xcore.top) from=switch_close1 to=1.495u
 meas tran top_low min v(xcore.top) from=switch_close1 to=1.495u
 meas tran vref_level find v(vref) at=0.95u
 
-* Plates, inm and the end level 1 ns before the clock edge that opens the packet switch,
-* single -Q and +Q
+* Low levels, and the ladder's current from vref through its top unit in the idle cycle 0
+* and at its extremes
+meas tran lo_p_level find v(lo_p) at=0.95u
+meas tran lo_n_level find v(lo_n) at=0.95u
+meas tran ladder_idle find @r.xref.xr19.xr8.rhead[i] at=0.95u
+meas tran ladder_max max @r.xref.xr19.xr8.rhead[i] from=0.95u to=12u
+meas tran ladder_min min @r.xref.xr19.xr8.rhead[i] from=0.95u to=12u
+
+* Plates and inm 1 ns before the clock edge that opens the packet switch, single -Q and +Q
 meas tran open_top1 find v(xcore.top) at=1.499u
 meas tran open_inm1 find v(inm) at=1.499u
 meas tran open_bottom1 find v(bot_a) at=1.499u
-meas tran open_end1 find v(xdrv.end) at=1.499u
 meas tran open_top3 find v(xcore.top) at=3.499u
 meas tran open_inm3 find v(inm) at=3.499u
 meas tran open_bottom3 find v(bot_a) at=3.499u
-meas tran open_end3 find v(xdrv.end) at=3.499u
 
 * Current out of the vref pin and the pin's level in each packet cycle
 meas tran vref_out_max1 max ivref from=1u to=2u

@@ -1,5 +1,6 @@
 """Packet charges, Cint, injection and the switch-off step from the packet deck's measures."""
 
+import math
 import pathlib
 import sys
 
@@ -20,6 +21,10 @@ PLUS_AFTER_PLUS, MINUS_AFTER_PLUS, MINUS_AFTER_MINUS, PLUS_AFTER_MINUS = 4, 5, 6
 REMOVING = {MINUS: True, PLUS: False, PLUS_AFTER_PLUS: False, MINUS_AFTER_PLUS: True,
             MINUS_AFTER_MINUS: True, PLUS_AFTER_MINUS: False, MINUS_DOUBLE: True, PLUS_DOUBLE: False}
 IDLE_STEP_V = 0.5e-3
+
+# segments and drift window of the ptrim packet deck
+SEGMENTS = (1, 2, 3)
+PTRIM_DRIFT_S = 4e-6
 
 
 def figures(values):
@@ -56,12 +61,25 @@ def figures(values):
     # packets, without its wiring, which matters little once the plate has settled.
     vref, top, bottom, top_end, bottom_end, top_high, top_low = need(
         values, "vref_level", "top_100", "bottom_100", "top_end", "bottom_end", "top_high", "top_low")
-    after_100ns = charge_to_transfer(q_minus / vref, q2_minus / vref, bottom, bottom_end, top, top_end)
+    # A plate swings between vref and its sign's low level, each taken in an idle cycle,
+    # because a tap is still settling as the switch opens.
+    lo_n, lo_p = need(values, "lo_n_level", "lo_p_level")
+    for level in (lo_n, lo_p):
+        if not -0.01 < level < vref / 2:
+            raise MeasureError(f"low level {level:.4g} V outside the lowest 64 taps")
+    swing = {MINUS: vref - lo_n, PLUS: vref - lo_p}
+    end = {MINUS: lo_n, PLUS: vref}
+    after_100ns = charge_to_transfer(q_minus / swing[MINUS], q2_minus / swing[MINUS], bottom, bottom_end, top, top_end)
     at_opening = []
     for n, q, q2 in ((MINUS, q_minus, q2_minus), (PLUS, q_plus, q2_plus)):
-        top, inm, bottom, end = need(values, f"open_top{n}", f"open_inm{n}", f"open_bottom{n}", f"open_end{n}")
-        at_opening.append(charge_to_transfer(q / vref, q2 / vref, bottom, end, top, inm))
+        top, inm, bottom = need(values, f"open_top{n}", f"open_inm{n}", f"open_bottom{n}")
+        at_opening.append(charge_to_transfer(q / swing[n], q2 / swing[n], bottom, end[n], top, inm))
     excursion = max(top_high - vref, vref - top_low)
+
+    # ladder current through its top unit, idle and its largest in the packet cycles
+    ladder_idle, ladder_max, ladder_min = need(values, "ladder_idle", "ladder_max", "ladder_min")
+    if not ladder_idle > 0:
+        raise MeasureError(f"ladder current of {ladder_idle:.3g} A out of vref")
 
     # vref pin in every packet cycle, against its level in an idle cycle
     pin_current = worst_deviation(need(values, *(f"vref_out_{side}{n}" for n in REMOVING for side in ("max", "min"))), 0.0)
@@ -95,12 +113,70 @@ def figures(values):
         "transfer_100ns_ac": after_100ns * 1e18,
         "top_excursion_mv": excursion * 1e3,
         "vref_peak_ua": pin_current * 1e6,
+        "ladder_ua": ladder_idle * 1e6,
+        "ladder_peak_ua": worst_deviation([ladder_max, ladder_min], 0.0) * 1e6,
         "vref_dip_mv": pin_dip * 1e3,
         "switch_open_ns": opening * 1e9,
         "switch_off_uv": switch_off * 1e6,
         "preamp_step_uv": preamp * 1e6,
         "preamp_step_in_uv": preamp_in * 1e6,
     }
+
+
+def cycle_levels(values, segments):
+    """Output after each cycle of the ptrim packet deck, four cycles a segment."""
+    if segments not in SEGMENTS:
+        raise MeasureError(f"{segments!r} segments; the deck runs 1 to 3")
+    levels = need(values, *(f"level{n}" for n in range(4 * segments)))
+
+    # the segment's own idle cycle between its packets, and the one that starts it
+    idle = [levels[4 * k + 2] - levels[4 * k + 1] for k in range(segments)]
+    idle += [levels[4 * k] - levels[4 * k - 1] for k in range(1, segments)]
+    if worst_deviation(idle, 0.0) > IDLE_STEP_V:
+        raise MeasureError(f"the output moved {worst_deviation(idle, 0.0) * 1e3:.2f} mV in an idle cycle")
+    return levels
+
+
+def code_charges(values, segments, cint_pf=None):
+    """Q+ and Q- of each segment of the ptrim packet deck, and Cint.
+
+    Each segment is an idle cycle, a -Q packet, an idle cycle and a +Q packet at its own
+    codes. Cint comes from the deck's 100 pA step, or from an earlier run as cint_pf.
+    """
+    if cint_pf is None:
+        cint = drift_corrected_capacitance(RAMP_A, RAMP_S, *need(values, "ramp0", "ramp1"),
+                                           PTRIM_DRIFT_S, *need(values, "drift0", "drift1"))
+    elif math.isfinite(cint_pf) and cint_pf > 0:
+        cint = cint_pf * 1e-12
+    else:
+        raise MeasureError(f"Cint of {cint_pf!r} pF")
+    levels = cycle_levels(values, segments)
+    q_minus = [packet_charge(levels[4 * k], levels[4 * k + 1], cint, True) for k in range(segments)]
+    q_plus = [packet_charge(levels[4 * k + 2], levels[4 * k + 3], cint, False) for k in range(segments)]
+    return {
+        "cint_pf": cint * 1e12,
+        "q_plus_fc": [q * 1e15 for q in q_plus],
+        "q_minus_fc": [q * 1e15 for q in q_minus],
+    }
+
+
+def tap_settling_pct(values, segments):
+    """Largest distance of a plate from its tap level when its charge is set, in percent of its swing.
+
+    A -Q plate is taken 1 ns before its switch opens against lo_n, and a +Q plate 1 ns
+    before its cycle starts against lo_p, each tap at the end of the idle cycle between them.
+    """
+    if segments not in SEGMENTS:
+        raise MeasureError(f"{segments!r} segments; the deck runs 1 to 3")
+    vref = need(values, "vref_level")[0]
+    errors = []
+    for k in range(1, segments + 1):
+        minus, plus, rest_n, rest_p = need(values, f"open_minus{k}", f"start_plus{k}", f"rest_n{k}", f"rest_p{k}")
+        for plate, rest in ((minus, rest_n), (plus, rest_p)):
+            if not -0.01 < rest < vref / 2:
+                raise MeasureError(f"tap level {rest:.4g} V outside the lowest 64 taps")
+            errors.append(abs(plate - rest) / (vref - rest))
+    return 100.0 * max(errors)
 
 
 def main():

@@ -12,6 +12,9 @@ from radmote.measure import (MeasureError, charge_asymmetry_pct, charge_injectio
                              incremental_gain, spread, worst_deviation)
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import packet_post  # noqa: E402
 
 
 def test_charge_injection_known_answer_and_sign():
@@ -112,10 +115,13 @@ def packet_log(levels, drop=1e-3):
     # 100 ns into the -Q transfer the bottom plate is 6 mV short and the top plate 1 mV low
     lines += ["vref_level = 0.6", "top_100 = 0.599", "bottom_100 = 0.006", "top_end = 0.6", "bottom_end = 0.0",
               "top_high = 0.6003", "top_low = 0.5725"]
+    # low levels at code 0, and the ladder's 0.6 uA rising to 0.63 uA
+    lines += ["lo_p_level = 0.0", "lo_n_level = 0.0", "ladder_idle = 6e-07", "ladder_max = 6.3e-07",
+              "ladder_min = 4.5e-07"]
     # As the switch opens, the -Q bottom plate is 0.3 mV short of its end level and the +Q
     # top plate 0.5 mV above inm
-    lines += ["open_top1 = 0.6001", "open_inm1 = 0.6001", "open_bottom1 = 0.0003", "open_end1 = 0.0",
-              "open_top3 = 0.6006", "open_inm3 = 0.6001", "open_bottom3 = 0.6", "open_end3 = 0.6"]
+    lines += ["open_top1 = 0.6001", "open_inm1 = 0.6001", "open_bottom1 = 0.0003",
+              "open_top3 = 0.6006", "open_inm3 = 0.6001", "open_bottom3 = 0.6"]
     # 8 uA out of the pin in cycle 5 and 3 uA back in cycle 9, dipping 0.8 mV in cycle 5
     for n in PACKETS:
         lines += [f"vref_out_max{n} = {8e-6 if n == 5 else 1e-6}", f"vref_out_min{n} = {-3e-6 if n == 9 else -1e-6}",
@@ -160,7 +166,33 @@ def test_post_script_figures(tmp_path):
     assert float(figures["top_excursion_mv"]) == pytest.approx(27.5, abs=0.01)
     assert float(figures["vref_peak_ua"]) == pytest.approx(8.0, abs=1e-3)
     assert float(figures["vref_dip_mv"]) == pytest.approx(0.8, abs=1e-3)
+    assert float(figures["ladder_ua"]) == pytest.approx(0.6, abs=1e-6)
+    assert float(figures["ladder_peak_ua"]) == pytest.approx(0.63, abs=1e-6)
     assert figures["iterations"] == "9000"
+
+
+def test_post_script_takes_each_plate_capacitance_from_its_own_swing(tmp_path):
+    # lo_n at 0.15 V: Cpa = 10.4 fC / 0.45 V and C_top = 20.8 fC / 0.45 V, so the 6 mV and
+    # 1 mV still owed 100 ns in are 138.67 and 46.22 aC
+    text = packet_log(deck_levels()).replace("lo_n_level = 0.0", "lo_n_level = 0.15")
+    text = text.replace("lo_p_level = 0.0", "lo_p_level = 0.12").replace("open_bottom1 = 0.0003", "open_bottom1 = 0.1503")
+    figures = dict(line.split(" = ") for line in run_post(tmp_path, text).stdout.splitlines())
+    assert float(figures["transfer_100ns_ac"]) == pytest.approx(184.89, abs=0.01)
+    # at the opening the +Q top plate's 0.5 mV on C_top = 19.2 fC / 0.48 V is 20 aC, more
+    # than the -Q plate's 0.3 mV on 23.1 fF
+    assert float(figures["transfer_open_ac"]) == pytest.approx(20.0, abs=0.01)
+    # the other way round, the -Q plate owing 1.2 mV on 23.1 fF is the worse
+    text = text.replace("open_bottom1 = 0.1503", "open_bottom1 = 0.1512")
+    figures = dict(line.split(" = ") for line in run_post(tmp_path, text).stdout.splitlines())
+    assert float(figures["transfer_open_ac"]) == pytest.approx(10.4e-15 / 0.45 * 1.2e-3 * 1e18, abs=0.01)
+    # and 1.2 mV below the tap's idle level counts the same
+    text = text.replace("open_bottom1 = 0.1512", "open_bottom1 = 0.1488")
+    figures = dict(line.split(" = ") for line in run_post(tmp_path, text).stdout.splitlines())
+    assert float(figures["transfer_open_ac"]) == pytest.approx(10.4e-15 / 0.45 * 1.2e-3 * 1e18, abs=0.01)
+    # the ladder's largest excursion may be its lowest
+    text = text.replace("ladder_min = 4.5e-07", "ladder_min = -7e-07")
+    figures = dict(line.split(" = ") for line in run_post(tmp_path, text).stdout.splitlines())
+    assert float(figures["ladder_peak_ua"]) == pytest.approx(0.7, abs=1e-6)
 
 
 def test_post_script_picks_the_worst_in_both_orders(tmp_path):
@@ -193,6 +225,11 @@ def test_post_script_fails_on_missing_or_garbled_measure(tmp_path):
     assert run_post(tmp_path, text.replace("top_100 = ", "top_x = ")).returncode != 0
     assert run_post(tmp_path, text.replace("open_inm3 = ", "open_inmx = ")).returncode != 0
     assert run_post(tmp_path, text.replace("vref_out_max7 = ", "vref_out_maxx = ")).returncode != 0
+    for name in ("lo_p_level", "lo_n_level", "ladder_idle", "ladder_max"):
+        assert run_post(tmp_path, text.replace(f"{name} = ", f"{name}x = ")).returncode != 0
+    # a low level above the lowest 64 taps, and no ladder current
+    assert run_post(tmp_path, text.replace("lo_n_level = 0.0", "lo_n_level = 0.4")).returncode != 0
+    assert run_post(tmp_path, text.replace("ladder_idle = 6e-07", "ladder_idle = 0.0")).returncode != 0
     # packets the wrong way round
     swapped = {n: -step for n, step in STEPS.items()}
     assert run_post(tmp_path, packet_log(deck_levels(swapped))).returncode != 0
@@ -265,3 +302,134 @@ def test_packet_charge_known_answers_and_signs():
         packet_charge(0.600, 0.600, 1e-12, removing=True)
     with pytest.raises(MeasureError):
         packet_charge(0.600, 0.6104, 0.0, removing=True)
+
+
+# ptrim packet deck: -Q and +Q of three segments, at codes 0, 32 and 63, on 1 pF
+MINUS_MV = (12.0, 10.8, 9.6)
+PLUS_MV = (11.9, 10.7, 9.5)
+
+
+def segment_values(minus=MINUS_MV, plus=PLUS_MV, drop=1e-3):
+    """Levels after each cycle of the ptrim packet deck, with the Cint step's measures."""
+    values = {"drift0": 0.6, "drift1": 0.6, "ramp0": 0.6, "ramp1": 0.6 - drop}
+    level = 0.5990
+    for k, (up, down) in enumerate(zip(minus, plus)):
+        values[f"level{4 * k}"] = level
+        level += up * 1e-3
+        values[f"level{4 * k + 1}"] = level
+        values[f"level{4 * k + 2}"] = level
+        level -= down * 1e-3
+        values[f"level{4 * k + 3}"] = level
+    return values
+
+
+def test_code_charges_known_answers():
+    charges = packet_post.code_charges(segment_values(), 3)
+    assert charges["cint_pf"] == pytest.approx(1.0, rel=1e-6)
+    assert charges["q_minus_fc"] == pytest.approx(list(MINUS_MV), abs=1e-6)
+    assert charges["q_plus_fc"] == pytest.approx(list(PLUS_MV), abs=1e-6)
+    # half the step's drop is twice Cint and twice each charge
+    charges = packet_post.code_charges(segment_values(drop=0.5e-3), 3)
+    assert charges["cint_pf"] == pytest.approx(2.0, rel=1e-6)
+    assert charges["q_minus_fc"][2] == pytest.approx(19.2, abs=1e-6)
+    # a leak pulling the output down 0.4 mV over the 4 us drift window is 1 mV of a 2 mV ramp
+    values = segment_values(drop=2e-3) | {"drift1": 0.5996}
+    assert packet_post.code_charges(values, 3)["cint_pf"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_code_charges_with_cint_from_an_earlier_run():
+    values = segment_values()
+    for name in ("drift0", "drift1", "ramp0", "ramp1"):
+        del values[name]
+    charges = packet_post.code_charges(values, 3, cint_pf=1.5)
+    assert charges["cint_pf"] == 1.5
+    assert charges["q_plus_fc"] == pytest.approx([1.5 * q for q in PLUS_MV], abs=1e-6)
+    assert charges["q_minus_fc"] == pytest.approx([1.5 * q for q in MINUS_MV], abs=1e-6)
+    with pytest.raises(MeasureError):
+        packet_post.code_charges(values, 3)
+    for cint in (0.0, -1.0, math.nan):
+        with pytest.raises(MeasureError):
+            packet_post.code_charges(values, 3, cint_pf=cint)
+
+
+def test_code_charges_reads_only_the_segments_run():
+    values = segment_values(MINUS_MV[:1], PLUS_MV[:1])
+    charges = packet_post.code_charges(values, 1)
+    assert charges["q_minus_fc"] == pytest.approx([12.0], abs=1e-6)
+    assert charges["q_plus_fc"] == pytest.approx([11.9], abs=1e-6)
+    with pytest.raises(MeasureError):
+        packet_post.code_charges(values, 2)
+    for segments in (0, 4):
+        with pytest.raises(MeasureError):
+            packet_post.code_charges(segment_values(), segments)
+
+
+def test_code_charges_fail_on_a_swapped_sign_or_a_missing_measure():
+    # a -Q packet in segment 2 that moved the output down
+    with pytest.raises(MeasureError):
+        packet_post.code_charges(segment_values((12.0, -10.8, 9.6)), 3)
+    # a +Q packet that moved it up
+    with pytest.raises(MeasureError):
+        packet_post.code_charges(segment_values(plus=(11.9, 10.7, -9.5)), 3)
+    for name in ("level5", "level11", "ramp1", "drift0"):
+        values = segment_values()
+        del values[name]
+        with pytest.raises(MeasureError):
+            packet_post.code_charges(values, 3)
+    values = segment_values()
+    values["level7"] = math.nan
+    with pytest.raises(MeasureError):
+        packet_post.code_charges(values, 3)
+
+
+def test_code_charges_fail_when_an_idle_cycle_moves_the_output():
+    # 1 mV in the idle cycle between the packets of segment 2
+    values = segment_values()
+    values["level6"] += 1e-3
+    values["level7"] += 1e-3
+    with pytest.raises(MeasureError):
+        packet_post.code_charges(values, 3)
+    # and in the idle cycle that starts segment 3
+    values = segment_values()
+    for n in range(8, 12):
+        values[f"level{n}"] -= 1e-3
+    with pytest.raises(MeasureError):
+        packet_post.code_charges(values, 3)
+
+
+def tap_values(segments=3):
+    # taps at codes 0, 32 and 63 of a 0.6 V ladder of 160 units
+    values = {"vref_level": 0.6}
+    for k, tap in zip(range(1, segments + 1), (0.0, 0.12, 0.23625)):
+        values |= {f"rest_n{k}": tap, f"rest_p{k}": tap, f"open_minus{k}": tap, f"start_plus{k}": tap}
+    return values
+
+
+def test_tap_settling_known_answers_in_both_orders():
+    assert packet_post.tap_settling_pct(tap_values(), 3) == 0.0
+    # the -Q plate of segment 3 is 0.36375 mV above its tap: 0.1 % of its swing
+    values = tap_values()
+    values["open_minus3"] += 0.36375e-3
+    assert packet_post.tap_settling_pct(values, 3) == pytest.approx(0.1, rel=1e-6)
+    # a +Q plate 0.96 mV below its tap at code 32 is worse, 0.2 %
+    values["start_plus2"] -= 0.96e-3
+    assert packet_post.tap_settling_pct(values, 3) == pytest.approx(0.2, rel=1e-6)
+    # the worse one first, above its tap at code 0
+    values = tap_values()
+    values["start_plus1"] += 1.2e-3
+    values["open_minus3"] -= 0.36375e-3
+    assert packet_post.tap_settling_pct(values, 3) == pytest.approx(0.2, rel=1e-6)
+
+
+def test_tap_settling_fails_on_a_missing_or_impossible_level():
+    values = tap_values()
+    del values["rest_n2"]
+    with pytest.raises(MeasureError):
+        packet_post.tap_settling_pct(values, 3)
+    assert packet_post.tap_settling_pct(values, 1) == 0.0
+    values = tap_values()
+    values["rest_p3"] = 0.55
+    with pytest.raises(MeasureError):
+        packet_post.tap_settling_pct(values, 3)
+    with pytest.raises(MeasureError):
+        packet_post.tap_settling_pct(tap_values(), 4)
