@@ -323,6 +323,70 @@ Current out of the vref pin (open)
   left alone. Meeting 10 uA needs slower gate edges on both switches with the injection
   balance drawn again, so this stands in signoff/pending.
 
+Packet levels
+-------------
+
+The figures in this section come from the packet deck and the ptrim packet deck on the
+extracted core, 2026-12-21, with ``signoff sim signoff/radmote.toml packet`` and scratch
+command benches that ran ``benches/ptrim_packet.sp`` through radmote/spice.py. Both codes
+were 38 in the packet deck until the fixed codes were chosen.
+
++Q after -Q 22 % small on a tap
+  With ``lo_p`` and ``lo_n`` in place of vss and the driver otherwise unchanged, a +Q
+  packet straight after a -Q packet came out 22 % below one after an idle cycle at tt
+  (``memory_pct`` 22.4). ``start`` stayed at vref to the end of a -Q cycle, so the plate
+  went back to vref after the switch opened, and at the next falling edge it had to fall
+  to ``lo_p`` through 100 kOhm and a tap of about 200 kOhm within the precharge. ``start``
+  now sits at vref only in the first half of a -Q cycle, and from the rising edge the
+  plate moves from ``lo_n`` to ``lo_p``, a step of a few codes.
+
+Resting plate lifted at the end of a -Q request
+  Taking that select from ``pkt_n`` and the clock still left the same packet 12.7 % small.
+  The logic changes ``pkt_n`` 3 ns after the falling edge, so a -Q request that ended
+  there held the select high for 3 ns and pulled the resting plate toward vref. The
+  select now also waits for a valid -Q request, which a small RC of its own (160 kOhm and
+  a 6 um MIM, run in -Q cycles only) gives 11 to 14 ns after the edge at tt.
+
+Switch charge on the taps as a precharge begins
+  The slow paths shared an end node that moved from ``lo_n`` to the driver's vref when a
+  +Q request started. The switches' channel charge landed on ``lo_n`` and, through the
+  ladder, on ``lo_p`` and the resting plates, which settle through the tap in about 50
+  ns. A +Q packet after an idle cycle came out 0.9 % larger than one after a +Q packet,
+  and in the ptrim packet deck at tt Q+ carried 0.24 fC that did not scale with the code.
+  Each slow path now has its own switch to each end level, enabled with the path, so no
+  switch on a tap moves at a falling edge. The code-independent part of Q+ fell to -0.04
+  fC at tt. The switch from ``start`` to ``lo``, which still opens as a -Q precharge
+  begins, went from 1 to 0.42 um.
+
+Double -Q packet 1.8 % small
+  With the -Q precharge starting 15 to 19 ns after the edge, both plates of a double
+  packet were still 8 mV short of vref when the 45 ns precharge ended at tt, and Q2-
+  read 1.84 % below Q2+. The precharge is now about 63 ns (a 10 um MIM in the delay line
+  instead of 8 um), and Q2- and Q2+ agree within 0.41 % at tt.
+
+-Q plate 0.25 % from its tap as the switch opens
+  At slow_cold and code 63 the -Q plate was 0.9 mV (0.25 % of its swing) above the tap's
+  level 1 ns before the switch opened, and at the fixed codes the packet deck read 16.8
+  aC still to pass at that moment (``transfer_open_ac``), over its 10 aC goal. Most of
+  what was left sat on the tap itself. The plate's charge lifts the tap, which lifts
+  plate b at rest on ``lo_p``, and plate b then returns with the loop's settling, about
+  80 ns. With code 0 on ``lo_p`` the same packet was 0.088 % from the tap. A 430 kOhm
+  slow path brought it to 0.10 %, and a ladder of 800 kOhm instead of 1 MOhm with a 535
+  kOhm slow path to 0.063 %. The cells now have the latter, and the packet deck reads
+  4.4 aC at slow_cold. The ladder draws 0.83 uA at fast_hot, under its 1 uA.
+
+Cint read 0.3 % low in the ptrim packet deck
+  Its first cut took the output's drift from 2.95 to 4.95 us, while the output was still
+  settling from the reset release at 0.25 us (4.8 uV over the first 2.5 us). The drift
+  correction then read 1.0416 pF against the packet deck's 1.0447 pF at tt. The drift is
+  now taken from 4.95 to 8.95 us, and the two decks agree within 0.08 %.
+
+Run cost of the packet deck
+  The ladder, the valid request and the longer precharge took the packet deck at tt from
+  21,906 to 24,272 Newton iterations. The valid request first ran in every packet cycle
+  and emptied slowly after the rising edge, which cost another 1,300. It now runs in -Q
+  cycles only and an NMOS empties it at the rising edge.
+
 Drawn core
 ----------
 
