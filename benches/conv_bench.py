@@ -96,7 +96,7 @@ def prediction(environment, charges, values):
             q_minus=q_minus * 1e-15,
             q2_plus=q2_plus * 1e-15,
             q2_minus=q2_minus * 1e-15,
-            c_top=0.5 * (q2_plus + q2_minus) * 1e-15 / vref,
+            c_top=need(charges, "c_top_ff")[0] * 1e-15,
             vth_hi=th_hi - vref,
             vth_lo=vref - th_lo,
             residue_hi=residue_hi,

@@ -5,6 +5,8 @@ Radmote leakage bench
 .include cells/radmote_window.spice
 .include cells/radmote_afe.spice
 .include benches/radmote_logic.inc
+.include benches/packet_codes.inc
+.include benches/packet_code_pins.inc
 
 * Supplies and reference
 Vsup vdd_src 0 pwl(0 0 10u {vdd})
@@ -28,7 +30,7 @@ Vmon_itest itest_mon 0 {itest*1e15}
 Rmon_itest itest_mon 0 1meg
 
 Xafe vdd 0 vref inm out clk integ_rst sel_trim th4 th3 th2 th1 th0 tl4 tl3 tl2 tl1 tl0
-+ pkt_p pkt_n pkt_2 cmp_hi cmp_lo bias_ok radmote_afe
++ pkt_p pkt_n pkt_2 pp5 pp4 pp3 pp2 pp1 pp0 pn5 pn4 pn3 pn2 pn1 pn0 cmp_hi cmp_lo bias_ok radmote_afe
 Xlogic vdd 0 clk rst_n bias_ok cmp_hi cmp_lo acq trim_req
 + ptrim_req pi5 pi4 pi3 pi2 pi1 pi0 ni5 ni4 ni3 ni2 ni1 ni0 integ_rst sel_trim
 + th4 th3 th2 th1 th0 tl4 tl3 tl2 tl1 tl0 pkt_p pkt_n pkt_2
@@ -37,20 +39,21 @@ Xlogic vdd 0 clk rst_n bias_ok cmp_hi cmp_lo acq trim_req
 + count_valid trim_done ovr radmote_logic
 Vrstn rst_n 0 pwl(0 0 2.25u 0 2.252u {vdd})
 Vreq trim_req 0 0
-* No packet-size trim, and stored codes of 0
+* No packet-size trim
 Vpreq ptrim_req 0 0
-Vpi5 pi5 0 0
-Vpi4 pi4 0 0
-Vpi3 pi3 0 0
-Vpi2 pi2 0 0
-Vpi1 pi1 0 0
-Vpi0 pi0 0 0
-Vni5 ni5 0 0
-Vni4 ni4 0 0
-Vni3 ni3 0 0
-Vni2 ni2 0 0
-Vni1 ni1 0 0
-Vni0 ni0 0 0
+* Packet codes loaded at reset
+Vpi5 pi5 0 {vdd*code_bit(code_p,32)}
+Vpi4 pi4 0 {vdd*code_bit(code_p,16)}
+Vpi3 pi3 0 {vdd*code_bit(code_p,8)}
+Vpi2 pi2 0 {vdd*code_bit(code_p,4)}
+Vpi1 pi1 0 {vdd*code_bit(code_p,2)}
+Vpi0 pi0 0 {vdd*code_bit(code_p,1)}
+Vni5 ni5 0 {vdd*code_bit(code_n,32)}
+Vni4 ni4 0 {vdd*code_bit(code_n,16)}
+Vni3 ni3 0 {vdd*code_bit(code_n,8)}
+Vni2 ni2 0 {vdd*code_bit(code_n,4)}
+Vni1 ni1 0 {vdd*code_bit(code_n,2)}
+Vni0 ni0 0 {vdd*code_bit(code_n,1)}
 Vacq acq 0 0
 
 * A tight vntol and abstol, so that the 0.2 uV drift of a 10 fA test current over the

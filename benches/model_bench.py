@@ -27,9 +27,9 @@ def parameters(environment, charges, leak_values, noise_values):
         noise_values, "hi_onoise_v", "hi_gain", "lo_onoise_v", "lo_gain", "ota_onoise_v")
     q2_plus, q2_minus = need(charges, "q2_plus_fc", "q2_minus_fc")
 
-    # The two packet capacitors from the double packets; the top plate's wiring and
-    # switch junctions are left out, which reads the kT/C term a few percent low.
-    c_top = 0.5 * (q2_plus + q2_minus) * 1e-15 / vref
+    # The two packet capacitors from the double packets over their swing; the top plate's
+    # wiring and switch junctions are left out, which reads the kT/C term a few percent low.
+    c_top = need(charges, "c_top_ff")[0] * 1e-15
 
     return model.ChannelParameters(
         period=1e-6,

@@ -103,6 +103,7 @@ def figures(values):
         "q2_plus_fc": q2_plus * 1e15,
         "q2_minus_fc": q2_minus * 1e15,
         "cint_pf": cint * 1e12,
+        "c_top_ff": 0.5 * (q2_minus / swing[MINUS] + q2_plus / swing[PLUS]) * 1e15,
         "injection_fc": charge_injection(q_plus, q_minus) * 1e15,
         "injection_double_fc": charge_injection(q2_plus, q2_minus) * 1e15,
         "asymmetry_pct": charge_asymmetry_pct(q_plus, q_minus),
