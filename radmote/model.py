@@ -358,3 +358,192 @@ def noise_against_time(params, current, acquisitions, records, seed):
                for acquisition, child in zip(acquisitions, seeds)]
     noise_rms, mean_error = zip(*results)
     return np.array(noise_rms), np.array(mean_error)
+
+
+# Packet-size trim, as the logic runs it
+LADDER_UNITS = 160
+TRIM_CYCLES = 400
+TRIM_SETTLE_CYCLES = 16
+TRIM_COUNT_LIMIT = 511
+CODE_MAX = 63
+TRIM_REFERENCE = 4e-9
+
+
+def _code(name, value):
+    code = _count(name, value)
+    if code > CODE_MAX:
+        raise ModelError(f"{name} must lie in 0..{CODE_MAX}, got {code}")
+    return code
+
+
+@dataclasses.dataclass(frozen=True)
+class Ladder:
+    """Packet charges (C) of each sign against its ladder code, from the packet deck at a few codes.
+
+    The ladder's taps are linear in the code, lo(c) = c Vref / K, so a sign's charge between
+    two measured codes is the straight line through them. The measured codes must span 0
+    to 63, and the charge of each sign must fall as its code rises. The charge that does not
+    scale with the code (switch injection, the top plate's offset term) is carried in the
+    measured points.
+    """
+
+    codes: tuple
+    q_plus: tuple
+    q_minus: tuple
+
+    def __post_init__(self):
+        try:
+            codes = tuple(_code("ladder code", code) for code in self.codes)
+        except TypeError as error:
+            raise ModelError("ladder codes must be a sequence of codes") from error
+        if len(codes) < 2 or codes[0] != 0 or codes[-1] != CODE_MAX or any(b <= a for a, b in zip(codes, codes[1:])):
+            raise ModelError(f"ladder codes must rise from 0 to {CODE_MAX}, got {codes}")
+        object.__setattr__(self, "codes", codes)
+
+        for name in ("q_plus", "q_minus"):
+            try:
+                charges = tuple(_real(name, charge) for charge in getattr(self, name))
+            except TypeError as error:
+                raise ModelError(f"{name} must be a sequence of charges") from error
+            if len(charges) != len(codes):
+                raise ModelError(f"{name} holds {len(charges)} charges for {len(codes)} codes")
+            if charges[-1] <= 0 or any(b >= a for a, b in zip(charges, charges[1:])):
+                raise ModelError(f"{name} must be positive and fall as the code rises, got {charges}")
+            object.__setattr__(self, name, charges)
+
+    def charges(self, code_p, code_n):
+        """Q+ at code_p and Q- at code_n."""
+        code_p, code_n = _code("code_p", code_p), _code("code_n", code_n)
+        return (float(np.interp(code_p, self.codes, self.q_plus)),
+                float(np.interp(code_n, self.codes, self.q_minus)))
+
+
+def at_codes(params, ladder, codes):
+    """Channel parameters with the packet charges of the codes (code_p, code_n).
+
+    The packet decks of the trim measure no double packet, and a 4 nA reference never asks
+    for one once Q(0) is above 10.5 fC. In case one does, a double packet is taken as both
+    capacitors' charge with the injection once: 2 Q less the injection for +Q and 2 Q plus
+    it for -Q. The trim counts its doubles, so that a bench can show whether this was used.
+    """
+    q_plus, q_minus = ladder.charges(*codes)
+    injection = (q_plus - q_minus) / 2
+    return dataclasses.replace(params, q_plus=q_plus, q_minus=q_minus,
+                               q2_plus=2 * q_plus - injection, q2_minus=2 * q_minus + injection)
+
+
+@dataclasses.dataclass(frozen=True)
+class PacketTrim:
+    """Outcome of one packet-size trim.
+
+    sign is +1 when the count set the Q- code (code_n), -1 when it set code_p and 0 when
+    there was no count. n1 is None without a second count, and codes are (code_p, code_n)
+    in use after the trim.
+    """
+
+    n0: int
+    n1: int | None
+    sign: int
+    code: int | None
+    codes: tuple
+    in_range: bool
+    saturated: bool
+    clamped: bool
+    ok: bool
+    cycles: int
+    doubles: int
+
+
+def _cycles_at(params, current, loop, rng, cycles):
+    """Packet steps of each cycle, run one cycle at a time, and the loop's state after them."""
+    steps = []
+    for _ in range(cycles):
+        run = simulate(params, current, 1, loop.v, rng, last=loop.last)
+        steps.append(int(run.count[0]))
+        loop = Start(run.v_end, run.last)
+    return steps, loop
+
+
+def _doubles(steps):
+    return sum(abs(step) == 2 for step in steps)
+
+
+def _trim_count(steps):
+    """Signed sum of the steps in the trim's counter, which stops at +-511, and whether it got there."""
+    total, saturated = 0, False
+    for step in steps:
+        total = max(-TRIM_COUNT_LIMIT, min(TRIM_COUNT_LIMIT, total + step))
+        saturated |= abs(total) == TRIM_COUNT_LIMIT
+    return total, saturated
+
+
+def packet_trim(params, ladder, current, codes, rng):
+    """One packet-size trim at a reference current (A, into inm), from the codes in use (code_p, code_n).
+
+    The loop starts settled at its reference and the codes in use. cycles holds the
+    settling and counted cycles; the logic takes a few more to decide.
+    """
+    current = _real("current", current)
+    try:
+        saved = tuple(_code(name, code) for name, code in zip(("code_p", "code_n"), codes, strict=True))
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"codes must be (code_p, code_n), got {codes!r}") from error
+    if not isinstance(ladder, Ladder):
+        raise ModelError("the trim needs a Ladder of packet charges")
+    if rng is None:
+        raise ModelError("the trim needs a random generator")
+    start = settled_start(at_codes(params, ladder, saved), current, 1, rng)
+
+    # Start: both codes to 0, then SETTLE and COUNT0
+    channel = at_codes(params, ladder, (0, 0))
+    settling, start = _cycles_at(channel, current, start, rng, TRIM_SETTLE_CYCLES)
+    counted, start = _cycles_at(channel, current, start, rng, TRIM_CYCLES)
+    n0, saturated = _trim_count(counted)
+    doubles = _doubles(settling + counted)
+    cycles = TRIM_SETTLE_CYCLES + TRIM_CYCLES
+
+    # Decide: no count restores both codes
+    if n0 == 0:
+        return PacketTrim(n0=0, n1=None, sign=0, code=None, codes=saved, in_range=False, saturated=saturated,
+                          clamped=False, ok=False, cycles=cycles, doubles=doubles)
+    sign = 1 if n0 > 0 else -1
+    in_range = LADDER_UNITS - CODE_MAX <= abs(n0) <= LADDER_UNITS
+    code = min(max(LADDER_UNITS - abs(n0), 0), CODE_MAX)
+
+    # A removing count (positive reference) sets the Q- code
+    chosen = (saved[0], code) if sign > 0 else (code, saved[1])
+
+    # SETTLE and COUNT1 at the chosen code
+    channel = at_codes(params, ladder, chosen)
+    settling, start = _cycles_at(channel, current, start, rng, TRIM_SETTLE_CYCLES)
+    counted, start = _cycles_at(channel, current, start, rng, TRIM_CYCLES)
+    n1, saturated_again = _trim_count(counted)
+    doubles += _doubles(settling + counted)
+    saturated |= saturated_again
+    cycles += TRIM_SETTLE_CYCLES + TRIM_CYCLES
+
+    # One code down if Q was too small, one up if too large
+    n1_signed = sign * n1
+    moved = code
+    if n1_signed > LADDER_UNITS + 1:
+        moved = code - 1
+    elif n1_signed < LADDER_UNITS - 1:
+        moved = code + 1
+    clamped = not 0 <= moved <= CODE_MAX
+    code = min(max(moved, 0), CODE_MAX)
+    final = (saved[0], code) if sign > 0 else (code, saved[1])
+
+    ok = in_range and abs(n1_signed - LADDER_UNITS) <= 4 and not saturated and not clamped
+    return PacketTrim(n0=n0, n1=n1, sign=sign, code=code, codes=final, in_range=in_range, saturated=saturated,
+                      clamped=clamped, ok=ok, cycles=cycles, doubles=doubles)
+
+
+def trim_both_signs(params, ladder, codes, seed, reference=TRIM_REFERENCE):
+    """Both signs trimmed as a tester does: +reference first, then -reference from the codes the first left.
+
+    Returns the trims of the positive and the negative reference.
+    """
+    rng = np.random.default_rng(seed)
+    positive = packet_trim(params, ladder, reference, codes, rng)
+    negative = packet_trim(params, ladder, -reference, positive.codes, rng)
+    return positive, negative

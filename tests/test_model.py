@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 from scipy.constants import Boltzmann, elementary_charge
 
-from radmote.model import (ChannelParameters, ModelError, acquire, dynamic_range_db, floor, noise,
-                           noise_against_time, predict_count, settled_start, simulate, worst_noise)
+from radmote.model import (ChannelParameters, Ladder, ModelError, acquire, at_codes, dynamic_range_db, floor, noise,
+                           noise_against_time, packet_trim, predict_count, settled_start, simulate, trim_both_signs,
+                           worst_noise)
 
 # pytest.approx adds an absolute tolerance of 1e-12 that would pass any charge or small current
 # in SI units, so their tolerances are given with abs=0.
@@ -309,3 +310,160 @@ def test_bad_run_arguments_fail():
         acquire(params, 1e-9, 0.1e-6, 10, 1)
     with pytest.raises(ModelError):
         noise(params, 1e-9, 1e-3, 1, 1)
+
+
+# Packet-size trim
+
+def linear(scaling, fixed=0.0):
+    """Charges at codes 0, 32 and 63 of a ladder: scaling (1 - c/160) plus a charge that does not scale."""
+    return tuple(scaling * (1 - code / 160) + fixed for code in (0, 32, 63))
+
+
+def ladder(q_plus, q_minus=None):
+    return Ladder((0, 32, 63), q_plus, q_plus if q_minus is None else q_minus)
+
+
+def quiet():
+    return channel().without_noise()
+
+
+def test_ladder_interpolates_between_measured_codes():
+    steps = Ladder((0, 32, 63), (12e-15, 10e-15, 8e-15), (11e-15, 9e-15, 7.9e-15))
+    assert steps.charges(0, 63) == (12e-15, 7.9e-15)
+    assert steps.charges(16, 32) == pytest.approx((11e-15, 9e-15), rel=1e-12, abs=0)
+    q_plus, q_minus = steps.charges(63, 47)
+    assert q_plus == pytest.approx(8e-15, rel=1e-12, abs=0)
+    assert q_minus == pytest.approx(9e-15 - 1.1e-15 * 15 / 31, rel=1e-12, abs=0)
+
+
+def test_double_packet_stand_in_takes_the_injection_once():
+    # Q+ 10.2 and Q- 9.8 fC split by an injection of 0.2 fC: doubles of 20.2 and 19.8 fC
+    params = at_codes(channel(), Ladder((0, 63), (10.2e-15, 6e-15), (9.8e-15, 6e-15)), (0, 0))
+    assert (params.q_plus, params.q_minus) == (10.2e-15, 9.8e-15)
+    assert params.q2_plus == pytest.approx(20.2e-15, rel=1e-12, abs=0)
+    assert params.q2_minus == pytest.approx(19.8e-15, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("reference, sign", [(4e-9, 1), (-4e-9, -1)])
+def test_trim_of_a_plain_ladder_gives_k_less_the_count(reference, sign):
+    # Q(0) = 12.5 fC counts 1600/12.5 = 128 at code 0, so c = 160 - 128 = 32, where Q = 10 fC counts 160
+    trim = packet_trim(quiet(), ladder(linear(12.5e-15)), reference, (20, 45), np.random.default_rng(1))
+    assert (trim.n0, trim.n1, trim.sign, trim.code) == (sign * 128, sign * 160, sign, 32)
+    assert trim.codes == ((20, 32) if sign > 0 else (32, 45))
+    assert trim.in_range and trim.ok and not trim.clamped and not trim.saturated
+    assert trim.cycles == 2 * (16 + 400)
+    assert trim.doubles == 0
+
+
+@pytest.mark.parametrize("reference", [4e-9, -4e-9])
+@pytest.mark.parametrize("count, code", [(160, 0), (97, 63)])
+def test_trim_reaches_both_ends_of_the_range(reference, count, code):
+    trim = packet_trim(quiet(), ladder(linear(1600e-15 / count)), reference, (20, 45), np.random.default_rng(2))
+    assert abs(trim.n0) == count
+    assert abs(trim.n1) == 160
+    assert trim.code == code
+    assert trim.in_range and trim.ok
+
+
+@pytest.mark.parametrize("reference", [4e-9, -4e-9])
+def test_trim_past_either_end_is_clamped_and_not_ok(reference):
+    # 9.41 fC counts 170 and asks for code -10; 20 fC counts 80 and asks for 80, where Q
+    # is 12.1 fC, so the second count asks for one code more in both cases
+    for scaling, count, code in ((1600e-15 / 170, 170, 0), (20e-15, 80, 63)):
+        trim = packet_trim(quiet(), ladder(linear(scaling)), reference, (20, 45), np.random.default_rng(3))
+        assert abs(trim.n0) == count
+        assert trim.code == code
+        assert not trim.in_range
+        assert trim.clamped
+        assert not trim.ok
+        assert trim.codes == ((20, code) if reference > 0 else (code, 45))
+
+
+def test_no_reference_restores_both_codes():
+    trim = packet_trim(quiet(), ladder(linear(12.5e-15)), 0.0, (20, 45), np.random.default_rng(4))
+    assert (trim.n0, trim.n1, trim.sign, trim.code) == (0, None, 0, None)
+    assert trim.codes == (20, 45)
+    assert not trim.ok
+    assert trim.cycles == 16 + 400
+
+
+@pytest.mark.parametrize("reference", [4e-9, -4e-9])
+def test_second_count_corrects_the_charge_that_does_not_scale(reference):
+    # +1.026 fC on 12.31 fC: Q(0) = 13.33 fC counts 120, so c = 40, where Q = 10.26 fC counts 156
+    # and the code goes up. -1.220 fC on 13.72 fC: Q(0) = 12.5 fC, c = 32, where Q = 9.756 fC
+    # counts 164 and the code goes down. Both stay within 4 of 160, so both are ok.
+    cases = (((40 / 3 - 1600 / 156) * 4, 1600 / 156 - (40 / 3 - 1600 / 156) * 3, 120, 156, 41),
+             ((12.5 - 1600 / 164) * 5, 1600 / 164 - (12.5 - 1600 / 164) * 4, 128, 164, 31))
+    for scaling, fixed, count0, count1, code in cases:
+        charges = linear(scaling * 1e-15, fixed * 1e-15)
+        trim = packet_trim(quiet(), ladder(charges), reference, (20, 45), np.random.default_rng(5))
+        assert (abs(trim.n0), abs(trim.n1), trim.code) == (count0, count1, code)
+        assert trim.ok
+
+
+def test_each_reference_sets_its_own_sign_code():
+    # Q- of 10 fC at code 0 and Q+ of 12.5 fC: the positive reference removes charge and
+    # counts with Q-, so it must set code_n to 0 and leave code_p alone, and the negative
+    # one then sets code_p to 32 and leaves code_n at 0
+    signs = ladder(linear(12.5e-15), linear(10e-15))
+    positive, negative = trim_both_signs(quiet(), signs, (20, 45), seed=6)
+    assert (positive.n0, positive.code, positive.codes) == (160, 0, (20, 0))
+    assert (negative.n0, negative.code, negative.codes) == (-128, 32, (32, 0))
+    assert positive.ok and negative.ok
+
+
+def test_trim_with_noise_repeats_with_its_seed():
+    noisy = channel(noise_hi=300e-6, noise_lo=300e-6, noise_ota=300e-6)
+    signs = ladder(linear(12.8e-15), linear(12.2e-15))
+    first = trim_both_signs(noisy, signs, (20, 45), seed=7)
+    again = trim_both_signs(noisy, signs, (20, 45), seed=7)
+    assert [(trim.n0, trim.n1, trim.code) for trim in first] == [(trim.n0, trim.n1, trim.code) for trim in again]
+
+    # 1600/12.2 = 131.1 and 1600/12.8 = 125 counts, each within a count of its noiseless value
+    positive, negative = first
+    assert abs(positive.n0 - 131) <= 1 and abs(negative.n0 + 125) <= 1
+    assert positive.code in (28, 29, 30) and negative.code in (34, 35, 36)
+    assert positive.ok and negative.ok
+
+
+def test_trim_counter_saturates():
+    # 16 nA against 10 fC is 640 counts in 400 cycles, all of them double packets
+    trim = packet_trim(quiet(), ladder(linear(10e-15)), 16e-9, (20, 45), np.random.default_rng(8))
+    assert trim.n0 == 511
+    assert trim.saturated and not trim.ok
+    assert trim.doubles > 300
+
+
+@pytest.mark.parametrize("codes", [(0, 63, 32, 16), (1, 32, 63), (0, 32, 64), (0, 63, 32), (0, 31.5, 63), None, 63])
+def test_garbled_ladder_codes_fail(codes):
+    with pytest.raises(ModelError):
+        Ladder(codes, linear(12e-15), linear(12e-15))
+
+
+@pytest.mark.parametrize("charges", [
+    linear(12e-15)[:2], (12e-15, 12e-15, 8e-15), (12e-15, 8e-15, 10e-15), (12e-15, 10e-15, -1e-15),
+    (12e-15, float("nan"), 8e-15), (12e-15, "10f", 8e-15), None,
+])
+def test_garbled_ladder_charges_fail_for_either_sign(charges):
+    with pytest.raises(ModelError):
+        Ladder((0, 32, 63), charges, linear(12e-15))
+    with pytest.raises(ModelError):
+        Ladder((0, 32, 63), linear(12e-15), charges)
+
+
+@pytest.mark.parametrize("codes", [(64, 0), (0, -1), (0, 1.5), (True, 0)])
+def test_charges_outside_the_codes_fail(codes):
+    with pytest.raises(ModelError):
+        ladder(linear(12.5e-15)).charges(*codes)
+
+
+@pytest.mark.parametrize("changes", [
+    dict(codes=(20, 64)), dict(codes=(-1, 45)), dict(codes=(20.0, 45)), dict(codes=(20,)), dict(codes=(20, 45, 1)),
+    dict(codes=None), dict(current=float("nan")), dict(current="4n"), dict(rng=None), dict(steps=None),
+])
+def test_garbled_trim_arguments_fail(changes):
+    arguments = dict(params=quiet(), steps=ladder(linear(12.5e-15)), current=4e-9, codes=(20, 45),
+                     rng=np.random.default_rng(9))
+    arguments.update(changes)
+    with pytest.raises(ModelError):
+        packet_trim(arguments["params"], arguments["steps"], arguments["current"], arguments["codes"], arguments["rng"])
