@@ -318,6 +318,15 @@ def run_post(main):
         sys.exit(1)
 
 
+def packet_trim_error_pct(q_plus, q_minus, target):
+    """Worse of the two packet charges' distance from the trim's target charge, in percent of the target."""
+    charges = (q_plus, q_minus, target)
+    if not all(isinstance(charge, (int, float)) and not isinstance(charge, bool) and math.isfinite(charge)
+               and charge > 0 for charge in charges):
+        raise MeasureError(f"packet charges and target must be positive numbers: {charges!r}")
+    return 100.0 * max(abs(q_plus - target), abs(q_minus - target)) / target
+
+
 def charge_injection(q_plus, q_minus):
     """Charge into the integrating node per packet cycle that does not depend on the sign.
 

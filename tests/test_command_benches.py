@@ -8,7 +8,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 
 import conv_bench  # noqa: E402
 import model_bench  # noqa: E402
-from radmote.measure import MeasureError  # noqa: E402
+import ptrim_bench  # noqa: E402
+from radmote.measure import MeasureError, packet_trim_error_pct  # noqa: E402
 
 
 class Corner:
@@ -165,3 +166,114 @@ def test_conversion_uses_the_charge_of_the_sign():
         conv_bench.conversion(dict(values, trim_done_s=61e-6), charges)
     with pytest.raises(MeasureError):
         conv_bench.conversion({k: v for k, v in values.items() if k != "valid_s"}, charges)
+
+
+# Packet-size trim
+
+def ladder_charges(q0_plus, q0_minus, fixed_plus=0.0, fixed_minus=0.0):
+    """Charges (fC) at codes 0, 32 and 63 of a linear ladder, with a charge that does not scale."""
+    return {"cint_pf": 1.0,
+            "q_plus_fc": [q0_plus * (1 - code / 160) + fixed_plus for code in (0, 32, 63)],
+            "q_minus_fc": [q0_minus * (1 - code / 160) + fixed_minus for code in (0, 32, 63)]}
+
+
+QUIET = dict(NOISE, hi_onoise_v=7e-9, lo_onoise_v=7e-9, ota_onoise_v=1e-9)
+
+
+def test_fixed_codes_from_the_include():
+    assert ptrim_bench.fixed_codes("* codes nearest 10 fC at tt\n.param code_p=27\n.param code_n=31\n") == (27, 31)
+    assert ptrim_bench.fixed_codes(".PARAM code_n = 5\n.param code_p = 63\n") == (63, 5)
+    assert ptrim_bench.fixed_codes(".param code_p=0 code_n=12\n") == (0, 12)
+
+
+@pytest.mark.parametrize("text", [
+    ".param code_p=27\n", ".param code_n=31\n", ".param code_p=64\n.param code_n=31\n",
+    ".param code_p=-1\n.param code_n=31\n", ".param code_p=2x\n.param code_n=31\n",
+    ".param code_p={vdd}\n.param code_n=31\n", ".param code_p=27\n.param code_n=31\n.param code_p=28\n",
+    "* .param code_p=27\n.param code_n=31\n", "",
+])
+def test_garbled_fixed_codes_fail(text):
+    with pytest.raises(MeasureError):
+        ptrim_bench.fixed_codes(text)
+
+
+def test_ladder_from_the_deck_charges():
+    steps = ptrim_bench.ladder(ladder_charges(12.0, 11.0))
+    q_plus, q_minus = steps.charges(16, 63)
+    assert q_plus == pytest.approx(12e-15 * 0.9, rel=1e-9, abs=0)
+    assert q_minus == pytest.approx(11e-15 * 97 / 160, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("broken", [
+    {"q_plus_fc": [12.0, 9.6]}, {"q_minus_fc": [11.0, 11.5, 9.0]}, {"q_minus_fc": None},
+    {"q_plus_fc": [12.0, float("nan"), 7.3]},
+])
+def test_garbled_ladder_charges_fail(broken):
+    with pytest.raises(MeasureError):
+        ptrim_bench.ladder(dict(ladder_charges(12.0, 11.0), **broken))
+    charges = ladder_charges(12.0, 11.0)
+    del charges["q_plus_fc"]
+    with pytest.raises(MeasureError):
+        ptrim_bench.ladder(charges)
+
+
+def test_trim_parameters_at_the_codes():
+    steps = ptrim_bench.ladder(ladder_charges(12.0, 11.0))
+    params = ptrim_bench.trim_parameters(Corner(70.0), steps, (32, 16), 1.05, NOISE)
+    assert params.q_plus == pytest.approx(9.6e-15, rel=1e-9, abs=0)
+    assert params.q_minus == pytest.approx(9.9e-15, rel=1e-9, abs=0)
+    assert params.c_top == pytest.approx(23e-15 / 0.6, rel=1e-9, abs=0)
+    assert params.cint == pytest.approx(1.05e-12, rel=1e-9, abs=0)
+    assert params.noise_lo == pytest.approx(300e-6, rel=1e-6, abs=0)
+    assert params.noise_ota == pytest.approx(310e-6, rel=1e-6, abs=0)
+    assert params.leakage == 0.0
+    assert params.temperature == pytest.approx(343.15)
+    for name in ("vth_hi_v", "hi_gain", "ota_onoise_v"):
+        broken = dict(NOISE)
+        del broken[name]
+        with pytest.raises(MeasureError):
+            ptrim_bench.trim_parameters(Corner(), steps, (32, 16), 1.05, broken)
+    with pytest.raises(MeasureError):
+        ptrim_bench.trim_parameters(Corner(), steps, (32, 16), 1.05, dict(NOISE, vth_lo_v=-0.02))
+    with pytest.raises(MeasureError):
+        ptrim_bench.trim_parameters(Corner(), steps, (64, 16), 1.05, NOISE)
+
+
+def test_model_codes_of_both_signs():
+    # Q- of 12.5 fC counts 128 at +4 nA and sets code_n to 32. Q+ of 1600/110 fC counts -110
+    # at -4 nA and sets code_p to 50, where 0.61 fC that does not scale leaves 1600/157 fC,
+    # so the second count is -157 and code_p goes up to 51.
+    scaling = (1600 / 110 - 1600 / 157) / (50 / 160)
+    charges = ladder_charges(scaling, 12.5, fixed_plus=1600 / 110 - scaling)
+    steps = ptrim_bench.ladder(charges)
+    params = ptrim_bench.trim_parameters(Corner(), steps, (10, 40), 1.0, QUIET)
+    positive, negative = ptrim_bench.model_codes(params, steps, (10, 40))
+    assert (positive.n0, positive.n1, positive.codes) == (128, 160, (10, 32))
+    assert (negative.n0, negative.n1, negative.codes) == (-110, -157, (51, 32))
+    assert positive.ok and negative.ok
+
+    # The same charges on the other signs set the other codes
+    swapped = ptrim_bench.ladder(dict(charges, q_plus_fc=charges["q_minus_fc"], q_minus_fc=charges["q_plus_fc"]))
+    positive, negative = ptrim_bench.model_codes(params, swapped, (10, 40))
+    assert (positive.n0, positive.codes) == (110, (10, 51))
+    assert (negative.n0, negative.codes) == (-128, (32, 51))
+
+
+def test_q_error_is_the_worse_sign():
+    assert ptrim_bench.q_error_pct(10.1, 9.97) == pytest.approx(1.0, rel=1e-9)
+    assert ptrim_bench.q_error_pct(9.97, 10.1) == pytest.approx(1.0, rel=1e-9)
+    assert ptrim_bench.q_error_pct(9.8, 10.05) == pytest.approx(2.0, rel=1e-9)
+    assert ptrim_bench.q_error_pct(10.05, 9.8) == pytest.approx(2.0, rel=1e-9)
+    assert packet_trim_error_pct(20.0, 10.0, 10.0) == pytest.approx(100.0, rel=1e-9)
+    assert packet_trim_error_pct(5e-15, 4e-15, 5e-15) == pytest.approx(20.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("q_plus, q_minus", [
+    (float("nan"), 10.0), (10.0, None), ("10.0", 10.0), (0.0, 10.0), (10.0, -10.0), (True, 10.0),
+    (10.0, float("inf")),
+])
+def test_garbled_q_error_fails(q_plus, q_minus):
+    with pytest.raises(MeasureError):
+        ptrim_bench.q_error_pct(q_plus, q_minus)
+    with pytest.raises(MeasureError):
+        ptrim_bench.q_error_pct(q_minus, q_plus)
