@@ -3,6 +3,7 @@
 import pathlib
 import re
 import sys
+from typing import NamedTuple
 
 BENCHES = pathlib.Path(__file__).resolve().parent
 sys.path[:0] = [str(BENCHES.parent), str(BENCHES)]
@@ -110,21 +111,37 @@ def q_error_pct(q_plus, q_minus):
     return packet_trim_error_pct(q_plus, q_minus, TARGET_FC)
 
 
+class ModelTrim(NamedTuple):
+    charges: dict
+    steps: model.Ladder
+    params: model.ChannelParameters
+    positive: model.PacketTrim
+    negative: model.PacketTrim
+    iterations: dict
+
+
+def model_trim(environment, fixed):
+    """The ladder's charges, the model's trims of both signs from the fixed codes, and the decks' iterations."""
+    charges, ladder_iterations = charges_at_codes(environment, "ladder", [(code, code) for code in LADDER_CODES])
+    noise_values, noise_iterations = spice.run("noise", (BENCHES / "model_noise.sp").read_text(), environment)
+    steps = ladder(charges)
+    params = trim_parameters(environment, steps, fixed, need(charges, "cint_pf")[0], noise_values)
+    positive, negative = model_codes(params, steps, fixed)
+    return ModelTrim(charges, steps, params, positive, negative,
+                     {"ladder": ladder_iterations, "noise": noise_iterations})
+
+
 def main():
     environment = spice.Environment()
     fixed = fixed_codes(CODES_FILE.read_text())
-    ladder_charges, ladder_iterations = charges_at_codes(environment, "ladder", [(c, c) for c in LADDER_CODES])
-    noise_values, noise_iterations = spice.run("noise", (BENCHES / "model_noise.sp").read_text(), environment)
-
-    steps = ladder(ladder_charges)
-    cint_pf = need(ladder_charges, "cint_pf")[0]
-    params = trim_parameters(environment, steps, fixed, cint_pf, noise_values)
-    positive, negative = model_codes(params, steps, fixed)
+    trim = model_trim(environment, fixed)
+    params, positive, negative = trim.params, trim.positive, trim.negative
+    cint_pf = trim.charges["cint_pf"]
     code_p, code_n = negative.codes
 
     trimmed, trimmed_iterations = charges_at_codes(environment, "trimmed", [(code_p, code_n)], cint_pf=cint_pf)
     q_plus, q_minus = trimmed["q_plus_fc"][0], trimmed["q_minus_fc"][0]
-    q_plus_ladder, q_minus_ladder = steps.charges(code_p, code_n)
+    q_plus_ladder, q_minus_ladder = trim.steps.charges(code_p, code_n)
 
     print(f"q_plus_fc = {q_plus:.4f}")
     print(f"q_minus_fc = {q_minus:.4f}")
@@ -134,7 +151,7 @@ def main():
     print(f"ptrim_ok = {int(positive.ok and negative.ok)}")
 
     # What the trim started from and counted with
-    for code, charge_plus, charge_minus in zip(LADDER_CODES, ladder_charges["q_plus_fc"], ladder_charges["q_minus_fc"]):
+    for code, charge_plus, charge_minus in zip(LADDER_CODES, trim.charges["q_plus_fc"], trim.charges["q_minus_fc"]):
         print(f"q_plus{code}_fc = {charge_plus:.4f}")
         print(f"q_minus{code}_fc = {charge_minus:.4f}")
     print(f"cint_pf = {cint_pf:.4f}")
@@ -144,11 +161,11 @@ def main():
     print(f"q_minus_ladder_fc = {q_minus_ladder * 1e15:.4f}")
 
     # The model's counts; the negative reference sets code_p, the positive one code_n
-    for sign, trim in (("p", negative), ("n", positive)):
-        print(f"n0_{sign} = {trim.n0}")
-        print(f"n1_{sign} = {trim.n1}")
-        print(f"ok_{sign} = {int(trim.ok)}")
-        print(f"cycles_{sign} = {trim.cycles}")
+    for sign, result in (("p", negative), ("n", positive)):
+        print(f"n0_{sign} = {result.n0}")
+        print(f"n1_{sign} = {result.n1}")
+        print(f"ok_{sign} = {int(result.ok)}")
+        print(f"cycles_{sign} = {result.cycles}")
     print(f"doubles = {positive.doubles + negative.doubles}")
     print(f"vth_hi_mv = {params.vth_hi * 1e3:.3f}")
     print(f"vth_lo_mv = {params.vth_lo * 1e3:.3f}")
@@ -156,10 +173,10 @@ def main():
     print(f"noise_lo_uv_est = {params.noise_lo * 1e6:.1f}")
     print(f"noise_ota_uv_est = {params.noise_ota * 1e6:.1f}")
 
-    print(f"ladder_iterations = {ladder_iterations}")
-    print(f"noise_iterations = {noise_iterations}")
-    print(f"trimmed_iterations = {trimmed_iterations}")
-    print(f"iterations = {ladder_iterations + noise_iterations + trimmed_iterations}")
+    iterations = dict(trim.iterations, trimmed=trimmed_iterations)
+    for deck, count in iterations.items():
+        print(f"{deck}_iterations = {count}")
+    print(f"iterations = {sum(iterations.values())}")
 
 
 if __name__ == "__main__":
