@@ -469,19 +469,23 @@ def _doubles(steps):
 
 
 def _trim_count(steps):
-    """Signed sum of the steps in the trim's counter, which stops at +-511, and whether it got there."""
+    """Signed sum of the steps in the trim's counter, which holds at +-511, and whether a step went past it."""
     total, saturated = 0, False
     for step in steps:
-        total = max(-TRIM_COUNT_LIMIT, min(TRIM_COUNT_LIMIT, total + step))
-        saturated |= abs(total) == TRIM_COUNT_LIMIT
+        total += step
+        if abs(total) > TRIM_COUNT_LIMIT:
+            saturated = True
+            total = TRIM_COUNT_LIMIT if total > 0 else -TRIM_COUNT_LIMIT
     return total, saturated
 
 
 def packet_trim(params, ladder, current, codes, rng):
     """One packet-size trim at a reference current (A, into inm), from the codes in use (code_p, code_n).
 
-    The loop starts settled at its reference and the codes in use. cycles holds the
-    settling and counted cycles; the logic takes a few more to decide.
+    The loop starts settled at its reference and the codes in use. Each count runs at the
+    codes set on the clock edge that starts its phase (the request, then the decision),
+    after that edge's cycle and the settling cycles. cycles holds the cycles from the
+    request to the fall of ptrim_busy.
     """
     current = _real("current", current)
     try:
@@ -496,11 +500,11 @@ def packet_trim(params, ladder, current, codes, rng):
 
     # Start: both codes to 0, then SETTLE and COUNT0
     channel = at_codes(params, ladder, (0, 0))
-    settling, start = _cycles_at(channel, current, start, rng, TRIM_SETTLE_CYCLES)
+    settling, start = _cycles_at(channel, current, start, rng, 1 + TRIM_SETTLE_CYCLES)
     counted, start = _cycles_at(channel, current, start, rng, TRIM_CYCLES)
     n0, saturated = _trim_count(counted)
     doubles = _doubles(settling + counted)
-    cycles = TRIM_SETTLE_CYCLES + TRIM_CYCLES
+    cycles = 1 + TRIM_SETTLE_CYCLES + TRIM_CYCLES
 
     # Decide: no count restores both codes
     if n0 == 0:
@@ -515,12 +519,12 @@ def packet_trim(params, ladder, current, codes, rng):
 
     # SETTLE and COUNT1 at the chosen code
     channel = at_codes(params, ladder, chosen)
-    settling, start = _cycles_at(channel, current, start, rng, TRIM_SETTLE_CYCLES)
+    settling, start = _cycles_at(channel, current, start, rng, 1 + TRIM_SETTLE_CYCLES)
     counted, start = _cycles_at(channel, current, start, rng, TRIM_CYCLES)
     n1, saturated_again = _trim_count(counted)
     doubles += _doubles(settling + counted)
     saturated |= saturated_again
-    cycles += TRIM_SETTLE_CYCLES + TRIM_CYCLES
+    cycles += 1 + TRIM_SETTLE_CYCLES + TRIM_CYCLES
 
     # One code down if Q was too small, one up if too large
     n1_signed = sign * n1

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy.constants import Boltzmann, elementary_charge
 
-from radmote.model import (ChannelParameters, Ladder, ModelError, acquire, at_codes, dynamic_range_db, floor, noise,
+from radmote.model import (ChannelParameters, Ladder, ModelError, _trim_count, acquire, at_codes, dynamic_range_db, floor, noise,
                            noise_against_time, packet_trim, predict_count, settled_start, simulate, trim_both_signs,
                            worst_noise)
 
@@ -351,7 +351,7 @@ def test_trim_of_a_plain_ladder_gives_k_less_the_count(reference, sign):
     assert (trim.n0, trim.n1, trim.sign, trim.code) == (sign * 128, sign * 160, sign, 32)
     assert trim.codes == ((20, 32) if sign > 0 else (32, 45))
     assert trim.in_range and trim.ok and not trim.clamped and not trim.saturated
-    assert trim.cycles == 2 * (16 + 400)
+    assert trim.cycles == 2 * (1 + 16 + 400)
     assert trim.doubles == 0
 
 
@@ -384,7 +384,7 @@ def test_no_reference_restores_both_codes():
     assert (trim.n0, trim.n1, trim.sign, trim.code) == (0, None, 0, None)
     assert trim.codes == (20, 45)
     assert not trim.ok
-    assert trim.cycles == 16 + 400
+    assert trim.cycles == 1 + 16 + 400
 
 
 @pytest.mark.parametrize("reference", [4e-9, -4e-9])
@@ -428,10 +428,18 @@ def test_trim_with_noise_repeats_with_its_seed():
 
 def test_trim_counter_saturates():
     # 16 nA against 10 fC is 640 counts in 400 cycles, all of them double packets
-    trim = packet_trim(quiet(), ladder(linear(10e-15)), 16e-9, (20, 45), np.random.default_rng(8))
-    assert trim.n0 == 511
-    assert trim.saturated and not trim.ok
-    assert trim.doubles > 300
+    for current in (16e-9, -16e-9):
+        trim = packet_trim(quiet(), ladder(linear(10e-15)), current, (20, 45), np.random.default_rng(8))
+        assert trim.n0 == math.copysign(511, current)
+        assert trim.saturated and not trim.ok
+        assert trim.doubles > 300
+
+    # The counter holds at +-511 and flags a step that would pass it, as the logic does
+    assert _trim_count([2] * 255 + [1]) == (511, False)
+    assert _trim_count([2] * 256) == (511, True)
+    assert _trim_count([-2] * 256) == (-511, True)
+    assert _trim_count([2] * 256 + [-1] * 10) == (501, True)
+    assert _trim_count([1, -2, 1, 0]) == (0, False)
 
 
 @pytest.mark.parametrize("codes", [(0, 63, 32, 16), (1, 32, 63), (0, 32, 64), (0, 63, 32), (0, 31.5, 63), None, 63])
