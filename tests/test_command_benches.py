@@ -24,7 +24,8 @@ class Corner:
 
 
 # 10 fC packets on 1 pF: 10 mV steps
-CHARGES = {"q_plus_fc": 10.0, "q_minus_fc": 10.0, "q2_plus_fc": 20.0, "q2_minus_fc": 20.0, "cint_pf": 1.0}
+CHARGES = {"q_plus_fc": 10.0, "q_minus_fc": 10.0, "q2_plus_fc": 20.0, "q2_minus_fc": 20.0, "cint_pf": 1.0,
+           "c_top_ff": 40.0}
 
 # Thresholds 15 mV either side of vref, 1 nA
 CHANNEL = {"reset_v": 0.61, "start_v": 0.62, "th_hi_v": 0.615, "th_lo_v": 0.585, "vref_v": 0.6, "iin_na": 1.0}
@@ -130,7 +131,7 @@ def test_model_parameters_from_the_block_decks():
     assert params.noise_hi == pytest.approx(200e-6, rel=1e-6, abs=0)
     assert params.noise_lo == pytest.approx(300e-6, rel=1e-6, abs=0)
     assert params.noise_ota == pytest.approx(310e-6, rel=1e-6, abs=0)
-    assert params.c_top == pytest.approx(20e-15 / 0.6, rel=1e-6, abs=0)
+    assert params.c_top == pytest.approx(40e-15, rel=1e-6, abs=0)
     assert params.vth_hi == pytest.approx(0.0148, rel=1e-6, abs=0)
     assert params.vth_lo == pytest.approx(0.0150, rel=1e-6, abs=0)
     assert params.q_minus == pytest.approx(10e-15, rel=1e-6, abs=0)

@@ -168,6 +168,8 @@ def test_post_script_figures(tmp_path):
     assert float(figures["vref_dip_mv"]) == pytest.approx(0.8, abs=1e-3)
     assert float(figures["ladder_ua"]) == pytest.approx(0.6, abs=1e-6)
     assert float(figures["ladder_peak_ua"]) == pytest.approx(0.63, abs=1e-6)
+    # both plates over 0.6 V: (20.8 + 19.2) / 2 fC / 0.6 V
+    assert float(figures["c_top_ff"]) == pytest.approx(33.333, abs=1e-3)
     assert figures["iterations"] == "9000"
 
 
@@ -178,6 +180,8 @@ def test_post_script_takes_each_plate_capacitance_from_its_own_swing(tmp_path):
     text = text.replace("lo_p_level = 0.0", "lo_p_level = 0.12").replace("open_bottom1 = 0.0003", "open_bottom1 = 0.1503")
     figures = dict(line.split(" = ") for line in run_post(tmp_path, text).stdout.splitlines())
     assert float(figures["transfer_100ns_ac"]) == pytest.approx(184.89, abs=0.01)
+    # each double packet over its own swing: 20.8 fC / 0.45 V and 19.2 fC / 0.48 V
+    assert float(figures["c_top_ff"]) == pytest.approx(0.5 * (20.8 / 0.45 + 19.2 / 0.48), abs=1e-3)
     # at the opening the +Q top plate's 0.5 mV on C_top = 19.2 fC / 0.48 V is 20 aC, more
     # than the -Q plate's 0.3 mV on 23.1 fF
     assert float(figures["transfer_open_ac"]) == pytest.approx(20.0, abs=0.01)
