@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 RTL := rtl/radmote_ctrl.sv rtl/radmote_ctrl_cosim.sv
 
-.PHONY: all build layout venv test conv bench signoff plots crossings conv-schematic mismatch fullscale ramp clean
+.PHONY: all build layout venv test conv bench signoff plots crossings conv-schematic mismatch fullscale ramp ptrim-channel clean
 
 all: build
 
@@ -89,6 +89,16 @@ ramp: build venv
 fullscale: build venv
 	mkdir -p build/recorded
 	$(SIGNOFF) sim recorded/fullscale.toml conv --corner fast_hot -j 1 --out build/recorded/fullscale 2>&1 | tee build/recorded/fullscale.log
+
+# The whole channel through one packet-size trim of each sign, the logic choosing the
+# codes, at the three corners, one run at a time
+PTRIM_CORNERS ?= tt slow_cold fast_hot
+
+ptrim-channel: build venv
+	mkdir -p build/recorded
+	for corner in $(PTRIM_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) ptrim_channel --corner $$corner --out build/recorded/ptrim_channel_$$corner || exit 1; \
+	done 2>&1 | tee build/recorded/ptrim_channel.log
 
 # Conversion on the core's schematic, beside the extracted core that sign-off uses
 conv-schematic: build venv

@@ -271,14 +271,16 @@ cases through them by hand. No limit was eased.
        their low level inside the 45 ns precharge. Through a ladder tap of about 170 kOhm
        that is 3.5 to 4 time constants, and Q+ would come out 4 to 6 % low at tt.
      - blocks a row
-     - Both plates rest at the low level between packets, and ``start`` selects vref
-       only for a -Q packet. Plate b rests on its own 100 kOhm and joins ``start`` only in
-       a double packet, and the far end of each slow-path resistor moves with its plate.
-       The deck at codes 0, 32 and 63 comes with the ladder.
-     - conv's packet deck at every corner: ``memory_pct`` under the 0.3 % goal
-       (``packet_memory``) and ``transfer_open_ac`` under 10 aC (``packet_transfer``);
-       the crossings and ten mismatch samples in doc/recorded_runs.rst. The codes stand in
-       signoff/pending under ``radmote_pktref``.
+     - Both plates rest at ``lo_p`` between packets, and ``start`` selects vref only in
+       the first half of a -Q cycle, after the request has settled. Plate b rests on its
+       own 100 kOhm and joins ``start`` only in a double packet, the far end of each
+       slow-path resistor moves with its plate, and each slow path has its own switch to
+       each end level.
+     - ptrim at every corner: Q+ and Q- after an idle cycle at codes 0, 32 and 63
+       (``q_plus0_fc`` to ``q_minus63_fc``); conv's packet deck at the fixed codes:
+       ``memory_pct`` under the 0.3 % goal (``packet_memory``) and ``transfer_open_ac``
+       under 10 aC (``packet_transfer``); the crossings and ten mismatch samples in
+       doc/recorded_runs.rst.
    * - DR25
      - A fall of ``bias_ok`` or a ``trim_req`` during the packet trim's count left the
        sign's code at 0, and ``ptrim_busy`` fell as after a finished trim. A tester would
@@ -289,6 +291,17 @@ cases through them by hand. No limit was eased.
        the fall of ``ptrim_busy`` only after a trim that finished within range.
      - logic bench (``logic_bench`` row): a brown-out and a ``trim_req`` in each of the
        trim's four phases, with the codes, ``ptrim_ok`` and the comparator trim after each.
+   * - DR26
+     - An 8 nA reference over 200 cycles brings double packets, so the first count could
+       be off by two (a code error of -1 to +2 at slow_cold), and a double packet at
+       code 0 steps 25.8 mV at slow_cold against a window of 24.9 mV.
+     - blocks a row
+     - The reference is 4 nA over 400 cycles, below the smallest Q(0)/(2T), and the
+       window resistors are 130 and 128 kOhm, so Vth is at least 13.5 mV at slow_cold
+       while it stays under 20 mV at fast_hot.
+     - ptrim at every corner (the model's ``doubles`` count during the trim, and
+       ``packet_trim``); the trim bench's ``vth_hi_mv`` and ``vth_lo_mv`` at slow_cold
+       and fast_hot.
    * - DR27
      - c = K - N0 went into 6 bits neither clamped nor flagged. A sign at 9.97 fC gives
        N0 = 161 and the code wraps to 63 (Q 40 % low), and no reference gives N0 = 0 and a
