@@ -58,7 +58,7 @@ signoff: build venv
 # Datasheet plots from a results folder, e.g. make plots RESULTS=build/signoff/radmote PLOT_DIR=build/plots PLOTS=startup,loop,trim
 RESULTS ?= build/signoff/radmote
 PLOT_DIR ?= doc
-PLOTS ?= startup,loop,trim,transfer,noise
+PLOTS ?= startup,loop,trim,transfer,noise,ptrim
 
 plots: venv
 	$(PYTHON) doc/plots.py $(RESULTS) --out $(PLOT_DIR) --only $(PLOTS)

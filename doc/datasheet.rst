@@ -5,8 +5,9 @@ Radmote turns the current of one sensor electrode into a count. The input curren
 integrated on a 1 pF MIM capacitor, and a window comparator keeps the integrator output
 within about 15 mV of its reset level by ordering 10 fC charge packets of the opposite
 sign. The logic counts the packets, so the count over an acquisition window is the input
-charge in units of Q, the charge of one packet. A count of 9,353 over 100 ms at tt, for
-example, is 9,353 x 10.692 fC / 100 ms = 1.000 nA.
+charge in units of Q, the charge of one packet. After the packet-size trim at production
+test, Q is 10 fC for both signs at every corner, and a count of 10,000 over 100 ms is
+10,000 x 10 fC / 100 ms = 1.000 nA.
 
 Every switch that touches the integrating node is a T-switch whose inner PMOS sits in an
 n-well tied to Vref, with its midpoint driven to Vref while it is off, so the inner device
@@ -15,7 +16,9 @@ node is under 1 fA at 70 C.
 
 The channel runs on SKY130 from 1.62 to 1.98 V and from 0 to 70 C. The clock (1 MHz) and
 Vref (0.6 V) come from outside. It trims both comparators against the integrator's reset
-level after power-up and needs no calibration from the system.
+level after power-up. The packet size is trimmed once at production test against a
+reference current, and the system stores the two 6-bit codes and loads them at every
+reset.
 
 Pins
 ----
@@ -51,6 +54,22 @@ below.
    * - ``trim_req``
      - input
      - asserted for one cycle, stops the count and trims again
+   * - ``ptrim_req``
+     - input
+     - a rise starts one packet-size trim, for the sign of the reference current
+   * - ``ptrim_in_p[5:0]``, ``ptrim_in_n[5:0]``
+     - input
+     - stored packet-size codes of Q+ and Q-, loaded on the first falling edge of ``clk``
+       after ``rst_n`` rises
+   * - ``ptrim_p[5:0]``, ``ptrim_n[5:0]``
+     - output
+     - packet-size codes in use; the system stores them after a trim
+   * - ``ptrim_busy``
+     - output
+     - high while a packet-size trim runs
+   * - ``ptrim_ok``
+     - output
+     - high after a packet-size trim that finished within range
    * - ``count[19:0]``
      - output
      - signed count of the last window, two's complement
@@ -69,7 +88,7 @@ below.
 
 Between the two halves run ``bias_ok``, ``cmp_hi``, ``cmp_lo`` (to the logic) and
 ``integ_rst``, ``sel_trim``, ``trim_hi[4:0]``, ``trim_lo[4:0]``, ``pkt_p``, ``pkt_n``,
-``pkt_2`` (to the analog blocks).
+``pkt_2``, ``ptrim_p[5:0]`` and ``ptrim_n[5:0]`` (to the analog blocks).
 
 Operation
 ---------
@@ -97,8 +116,10 @@ next one starts and quantization errors do not add up over consecutive windows.
 A fall of ``bias_ok`` (a brown-out) or a ``trim_req`` stops the count, drops
 ``trim_done`` and trims again. A window that overlaps a trim must be discarded.
 
-To convert a count into a current, use the packet charge of its sign at the channel's
-corner: Q- for a positive count, Q+ for a negative one, I = count x Q / T.
+After the packet-size trim a count converts into a current with one constant,
+I = count x 10 fC / T, whatever the sign and the corner. An untrimmed channel (both codes
+0, or the fixed codes of the benches) needs the packet charge of each sign at its own
+corner instead: Q- for a positive count and Q+ for a negative one, I = count x Q / T.
 
 .. list-table:: Timing
    :header-rows: 1
@@ -116,6 +137,85 @@ corner: Q- for a positive count, Q+ for a negative one, I = count x Q / T.
      - falling edge of ``clk``
    * - Trim, from the end of a 10 us supply ramp
      - at most 64 cycles (46 to 49 measured)
+
+Packet-size trim
+----------------
+
+Each packet's bottom plate swings between Vref and a low level taken from a resistor
+ladder, so the trim sets the packet size without touching the capacitors. The ladder has
+160 equal res_high_po units from Vref to vss (800 kOhm, 0.69 to 0.83 uA from ``vref``),
+and each sign has its own 6-bit selector of NMOS pass gates on the lowest 64 taps. Code c
+puts the low level at c Vref / 160, so Q(c) = Q(0) (1 - c/160) to within a charge of
+-0.08 to +0.03 fC that does not scale with the code. The packet capacitors are sized so
+that the untrimmed packet (code 0) stays above 10.5 fC at fast_hot with three sigma of
+mismatch, so the trim only ever lowers Q. One code is 0.7 to 1.0 % of 10 fC.
+
+The trim runs one sign at a time, at production test:
+
+1. Power the channel up and wait for ``trim_done``.
+2. Drive +4 nA into ``inm``, wait at least 10 cycles and raise ``ptrim_req``.
+3. Wait for ``ptrim_busy`` to fall (834 cycles), then read ``ptrim_ok`` and ``ptrim_n``.
+4. Drive -4 nA, raise ``ptrim_req`` again, wait for ``ptrim_busy`` to fall, and read
+   ``ptrim_ok`` and ``ptrim_p``.
+5. Store both codes. The system drives them on ``ptrim_in_p`` and ``ptrim_in_n``, and the
+   logic loads them at every reset.
+
+During a trim the logic sets both codes to 0, lets the loop settle for 16 cycles and
+counts the packets of 400 cycles (N0). With 4 nA over 400 cycles, 1,600 fC or 160 packets
+of 10 fC flow in, so N0 = 1,600 fC / Q(0) and the code c = 160 - N0 gives
+Q(c) = Q(0) N0 / 160 = 10 fC. No division is needed. A positive reference orders
+removing packets and sets the Q- code, a negative one sets the Q+ code, and the other
+code is left as it was. The logic then counts 400 more cycles at the new code and moves it
+by one when that count is more than one from 160, which removes most of the error from
+the charge that the code does not scale.
+
+``ptrim_ok`` rises with the fall of ``ptrim_busy`` only when N0 lay between 97 and 160,
+the second count lay within 4 of 160 and the code stayed inside 0 to 63. Otherwise the
+code is clamped to its range and stays in use, and ``ptrim_ok`` stays low, so a tester
+never stores the code of a missing, reversed or out-of-range reference. A trim that sees
+no packet at all leaves both codes as they were. A fall of ``bias_ok`` or a ``trim_req``
+aborts the trim, restores the codes held before the request and trims the comparators
+again. A ``ptrim_req`` during the comparator trim waits for its end, and one during a
+packet trim is ignored. The counter and ``count_valid`` stay quiet while ``ptrim_busy``
+is high, so a window open across a trim must be discarded.
+
+The trimmed charge is proportional to the reference: Q = I_ref x 400 T / 160. A
+reference 1 % high gives packets 1 % large. The trim's own error is at most about 1.5 %
+(a code of up to 1.0 % and the one-count band of the second count), so the tester must
+hold the reference within 0.5 % of 4 nA to keep both signs within 2 % of 10 fC. The
+reference must also stay below Q(0) / (2 T), 5.5 nA at fast_hot, so that no double
+packet occurs during a count.
+
+.. list-table:: Packet-size trim at each corner (ptrim bench, extracted core)
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Q+ and Q- at code 0
+     - @Q0_tt@
+     - @Q0_sc@
+     - @Q0_fh@
+   * - Codes chosen, ``ptrim_p`` and ``ptrim_n``
+     - @codes_tt@
+     - @codes_sc@
+     - @codes_fh@
+   * - Q+ and Q- at the chosen codes
+     - @Q_tt@
+     - @Q_sc@
+     - @Q_fh@
+   * - Worse sign against 10 fC (limit 2 %)
+     - @err_tt@
+     - @err_sc@
+     - @err_fh@
+
+The codes come from the model, which runs both counts of each sign cycle by cycle as the
+logic does, with the charges that the packet deck measures at codes 0, 32 and 63 and the
+comparator and OTA noise of the corner. The charges at the chosen codes are measured on
+transistors. The whole channel, with the logic in co-simulation choosing the codes on
+transistors, is a recorded run (``make ptrim-channel``, doc/recorded_runs.rst).
 
 Characteristics
 ---------------

@@ -18,7 +18,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from radmote.measure import MeasureError, need, parse_values, phase_margin, read_columns, read_loop_gain
 
-PLOTS = ("startup", "loop", "trim", "transfer", "noise")
+PLOTS = ("startup", "loop", "trim", "transfer", "noise", "ptrim")
 FILES = {name: f"radmote_{name}.png" for name in PLOTS}
 
 # Figure size and the corners' colours, so that a corner looks the same on every plot
@@ -39,6 +39,9 @@ NOISE_LIMIT_A = 100e-15
 NOISE_AT_S = 100e-3
 NOISE_ACQUISITIONS_S = (1e-3, 3e-3, 10e-3, 30e-3, 100e-3, 300e-3)
 NOISE_RECORDS, NOISE_SEED = 200, 1
+LADDER_CODES = (0, 32, 63)
+PACKET_TARGET_FC = 10.0
+PACKET_LIMIT_PCT = 2.0
 
 LOGS = ("run.log", "post.log", "command.log")
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -333,6 +336,63 @@ def plot_trim(table, path, corner=TRIM_CORNER):
     return save(figure, path)
 
 
+# Packet-size trim
+
+class PacketTrim(NamedTuple):
+    corner: str
+    folder: pathlib.Path
+    ladder_plus: tuple
+    ladder_minus: tuple
+    code_p: int
+    code_n: int
+    q_plus: float
+    q_minus: float
+
+
+def packet_trims(results):
+    """Charges at the ladder's codes and at the chosen codes, from each corner's ptrim run."""
+    trims = []
+    for run in find_runs(results, "ptrim"):
+        if run.sample is not None:
+            continue
+        names = [f"q_{sign}{code}_fc" for sign in ("plus", "minus") for code in LADDER_CODES]
+        values = run_figures(run.folder, *names, "code_p", "code_n", "q_plus_fc", "q_minus_fc")
+        ladder, (code_p, code_n, q_plus, q_minus) = values[:-4], values[-4:]
+        codes = (code_p, code_n)
+        if any(code != int(code) or not 0 <= code <= LADDER_CODES[-1] for code in codes):
+            raise MeasureError(f"{run.folder}: codes {codes} are not codes of 0 to {LADDER_CODES[-1]}")
+        half = len(LADDER_CODES)
+        trims.append(PacketTrim(run.corner, run.folder, tuple(ladder[:half]), tuple(ladder[half:]),
+                                int(code_p), int(code_n), q_plus, q_minus))
+    if not trims:
+        raise MeasureError(f"{results}: no ptrim runs at a corner")
+    return list(by_corner(trims).values())
+
+
+def plot_ptrim(trims, path):
+    figure, (axes,) = new_figure()
+    for trim in trims:
+        shade = colour(trim.corner)
+        axes.plot(LADDER_CODES, trim.ladder_minus, "-o", color=shade, markersize=3, label=f"{trim.corner} Q-")
+        axes.plot(LADDER_CODES, trim.ladder_plus, "--^", color=shade, markersize=3, label=f"{trim.corner} Q+")
+        axes.plot([trim.code_n], [trim.q_minus], "s", color=shade, markerfacecolor="none", markersize=8)
+        axes.plot([trim.code_p], [trim.q_plus], "D", color=shade, markerfacecolor="none", markersize=8)
+    band = PACKET_TARGET_FC * PACKET_LIMIT_PCT / 100
+    axes.axhspan(PACKET_TARGET_FC - band, PACKET_TARGET_FC + band, color="0.85",
+                 label=f"{PACKET_TARGET_FC:g} fC within {PACKET_LIMIT_PCT:g} %")
+    axes.set_xlabel("packet-size code")
+    axes.set_ylabel("packet charge (fC)")
+    axes.set_xlim(-2, LADDER_CODES[-1] + 2)
+    axes.legend(fontsize=7, ncol=2, loc="upper right")
+    worst = max(max(abs(trim.q_plus), abs(trim.q_minus)) for trim in trims)
+    error = max(abs(q - PACKET_TARGET_FC) / PACKET_TARGET_FC * 100
+                for trim in trims for q in (trim.q_plus, trim.q_minus))
+    axes.set_title(f"Packet charge against code; trimmed packets (open marks) within {error:.2f} %",
+                   fontsize=10)
+    axes.set_ylim(0, 1.1 * max(worst, *(q for trim in trims for q in trim.ladder_minus + trim.ladder_plus)))
+    return save(figure, path)
+
+
 # Transfer curve
 
 class Conversion(NamedTuple):
@@ -486,6 +546,9 @@ def draw(name, results, out):
     if name == "trim":
         table = trim_residues(results)
         return plot_trim(table, path), f"{len(table)} samples at {TRIM_CORNER}"
+    if name == "ptrim":
+        trims = packet_trims(results)
+        return plot_ptrim(trims, path), f"{len(trims)} corners"
     points = conversions(results) if name == "transfer" else None
     model = channel_model()
     parameters = model_parameters(model, results)

@@ -169,6 +169,42 @@ def test_trim_log_without_residues_fails_and_names_it(tmp_path):
         plots.trim_residues(tmp_path)
 
 
+# Packet-size trim
+
+def ptrim_run(results, name, text):
+    write(results / "spec" / "ptrim" / name, "command.log", text)
+
+
+LADDER = ("q_plus0_fc = 13.0\nq_plus32_fc = 10.4\nq_plus63_fc = 7.9\n"
+          "q_minus0_fc = 13.1\nq_minus32_fc = 10.5\nq_minus63_fc = 8.0\n")
+
+
+def test_packet_trims_by_corner(tmp_path):
+    ptrim_run(tmp_path, "slow_cold", LADDER + "code_p = 55\ncode_n = 56\nq_plus_fc = 9.99\nq_minus_fc = 10.03\n")
+    ptrim_run(tmp_path, "tt", LADDER + "code_p = 38\ncode_n = 37\nq_plus_fc = 9.94\nq_minus_fc = 10.02\n")
+    trims = plots.packet_trims(tmp_path)
+    assert [trim.corner for trim in trims] == ["tt", "slow_cold"]
+    tt = trims[0]
+    assert (tt.code_p, tt.code_n) == (38, 37)
+    assert tt.ladder_plus == (13.0, 10.4, 7.9)
+    assert tt.ladder_minus == (13.1, 10.5, 8.0)
+    assert (tt.q_plus, tt.q_minus) == (9.94, 10.02)
+    path = plots.plot_ptrim(trims, tmp_path / "ptrim.png")
+    assert png_size(path) == (600, 400)
+
+
+def test_packet_trim_without_a_figure_or_with_a_garbled_code_fails(tmp_path):
+    ptrim_run(tmp_path, "tt", LADDER + "code_p = 38\ncode_n = 37\nq_plus_fc = 9.94\n")
+    with pytest.raises(MeasureError, match="missing or not finite: q_minus_fc"):
+        plots.packet_trims(tmp_path)
+    ptrim_run(tmp_path, "tt", LADDER + "code_p = 64\ncode_n = 37\nq_plus_fc = 9.94\nq_minus_fc = 10.02\n")
+    with pytest.raises(MeasureError, match="not codes of 0 to 63"):
+        plots.packet_trims(tmp_path)
+    ptrim_run(tmp_path, "tt", LADDER + "code_p = 37.5\ncode_n = 37\nq_plus_fc = 9.94\nq_minus_fc = 10.02\n")
+    with pytest.raises(MeasureError, match="not codes of 0 to 63"):
+        plots.packet_trims(tmp_path)
+
+
 # Transfer and noise
 
 def test_conversion_points_from_command_and_post_logs(tmp_path):
