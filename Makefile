@@ -75,10 +75,13 @@ crossings: build venv
 	  done; \
 	done 2>&1 | tee build/recorded/crossings.log
 
-# Ten fixed-seed mismatch samples of the packet charges at tt, two runs at a time
+# Ten fixed-seed mismatch samples of the packet charges at the fixed codes and of the
+# packet-size trim at tt, two runs at a time
 mismatch: build venv
 	$(SIGNOFF) sim $(CONFIG) packet --corner tt --samples 10 -j 2 --out build/mismatch
 	$(PYTHON) benches/packet_post.py --mismatch build/mismatch
+	$(SIGNOFF) sim $(CONFIG) ptrim --corner tt --samples 10 -j 2 --out build/mismatch_ptrim
+	$(PYTHON) benches/ptrim_bench.py --mismatch build/mismatch_ptrim
 
 # The whole channel from a 1 ms supply ramp through the trim to a conversion at slow_cold
 ramp: build venv

@@ -10,7 +10,8 @@ sys.path[:0] = [str(BENCHES.parent), str(BENCHES)]
 
 import packet_post  # noqa: E402
 from radmote import model, spice  # noqa: E402
-from radmote.measure import MeasureError, input_noise, need, packet_trim_error_pct, run_post  # noqa: E402
+from radmote.measure import (MeasureError, charge_asymmetry_pct, input_noise, need, packet_trim_error_pct,  # noqa: E402
+                             run_post, sample_figures)
 
 LADDER_CODES = (0, 32, 63)
 TARGET_FC = 10.0
@@ -179,5 +180,20 @@ def main():
     print(f"iterations = {sum(iterations.values())}")
 
 
+def mismatch(folder):
+    """Codes and trimmed charges over the mismatch samples of a signoff sim run of this bench."""
+    names = ("code_p", "code_n", "q_plus_fc", "q_minus_fc", "q_error_pct", "ptrim_ok")
+    rows = sample_figures(folder, "ptrim", names, log="command.log")
+    for sample, (code_p, code_n, q_plus, q_minus, error, ok) in rows:
+        print(f"{sample}: code_p = {code_p:.0f}  code_n = {code_n:.0f}  q_plus_fc = {q_plus:.4f}  "
+              f"q_minus_fc = {q_minus:.4f}  q_error_pct = {error:.3f}  ptrim_ok = {ok:.0f}")
+    print(f"q_error_worst_pct = {max(row[1][4] for row in rows):.3f}")
+    print(f"asymmetry_worst_pct = {max(charge_asymmetry_pct(row[1][2], row[1][3]) for row in rows):.3f}")
+    print(f"ptrim_ok_samples = {sum(row[1][5] == 1 for row in rows)} of {len(rows)}")
+
+
 if __name__ == "__main__":
-    run_post(main)
+    if sys.argv[1:2] == ["--mismatch"] and len(sys.argv) == 3:
+        run_post(lambda: mismatch(sys.argv[2]))
+    else:
+        run_post(main)

@@ -581,6 +581,31 @@ Options and clock edges tried on the trim deck
   traced further). That is the circuit's behaviour and not the solver's, and the benches
   keep their 2 ns edges.
 
+Channel deck at 4 nA, and the tolerances that keep its packets
+  The packet-size trim runs the whole channel for about 1,750 cycles at 4 nA, where a
+  packet comes every third cycle. A packet cycle takes about 270 accepted time points
+  against 126 in an idle cycle, with 65 of the extra points in the 20 ns where ``pre``
+  opens and the packet switch closes, and about 6 Newton iterations an accepted point.
+  The conv deck at +4 nA and tt (extracted core, 3.06 um packet capacitors with the
+  packet driver before the packet levels, 2026-12-21) was run once at its own settings
+  and four times with others. The packet deck of the same run expects 121.72 counts.
+
+  ===================================== ============ =========
+  Options of the channel deck            Iterations   Count
+  ===================================== ============ =========
+  reltol 1e-4, xtrtol 7 (the decks')     484,360      121
+  reltol 1e-4, xtrtol 20                 319,654      125
+  reltol 2e-4, xtrtol 7                  362,048      124
+  reltol 3e-4, xtrtol 20                 197,205      123
+  reltol 3e-4, chgtol 1e-15, xtrtol 7    504,333      121
+  ===================================== ============ =========
+
+  A looser truncation check lets the packets carry 1 to 3 % more charge, which would move
+  a trimmed code by one to three. A tighter chgtol restores the charge at reltol 3e-4 but
+  takes as many iterations as the decks' own settings, and itl4 at 40 changed nothing on a
+  220 us cut. So the whole-channel trim keeps the decks' settings and costs about
+  1.8 million iterations a run (ptrim_channel in doc/recorded_runs.rst).
+
 Comparator edges
   The cmpcost bench is the window alone with the real bias, its input walked across both
   thresholds through 20 kOhm and 1 pF. It costs 532, 529 and 534 Newton iterations a

@@ -343,13 +343,14 @@ def charge_asymmetry_pct(q_plus, q_minus):
     return 100.0 * abs(2 * injection) / ((q_plus + q_minus) / 2)
 
 
-def sample_figures(folder, bench, names):
+def sample_figures(folder, bench, names, log="post.log"):
     """Figures of each mismatch sample of a signoff sim run, from the samples' post logs.
 
-    Returns (sample name, values in the order of names) in the order of the samples' seeds.
+    A command bench prints its figures into command.log instead. Returns (sample name,
+    values in the order of names) in the order of the samples' seeds.
     """
     import pathlib
-    logs = sorted(pathlib.Path(folder).glob(f"spec/{bench}/*_sample_*/post.log"),
+    logs = sorted(pathlib.Path(folder).glob(f"spec/{bench}/*_sample_*/{log}"),
                   key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
     if len(logs) < 2:
         raise MeasureError(f"fewer than two sample logs of {bench} under {folder}")

@@ -59,3 +59,37 @@ def test_garbled_or_missing_measures_fail():
     values["final_p5"] = 0.9
     with pytest.raises(MeasureError):
         ptrim_channel_bench.logic_codes(values)
+
+
+# Mismatch samples of the ptrim bench
+
+import ptrim_bench  # noqa: E402
+
+
+def ptrim_sample(folder, sample, code_p, code_n, q_plus, q_minus, ok=1):
+    log = folder / "spec" / "ptrim" / f"tt_sample_{sample}" / "command.log"
+    log.parent.mkdir(parents=True)
+    error = max(abs(q_plus - 10), abs(q_minus - 10)) * 10
+    log.write_text(f"code_p = {code_p}\ncode_n = {code_n}\nq_plus_fc = {q_plus}\nq_minus_fc = {q_minus}\n"
+                   f"q_error_pct = {error}\nptrim_ok = {ok}\n")
+
+
+def test_mismatch_summary_takes_the_worst_sample_either_way(tmp_path, capsys):
+    ptrim_sample(tmp_path, 1, 38, 37, 9.90, 10.05)
+    ptrim_sample(tmp_path, 2, 36, 39, 10.02, 10.12, ok=0)
+    ptrim_bench.mismatch(tmp_path)
+    out = capsys.readouterr().out
+    assert "q_error_worst_pct = 1.200" in out
+    # 9.90 against 10.05 splits by 1.504 %, more than 10.02 against 10.12
+    assert "asymmetry_worst_pct = 1.504" in out
+    assert "ptrim_ok_samples = 1 of 2" in out
+    assert "tt_sample_2: code_p = 36  code_n = 39" in out
+
+
+def test_mismatch_summary_fails_without_a_figure(tmp_path):
+    ptrim_sample(tmp_path, 1, 38, 37, 9.90, 10.05)
+    ptrim_sample(tmp_path, 2, 36, 39, 10.02, 10.12)
+    log = tmp_path / "spec" / "ptrim" / "tt_sample_2" / "command.log"
+    log.write_text(log.read_text().replace("q_minus_fc = 10.12\n", ""))
+    with pytest.raises(MeasureError):
+        ptrim_bench.mismatch(tmp_path)

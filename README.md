@@ -17,12 +17,18 @@ device has neither Vds nor junction bias across it.
                        +-- OTA (-)  (+) vref             |   5-bit trim each            |
                        +-- T-switch (pkt) -- Cpa, Cpb top                               |
                                    bottoms <-- packet driver <-- pkt_p pkt_n pkt_2 <-- radmote_ctrl
+                                                  ^ lo_p, lo_n                          |
+                  packet levels: ladder vref..vss, 6-bit tap each sign <-- ptrim_p, ptrim_n
  bias: beta multiplier with start-up, mirrors, bias_ok (current settled, vdd good) --> all blocks
 ```
-
 The clock (1 MHz) and Vref (0.6 V) come from outside. After `bias_ok` the logic holds the
 integrator in reset, trims both comparators against the reset level by a 5-bit
-successive-approximation search, and then releases the loop and counts.
+successive-approximation search, and then releases the loop and counts. At production
+test the channel also trims the size of its packets against a 4 nA reference current, one
+sign at a time, by choosing the tap of a resistor ladder that sets each sign's low level.
+After that trim a count converts into a current with one constant,
+I = count x 10 fC / T, at every corner. An untrimmed channel converts with the charge of
+each sign at its corner, Q- for a positive count and Q+ for a negative one.
 
 ## Status and results
 
@@ -98,6 +104,8 @@ planted layout fault.
 | loop | the core with its electrode and the real window, Tian probe between `out` and `fb` | phase margin |
 | startup | the bias block on 1 us and 1 ms supply ramps | start-up |
 | model (command) | the packet deck, a leakage deck of the core alone and `.noise` decks of the OTA and comparators, then the model | noise, floor, dynamic range |
+| ptrim (command) | a short packet deck with single packets after an idle cycle at codes 0, 32 and 63 and a 100 pA step; the model running the packet-size trim at +4 nA and -4 nA cycle by cycle as the logic does; the short packet deck again at the codes it chose | packet-size trim |
+| ptrim_channel (command, outside CI) | the whole channel from the supply ramp through the comparator trim and one packet-size trim of each sign, the logic choosing the codes in co-simulation; the model's codes from the short packet deck; the short packet deck at the logic's codes | (goals, recorded runs) |
 | logic, flow (command) | the logic's bench and reset test in Icarus; the OpenROAD flow and OpenSTA | logic and flow rows |
 
 The command benches run their decks through signoff's header and netlist
@@ -230,7 +238,7 @@ some of them.
 
 The runs that CI does not hold are make targets whose results are kept in
 doc/recorded_runs.rst: `make crossings`, `make mismatch`, `make leakcheck`,
-`make conv-schematic`, `make ramp` and `make fullscale`.
+`make conv-schematic`, `make ramp`, `make fullscale` and `make ptrim-channel`.
 
 ## Repository
 
