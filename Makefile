@@ -69,7 +69,7 @@ CROSSING_CORNERS := ss_cold_low_rc ff_hot_low_supply ff_hot_high_rc
 
 crossings: build venv
 	mkdir -p build/recorded
-	for bench in startup loop packet trim; do \
+	for bench in startup loop packet trim ptrim; do \
 	  for corner in $(CROSSING_CORNERS); do \
 	    $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --samples 0 --out build/recorded/crossings_$${bench}_$${corner} || exit 1; \
 	  done; \

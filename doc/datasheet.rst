@@ -489,10 +489,10 @@ block takes 6,197 um2.
      - model
 
 Runs outside CI, each recorded with its command and date in doc/recorded_runs.rst. The
-15 nA run, the 1 ms ramp and the crossings of start-up, loop and trim were made with the
-precharge PMOS at 3.6 um, the conv deck's earlier replica core and the earlier packet
-driver; the packet runs at the crossings and over mismatch and the leakage runs were
-made with the present core, driver and packet deck:
+15 nA run, the 1 ms ramp, the crossings of start-up and loop and the leakage runs were
+made before the packet levels, with the earlier packet capacitors and driver; the
+whole-channel packet-size trim, the mismatch runs and the packet, trim and ptrim runs at
+the crossings were made with the present design, the other benches at the fixed codes:
 
 .. list-table::
    :header-rows: 1
@@ -500,18 +500,24 @@ made with the present core, driver and packet deck:
 
    * - Run
      - Result
+   * - Whole channel through one packet-size trim of each sign, the logic choosing the
+       codes in co-simulation, at tt, slow_cold and fast_hot
+     - @PTRIM_CHANNEL_RESULT@
+   * - Packet-size trim (ptrim bench) over ten mismatch samples at tt
+     - all ten trimmed with ``ptrim_ok``, worse sign at most 0.81 % from 10 fC, Q+ and Q-
+       at most 1.16 % apart
+   * - Ten mismatch samples of Q+ and Q- at tt at the fixed codes
+     - split up to 3.17 %, one sample over the plan's 2 %; a packet's charge after a
+       packet within 0.039 % of its charge after an idle cycle
+   * - Crossings (ss, 0 C, 1.62 V, passives low; ff, 70 C, 1.62 V; ff, 70 C, 1.98 V, passives high)
+     - packet-size trim within 0.64 % of 10 fC with ``ptrim_ok``; at the fixed codes Q+ and Q- split by up to 3.22 %
+       (ff, 70 C, 1.62 V), a packet's charge after a packet within 0.14 %, and at most
+       4.0 aC still to pass as the switch opens; trim rows met with Vth from 13.51 to
+       20.08 mV; start-up and loop rows met (run before the packet levels)
    * - 15 nA at fast_hot (double packets every cycle)
      - count 668 against 666.52, 0.22 %
    * - Whole channel from a 1 ms supply ramp at slow_cold
      - trim done at 976 us, conversion 1.49 %
-   * - Ten mismatch samples of Q+ and Q- at tt
-     - split up to 3.17 %, one sample over the plan's 2 %; a packet's charge after a
-       packet within 0.148 % of its charge after an idle cycle
-   * - Crossings (ss, 0 C, 1.62 V, passives low; ff, 70 C, 1.62 V; ff, 70 C, 1.98 V, passives high)
-     - start-up, loop and trim rows met (benches without the packet driver, run
-       before it changed); Q+ and Q- split by 2.17 % at
-       the first, a packet's charge after a packet within 0.146 %, and under 0.5 aC
-       still to pass as the switch opens
    * - Leakage read-back of 10 fA and 1 pA test currents at fast_hot
      - within 4.4 % on the schematic and 1.9 % on the extracted core
    * - Leakage at fast_hot over ten mismatch samples, extracted core

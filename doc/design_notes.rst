@@ -158,6 +158,14 @@ Logic flow over its CPU budget
   detailed router's own option) pin access takes about 17 s and the whole flow about
   150 s, and routing still ends with no violation.
 
+  With the packet-size trim the logic has about twice the area, and the flow took 405
+  CPU seconds (``signoff sim signoff/radmote.toml flow``, 2026-12-21): 60 s of pin
+  access and four iterations of about 30 s each in the detailed router, whose first
+  iteration leaves 554 violations, and 69 s in global routing. Two trials of the same
+  flow at 25 % and 50 % core utilization instead of 35 % took 535 and 523 s, with the
+  same slacks within 1.2 ns. The plan's 5 CPU minutes for the logic bench and the flow
+  together is missed and stands in signoff/pending.
+
 Double packets below full scale
   A comparator asserts twice in a row whenever a cycle's overshoot exceeds the packet
   less the cycle's step, which can happen from 5 nA up. The logic bench therefore only

@@ -313,8 +313,9 @@ cases through them by hand. No limit was eased.
        count at the chosen code moves it by one code when it is off by more than one.
      - logic bench: trims just inside and past both ends of the range for each sign, at
        25 nA where both counts saturate, without a reference and at 0.05 nA, and with a
-       charge of either sign that the code does not scale. The trim's accuracy at the
-       corners stands in signoff/pending under ``packet_trim``.
+       charge of either sign that the code does not scale. ptrim at every corner
+       (``packet_trim``, with ``ptrim_ok``); the whole channel with the logic choosing the
+       codes in ``make ptrim-channel`` (doc/recorded_runs.rst, Packet-size trim).
    * - DR28
      - CI was budgeted in CPU minutes at 4.4 ms an iteration, while the same conv run took
        1.25 ms an iteration on one machine and 2.3 ms on another of the same kind. The
