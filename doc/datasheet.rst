@@ -186,7 +186,7 @@ hold the reference within 0.5 % of 4 nA to keep both signs within 2 % of 10 fC. 
 reference must also stay below Q(0) / (2 T), 5.5 nA at fast_hot, so that no double
 packet occurs during a count.
 
-.. list-table:: Packet-size trim at each corner (ptrim bench, extracted core)
+.. list-table:: Packet-size trim at each corner (ptrim bench of the CI run of the Characteristics section, extracted core)
    :header-rows: 1
    :widths: 34 22 22 22
 
@@ -195,21 +195,21 @@ packet occurs during a count.
      - slow_cold
      - fast_hot
    * - Q+ and Q- at code 0
-     - @Q0_tt@
-     - @Q0_sc@
-     - @Q0_fh@
+     - 13.055 and 13.128 fC
+     - 15.270 and 15.420 fC
+     - 11.110 and 11.058 fC
    * - Codes chosen, ``ptrim_p`` and ``ptrim_n``
-     - @codes_tt@
-     - @codes_sc@
-     - @codes_fh@
+     - 38 and 38
+     - 55 and 56
+     - 16 and 16
    * - Q+ and Q- at the chosen codes
-     - @Q_tt@
-     - @Q_sc@
-     - @Q_fh@
+     - 9.943 and 10.018 fC
+     - 9.995 and 10.030 fC
+     - 9.995 and 9.955 fC
    * - Worse sign against 10 fC (limit 2 %)
-     - @err_tt@
-     - @err_sc@
-     - @err_fh@
+     - 0.57 %
+     - 0.30 %
+     - 0.45 %
 
 The codes come from the model, which runs both counts of each sign cycle by cycle as the
 logic does, with the charges that the packet deck measures at codes 0, 32 and 63 and the
@@ -221,9 +221,10 @@ Characteristics
 ---------------
 
 Unless a row says otherwise, the figures come from one CI run (``bash .ci/run`` on commit
-3e4114d in a fresh clone with an empty HOME, 2026-12-21, ``signoff run
+b9ef5ab in a fresh clone with an empty HOME, 2026-12-21, ``signoff run
 signoff/radmote.toml``), with the integrating core extracted from its layout
-(capacitance only) and the other blocks as schematics. The corners are tt (1.8 V, 27 C),
+(capacitance only) and the other blocks as schematics. Every bench but the packet-size
+trim's own loads the fixed packet codes 37 (Q+) and 38 (Q-). The corners are tt (1.8 V, 27 C),
 slow_cold (ss, 1.62 V, 0 C, resistors and MIM capacitors high) and fast_hot (ff, 1.98 V,
 70 C, resistors and capacitors low). Figures marked model come from the channel model
 (radmote/model.py) with its parameters taken from block decks run at the same corner in
@@ -243,21 +244,28 @@ the OTA and the comparators.
      - Source
    * - Conversion error at +1 nA and -1 nA, 400 cycles, against I T / Q
      - at most 5 %
-     - 1.64 %, 0.73 %
-     - 2.17 %, 0.30 %
-     - 0.91 %, 1.35 %
+     - 0.18 %, 0.27 %
+     - 0.04 %, 0.39 %
+     - 1.28 %, 1.68 %
      - extracted, conv bench; schematic worst 1.83 % (slow_cold, ``make conv-schematic``,
-       2026-12-21, with the earlier replica core and packet driver)
+       2026-12-21, before the packet levels, with the earlier replica core and packet driver)
    * - Count over 400 cycles at +1 nA and -1 nA
      - I T / Q within 5 %
-     - 38, -38 (37.39, -37.72)
-     - 31, -32 (31.69, -32.10)
-     - 45, -44 (44.59, -44.60)
+     - 40, -40 (39.93, -39.89)
+     - 34, -34 (34.01, -34.13)
+     - 48, -46 (47.39, -46.79)
      - extracted, conv bench
+   * - Packet-size trim, worse of Q+ and Q- against 10 fC
+     - at most 2 %
+     - 0.57 %
+     - 0.30 %
+     - 0.45 %
+     - charges from the extracted core at the chosen codes, trim counts from the model,
+       ptrim bench (Packet-size trim above)
    * - Trim yield, 20 mismatch samples at slow_cold
      - at least 19 within 3 mV
      - 
-     - 20 of 20, largest residue 1.38 mV
+     - 20 of 20, largest residue 1.67 mV
      - 
      - schematic comparators with the extracted core, trim bench
    * - Trim time from bias start-up
@@ -270,9 +278,9 @@ the OTA and the comparators.
      - at most 5 pA at fast_hot
      - 
      - 
-     - 0.19 fA
+     - 0.38 fA
      - extracted, leak bench (whole channel after the trim); -8.9 to +3.7 fA over ten
-       mismatch samples (``make leakcheck``, 2026-12-21)
+       mismatch samples (``make leakcheck``, 2026-12-21, before the packet levels)
    * - Phase margin, integration and reset
      - at least 55 deg
      - 79.6, 77.2 deg
@@ -281,34 +289,34 @@ the OTA and the comparators.
      - extracted, loop bench, in both configurations
    * - Supply power while converting
      - at most 200 uW at tt
-     - 38.3 uW
+     - 38.4 uW
      - 26.6 uW
-     - 58.7 uW
-     - extracted, conv bench (analog supply; the logic adds 11.0 uW at tt)
+     - 59.3 uW
+     - extracted, conv bench (analog supply; the logic adds 16.0 uW at tt)
    * - Input noise at 100 ms and 1 nA
      - at most 100 fA
-     - 53.5 fA
-     - 63.3 fA
-     - 44.9 fA
+     - 50.2 fA
+     - 58.8 fA
+     - 43.3 fA
      - model, worst of ten inputs a tenth of a count apart from 1 nA, 200 records each
    * - Model count against transistors, same 400 cycles at +1 nA and -1 nA
      - at most 2 counts
-     - 1 (37, 38); 0 (-38, -38)
-     - 0 (31, 31); 0 (-32, -32)
-     - 1 (44, 45); 0 (-44, -44)
+     - 0 (40, 40); 0 (-40, -40)
+     - 0 (34, 34); 0 (-34, -34)
+     - 1 (47, 48); 1 (-47, -46)
      - model against the extracted channel in conv's own run, with the trim residues and
        preamp settling of that run (model count first)
    * - Noise floor at 100 ms (stretch)
      - at most 40 fA
-     - 45.2 fA, unmet
-     - 54.4 fA, unmet
-     - 37.8 fA
+     - 42.2 fA, unmet
+     - 50.0 fA, unmet
+     - 35.5 fA
      - model, inputs spread over one count around zero
    * - Dynamic range against 10 nA (stretch)
      - at least 100 dB
-     - 106.9 dB
-     - 105.3 dB
-     - 108.5 dB
+     - 107.5 dB
+     - 106.0 dB
+     - 109.0 dB
      - model
    * - Bias settling after a 1 us supply ramp (after 1 ms, settled before its end)
      - at most 20 us
@@ -337,7 +345,7 @@ which the channel does not have yet.
      - Source
    * - Failed checks of the self-checking bench
      - 0
-     - 0 of 497
+     - 0 of 1,271
      - Icarus, logic bench
    * - Outputs unknown in or after reset
      - 0
@@ -349,24 +357,29 @@ which the channel does not have yet.
      - OpenROAD flow, sky130hd
    * - Setup slack, worst of slow and fast, 5 % derate
      - at least 0
-     - 390.19 ns (slow)
+     - 387.56 ns (slow)
      - OpenSTA on the routed block
    * - Hold slack, worst of slow and fast, 5 % derate
      - at least 0
-     - 0.195 ns (fast)
+     - 0.202 ns (fast)
      - OpenSTA on the routed block
    * - Logic power at tt
      - 20 uW (plan)
-     - 11.0 uW
+     - 16.0 uW
      - flow's power report, default switching activity
-   * - Trim time from ``bias_ok``, worst of 59 trims
+   * - Trim time from ``bias_ok``, worst of the bench's comparator trims
      - 50 cycles (plan)
      - 37.5 cycles
+     - logic bench
+   * - Packet-size trim time from ``ptrim_req``, worst of 56 packet trims
+     - 1,000 cycles a sign
+     - 878.5 cycles
      - logic bench
 
 The flow times the slow corner at ss, 100 C, 1.60 V and the fast corner at ff, -40 C,
 1.95 V, the nearest Liberty files of the kit, both outside the channel's range. The routed
-block takes 6,197 um2.
+block takes 11,940 um2 at 47 % utilization. The logic bench and the flow took 26 and
+430 CPU seconds in the CI run, against the plan's 5 minutes together (open).
 
 .. list-table:: Other figures of the same run
    :header-rows: 1
@@ -377,75 +390,88 @@ block takes 6,197 um2.
      - slow_cold
      - fast_hot
      - Source
-   * - Q+ (adding packet, counts down)
-     - 10.603 fC
-     - 12.463 fC
-     - 8.968 fC
+   * - Q+ (adding packet, counts down) at the fixed code 37
+     - 10.027 fC
+     - 11.719 fC
+     - 8.549 fC
      - packet deck, extracted, reltol 2e-5
-   * - Q- (removing packet, counts up)
-     - 10.699 fC
-     - 12.623 fC
-     - 8.970 fC
+   * - Q- (removing packet, counts up) at the fixed code 38
+     - 10.018 fC
+     - 11.761 fC
+     - 8.440 fC
      - packet deck
    * - Q2+, Q2- (double packets)
-     - 21.20, 21.27 fC
-     - 24.96, 25.06 fC
-     - 17.89, 17.87 fC
+     - 20.06, 19.97 fC
+     - 23.47, 23.41 fC
+     - 17.04, 16.88 fC
      - packet deck
    * - Cint, from a 100 pA step less the drift before it
-     - 1.045 pF
+     - 1.044 pF
      - 1.169 pF
      - 0.927 pF
      - packet deck
    * - Charge injected per packet cycle, whatever its sign
-     - -0.048 fC
-     - -0.080 fC
-     - -0.001 fC
+     - +0.004 fC
+     - -0.021 fC
+     - +0.055 fC
      - packet deck
    * - Split of Q+ and Q-
-     - 0.90 %
+     - 0.09 %
+     - 0.35 %
      - 1.28 %
-     - 0.02 %
      - packet deck (plan's budget 2 %)
    * - Change of a packet's charge straight after a packet of either sign
-     - 0.115 %
-     - 0.133 %
-     - 0.145 %
+     - 0.031 %
+     - 0.030 %
+     - 0.158 %
      - packet deck (goal 0.3 %)
    * - Charge still to pass the packet switch as it opens
-     - 0.15 aC
-     - 0.46 aC
-     - 0.05 aC
+     - 0.56 aC
+     - 4.41 aC
+     - 0.09 aC
      - packet deck (goal 10 aC)
    * - Charge still to pass the packet switch 100 ns after it closes
-     - 192 aC
-     - 533 aC
-     - 73 aC
+     - 513 aC
+     - 1,049 aC
+     - 237 aC
      - packet deck (plan's 10 aC within 100 ns)
    * - Peak current through the vref pin (100 Ohm) in a packet cycle
-     - 22.4 uA
-     - 16.5 uA
-     - 25.6 uA
+     - 23.1 uA
+     - 17.2 uA
+     - 26.4 uA
      - packet deck (goal 10 uA, unmet)
+   * - Ladder current from vref, steady
+     - 0.75 uA
+     - 0.69 uA
+     - 0.83 uA
+     - packet deck (at most 1 uA)
    * - Top plate's largest distance from vref during a transfer
-     - 17.9 mV
-     - 26.6 mV
-     - 20.5 mV
+     - 16.7 mV
+     - 19.4 mV
+     - 19.2 mV
      - packet deck (plan's budget 50 mV)
    * - Output at the latching edge against its level 0.45 us later, after a packet
-     - 0.40 mV
-     - 0.39 mV
-     - 0.90 mV
+     - 0.43 mV
+     - 0.72 mV
+     - 0.91 mV
      - packet deck (plan's budget 0.5 mV; includes the switch's turn-off step)
+   * - Q+ and Q- at codes 0, 32 and 63
+     - 13.06, 13.13; 10.43, 10.51;
+       7.90, 7.97 fC
+     - 15.27, 15.42; 12.20, 12.34;
+       9.23, 9.36 fC
+     - 11.11, 11.06; 8.89, 8.84;
+       6.74, 6.69 fC
+     - ptrim bench, short packet deck
    * - Window threshold Vth, high and low
-     - 14.80, 14.99 mV
-     - 12.38, 12.52 mV
-     - 18.09, 18.36 mV
+     - 16.29, 16.25 mV
+     - 13.62, 13.57 mV
+     - 19.91, 19.90 mV
      - trim bench
    * - Trim residue, high and low (no mismatch)
-     - -0.02, -0.03 mV
-     - -0.16, -0.13 mV
-     - 0.09, 0.04 mV
+     - -0.01, -0.03 mV
+     - -0.14, -0.13 mV
+     - 0.10, 0.03 mV
      - trim bench
    * - Loop crossover, integration
      - 1.64 MHz
@@ -473,19 +499,19 @@ block takes 6,197 um2.
      - 370 uV
      - ``.noise``, 10 Hz to 1 GHz, model bench
    * - Packet top plate C_top for kT/C
-     - 35.4 fF
-     - 41.7 fF
-     - 29.8 fF
-     - (Q2+ + Q2-) / (2 Vref), without its wiring
+     - 43.6 fF
+     - 51.0 fF
+     - 36.9 fF
+     - each double packet over its own swing, packet deck
    * - Leakage of the core alone
      - -0.10 fA
      - -0.05 fA
      - -0.33 fA
      - model bench, leakage deck (negative: out of ``inm``)
    * - Mean error of the model's estimate at 1 nA
-     - -1.9 fA
-     - -1.9 fA
-     - -2.0 fA
+     - +1.3 fA
+     - -4.4 fA
+     - -2.7 fA
      - model
 
 Runs outside CI, each recorded with its command and date in doc/recorded_runs.rst. The
@@ -502,7 +528,7 @@ the crossings were made with the present design, the other benches at the fixed 
      - Result
    * - Whole channel through one packet-size trim of each sign, the logic choosing the
        codes in co-simulation, at tt, slow_cold and fast_hot
-     - @PTRIM_CHANNEL_RESULT@
+     - runs at the three corners not finished yet
    * - Packet-size trim (ptrim bench) over ten mismatch samples at tt
      - all ten trimmed with ``ptrim_ok``, worse sign at most 0.81 % from 10 fC, Q+ and Q-
        at most 1.16 % apart
@@ -536,7 +562,14 @@ Plots
 
    Input noise of the model at exactly 1 nA against the acquisition time. At one fixed
    input the quantization noise depends on the fraction of a count that the input carries,
-   so the noise row takes the worst of ten inputs near 1 nA (53.5 fA at tt).
+   so the noise row takes the worst of ten inputs near 1 nA (50.2 fA at tt).
+
+.. figure:: radmote_ptrim.png
+
+   Q+ and Q- against the packet-size code at each corner, from the ptrim bench's short
+   packet deck at codes 0, 32 and 63 (lines), and the charges at the codes that the trim
+   chose (open marks). The grey band is 10 fC within the ``packet_trim`` row's 2 %, which
+   judges the worse sign.
 
 .. figure:: radmote_startup.png
 
@@ -562,27 +595,31 @@ Open items
 
 The items below are not met yet and stand in signoff/pending:
 
-* conv takes 329,519 to 372,677 Newton iterations a run and trim 38,180 to
-  45,765, against budgets of 150,000 and 20,000. CI as a whole took 3.36 million
-  iterations, faults included, within its 5 million.
-* Q+ and Q- split by up to 3.17 % under mismatch at tt and by 2.17 % at the crossing
-  ss_cold_low_rc, against the plan's 2 %. Each count is converted with the charge of
-  its own sign, so the conversion figures are not affected.
-* 100 ns after the packet switch closes, 533 aC is still to pass at slow_cold, against
+* conv takes 340,314 to 386,320 Newton iterations a run, trim 38,240 to 46,577 and the
+  packet deck 23,486 to 24,423, against budgets of 150,000, 20,000 and 10,000. CI as a
+  whole took 3.62 million iterations, faults included, within its 5 million.
+* The whole-channel packet-size trim (ptrim_channel) costs about 1.8 million iterations
+  a run against its goal of 800,000 and would take CI past its 5 million, so it is a
+  recorded run (``make ptrim-channel``), and its goal of at most one code between the
+  logic's codes and the model's is judged there only.
+* At the fixed codes Q+ and Q- split by up to 3.17 % under mismatch at tt and by 3.22 %
+  at the crossing ff_hot_low_supply, against the plan's 2 %. The packet-size trim sets
+  each sign on its own, and each count of an untrimmed channel is converted with the
+  charge of its own sign, so the conversion figures are not affected.
+* 100 ns after the packet switch closes, 1,049 aC is still to pass at slow_cold, against
   the plan's 10 aC, because the top plate follows ``inm`` as the loop settles. The
-  transfer completes before the switch opens (0.46 aC left there).
-* At fast_hot the output at the latching edge is 0.90 mV from its level later in the
-  cycle, against the plan's 0.5 mV. The figure includes the packet switch's own turn-off
-  step, which lands after the edge.
-* The vref pin carries up to 25.6 uA as the packet switch closes, against a goal of
-  10 uA. The packet driver's own share is at most 9.3 uA, and the rest is the packet
-  T-switch's inner device pulling on its vref well as its gate falls.
-* The packet deck takes about 22,000 Newton iterations against the plan's 10,000,
-  because it runs at reltol 2e-5 to resolve a packet's charge to 0.15 %.
+  transfer completes before the switch opens (4.4 aC left there).
+* At fast_hot and slow_cold the output at the latching edge is 0.91 and 0.72 mV from its
+  level later in the cycle, against the plan's 0.5 mV. The figure includes the packet
+  switch's own turn-off step, which lands after the edge.
+* The vref pin carries up to 26.4 uA as the packet switch closes, against a goal of
+  10 uA, most of it the packet T-switch's inner device pulling on its vref well as its
+  gate falls.
+* The logic bench and the flow take 456 CPU seconds together against the plan's 5
+  minutes, since the logic doubled in area with the packet-size trim.
 * The 40 fA noise floor (a stretch row) is unmet at tt and slow_cold.
-* The packet size is not trimmed yet against a reference current.
 
-A packet's charge changes by at most 0.15 % with the packet before it, at every corner,
+A packet's charge changes by at most 0.16 % with the packet before it, at every corner,
 crossing and mismatch sample that was run, so the charges of the packet deck hold near
 full scale too, where packets come in consecutive cycles. The channel deck itself runs
 at reltol 1e-4, where single packets in a run can carry a few percent more or less

@@ -46,8 +46,9 @@ recorded run is named.
      - The packet switch is sized by its transfer, the bottom plates ramp through
        1.2 MOhm over about 50 ns, and Q is measured on a replica core closed around its
        own OTA.
-     - conv at slow_cold with its replica core. The agreement bench is not built yet
-       (``radmote:spec:agreement``).
+     - conv at every corner with its replica core, and the ``agreement`` row, which holds
+       the model's count against conv's own run (at most 1 count apart in the CI run of
+       the README).
    * - DR4
      - In reset the reset switch across Cint and the 2.2 pF input form a pole-zero pair
        near crossover that can cost 32 degrees. The planned bench measured integration
@@ -62,10 +63,11 @@ recorded run is named.
        at fast_hot is 8.35 nA and slow_cold allows only 1.68 counts of error.
      - erodes margin
      - A double packet when one comparator asserts in two consecutive cycles gives at
-       least 16.7 nA of full scale. Q is stated per corner.
+       least 16.7 nA of full scale. Q is stated per corner, and after the packet-size
+       trim it is 10 fC at every corner.
      - conv uses Q measured at its own corner. The recorded 15 nA run at fast_hot
-       (``make fullscale``) counts 668 against 666.52 (0.22 %). The model's full scale
-       (``model``) is not built yet.
+       (``make fullscale``, before the packet levels) counts 668 against 666.52 (0.22 %).
+       The model's own full scale is not run.
    * - DR6
      - With ``inm`` at vref plus the OTA offset, Q+ and Q- differ by 1.2 % at one sigma
        of a 3.7 mV offset, which a run without mismatch never sees.
@@ -74,7 +76,11 @@ recorded run is named.
      - The recorded run of ten mismatch samples of Q+ and Q- at tt
        (doc/recorded_runs.rst): on the trapezoidal rule two samples split them by 2.54
        and 2.90 %, because the whole top plate samples the offset, so the 2 % budget is
-       missed (``packet_offset_asymmetry``). The model's offset input is not built yet.
+       missed (``packet_offset_asymmetry``); at the fixed codes one sample of ten splits
+       them by 3.17 %. The packet-size trim sets each sign on its own, and on the same ten
+       samples the trimmed signs are at most 1.16 % apart (doc/recorded_runs.rst, Packet
+       levels and the packet-size trim). The model takes Q+ and Q- as the packet deck
+       measures them, not the OTA offset itself.
    * - DR7
      - At ss, 1.62 V and 0 C with res low the bias currents are 1.3 to 1.8 times those at
        slow_cold, and the tail loses about 50 mV of margin.
@@ -277,10 +283,11 @@ cases through them by hand. No limit was eased.
        slow-path resistor moves with its plate, and each slow path has its own switch to
        each end level.
      - ptrim at every corner: Q+ and Q- after an idle cycle at codes 0, 32 and 63
-       (``q_plus0_fc`` to ``q_minus63_fc``); conv's packet deck at the fixed codes:
-       ``memory_pct`` under the 0.3 % goal (``packet_memory``) and ``transfer_open_ac``
-       under 10 aC (``packet_transfer``); the crossings and ten mismatch samples in
-       doc/recorded_runs.rst.
+       (``q_plus0_fc`` to ``q_minus63_fc``), falling evenly with the code; conv's packet
+       deck at the fixed codes: ``memory_pct`` at most 0.158 % against the 0.3 % goal
+       (``packet_memory``) and ``transfer_open_ac`` at most 4.41 aC against 10 aC
+       (``packet_transfer``), in the CI run of the README; the crossings and ten mismatch
+       samples in doc/recorded_runs.rst.
    * - DR25
      - A fall of ``bias_ok`` or a ``trim_req`` during the packet trim's count left the
        sign's code at 0, and ``ptrim_busy`` fell as after a finished trim. A tester would
@@ -299,9 +306,10 @@ cases through them by hand. No limit was eased.
      - The reference is 4 nA over 400 cycles, below the smallest Q(0)/(2T), and the
        window resistors are 130 and 128 kOhm, so Vth is at least 13.5 mV at slow_cold
        while it stays under 20 mV at fast_hot.
-     - ptrim at every corner (the model's ``doubles`` count during the trim, and
-       ``packet_trim``); the trim bench's ``vth_hi_mv`` and ``vth_lo_mv`` at slow_cold
-       and fast_hot.
+     - ptrim at every corner (the model's ``doubles`` count during the trim, 0 at all
+       three, and ``packet_trim``); the trim bench's ``vth_hi_mv`` and ``vth_lo_mv``,
+       13.62 and 13.57 mV at slow_cold and 19.91 and 19.90 mV at fast_hot in the CI run of
+       the README, and 13.51 mV at the crossing ss_cold_low_rc.
    * - DR27
      - c = K - N0 went into 6 bits neither clamped nor flagged. A sign at 9.97 fC gives
        N0 = 161 and the code wraps to 63 (Q 40 % low), and no reference gives N0 = 0 and a

@@ -475,3 +475,269 @@ e89e914, met the conversion row:
 
 At 15 nA a single packet a cycle would give at most 400 counts of 8.95 fC (9.0 nA), so
 the count of 668 is carried by double packets.
+
+Packet levels and the packet-size trim
+--------------------------------------
+
+The packet capacitors are now 3.06 um a side, each sign's plates move between vref and
+a ladder tap (``lo_p``, ``lo_n``) instead of vss, and every bench but the trim's own
+loads the fixed codes 37 (Q+) and 38 (Q-), the codes nearest 10 fC at tt
+(doc/datasheet.rst, Packet-size trim). The runs below were made on 2026-12-21 with the
+extracted core.
+
+Whole channel through the packet-size trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make ptrim-channel`` runs the whole channel from the 10 us supply ramp through the
+comparator trim and one packet-size trim of each sign, +4 nA from 61 us with
+``ptrim_req`` at 70.75 us and -4 nA from 907 us with ``ptrim_req`` at 916.75 us, the
+logic choosing the codes in co-simulation; then the model's codes from the short packet
+deck at codes 0, 32 and 63 of the same run, and the short packet deck at the logic's
+codes. The three corners ran side by side, one ngspice thread each, each as ``signoff
+sim signoff/radmote.toml ptrim_channel --corner C --out
+build/recorded/ptrim_channel_C``, the command that the make target runs for each
+corner:
+
+The three runs, started at 20:58 on 2026-12-21, had not finished after 2 hours and
+25 CPU minutes each; their results are not in yet.
+
+Packet charges under mismatch at the fixed codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first half of ``make mismatch`` (``signoff sim signoff/radmote.toml packet --corner tt
+--samples 10 -j 2``, seeds 1 to 10) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Range or worst
+   * - Q+
+     - 10.022 fC
+     - 0.089 fC
+     - 0.295 fC
+   * - Q-
+     - 10.046 fC
+     - 0.084 fC
+     - 0.222 fC
+   * - Injection per cycle, (Q+ - Q-)/2
+     - -0.012 fC
+     - 0.085 fC
+     - +0.159 fC (sample 6)
+   * - Q+ against Q-
+     -
+     -
+     - 3.17 % (sample 6), then 1.98 % (sample 8)
+   * - Charge change after a packet of either sign
+     -
+     -
+     - 0.039 % (sample 1)
+   * - Peak current through the vref pin
+     -
+     -
+     - 23.8 uA (sample 6)
+   * - Newton iterations
+     -
+     -
+     - 24,006 to 24,657
+
+As before the packet levels, one sample of ten splits Q+ and Q- by more than the plan's
+2 % at fixed codes. The packet-size trim sets each sign against the reference on its
+own, so after it the split is that of the two trims.
+
+Packet-size trim under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The second half of ``make mismatch`` (``signoff sim signoff/radmote.toml ptrim --corner tt
+--samples 10 -j 2``, then ``benches/ptrim_bench.py --mismatch``) runs the ptrim bench on
+the same ten seeds: the short packet deck at codes 0, 32 and 63, the model's trim of each
+sign with the sample's own charges and thresholds, and the deck again at the chosen
+codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - ``ptrim_p``
+     - ``ptrim_n``
+     - Q+
+     - Q-
+     - Worse sign against 10 fC
+   * - 1
+     - 36
+     - 39
+     - 10.005 fC
+     - 10.018 fC
+     - 0.18 %
+   * - 2
+     - 38
+     - 38
+     - 9.987 fC
+     - 9.951 fC
+     - 0.49 %
+   * - 3
+     - 39
+     - 38
+     - 9.934 fC
+     - 9.943 fC
+     - 0.66 %
+   * - 4
+     - 37
+     - 39
+     - 9.979 fC
+     - 10.009 fC
+     - 0.21 %
+   * - 5
+     - 38
+     - 38
+     - 9.949 fC
+     - 10.066 fC
+     - 0.66 %
+   * - 6
+     - 40
+     - 37
+     - 9.970 fC
+     - 9.978 fC
+     - 0.30 %
+   * - 7
+     - 37
+     - 38
+     - 10.033 fC
+     - 10.081 fC
+     - 0.81 %
+   * - 8
+     - 36
+     - 39
+     - 10.005 fC
+     - 10.041 fC
+     - 0.41 %
+   * - 9
+     - 37
+     - 39
+     - 9.966 fC
+     - 10.028 fC
+     - 0.34 %
+   * - 10
+     - 37
+     - 39
+     - 9.976 fC
+     - 10.015 fC
+     - 0.24 %
+
+``ptrim_ok`` is 1 in all ten samples, no double packet came during a count, and the
+worst sample is 0.81 % from 10 fC against the specification's 2 %. Q+ and Q- at the
+chosen codes are at most 1.16 % apart (sample 5), against 3.17 % at the fixed codes
+above. Q(0) ranged from 12.95 to 13.25 fC over the samples.
+
+Crossings of the packet deck and the trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The packet and trim benches of ``make crossings`` were run again at the three crossings
+(``signoff sim recorded/crossings.toml packet --corner C --samples 0``, and the same for
+trim), the packet deck at the fixed codes, and the ptrim bench, which now belongs to
+``make crossings`` with the ``packet_trim`` row. The startup and loop benches of ``make crossings`` were not
+run again: the bias block is unchanged, and the loop bench, whose core and window have
+changed, runs only at the three sign-off corners in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_low_rc
+     - ff_hot_low_supply
+     - ff_hot_high_rc
+   * - Q+ at the fixed codes
+     - 8.444 fC
+     - 8.633 fC
+     - 11.847 fC
+   * - Q- at the fixed codes
+     - 8.538 fC
+     - 8.359 fC
+     - 11.633 fC
+   * - Q+ against Q- (plan 2 %)
+     - 1.11 %
+     - 3.22 %
+     - 1.82 %
+   * - Injection per cycle (limit 0.2 fC)
+     - -0.047 fC
+     - +0.137 fC
+     - +0.107 fC
+   * - Charge change after a packet (goal 0.3 %)
+     - 0.018 %
+     - 0.097 %
+     - 0.140 %
+   * - Charge still to pass when the switch opens (plan 10 aC)
+     - 0.15 aC
+     - 0.17 aC
+     - 3.98 aC
+   * - Charge still to pass 100 ns after the switch closes (plan 10 aC)
+     - 243 aC
+     - 244 aC
+     - 1,029 aC
+   * - Output at the latching edge against its level 0.45 us later (plan 0.5 mV)
+     - 0.20 mV
+     - 1.07 mV
+     - 1.07 mV
+   * - Peak current through the vref pin (goal 10 uA)
+     - 17.3 uA
+     - 17.5 uA
+     - 26.3 uA
+   * - Ladder current (at most 1 uA)
+     - 0.92 uA
+     - 0.83 uA
+     - 0.63 uA
+   * - Packet deck iterations
+     - 22,802
+     - 23,272
+     - 24,686
+   * - Trim: Vth high and low
+     - 13.59 and 13.51 mV
+     - 18.07 and 18.07 mV
+     - 20.05 and 20.08 mV
+   * - Trim: cycles from bias_ok (limit 64)
+     - 45.2
+     - 48.9
+     - 48.2
+   * - ptrim: codes ``ptrim_p`` and ``ptrim_n``
+     - 14 and 16
+     - 17 and 15
+     - 56 and 55
+   * - ptrim: Q+ and Q- at code 0
+     - 11.010 and 11.178 fC
+     - 11.192 and 10.984 fC
+     - 15.379 and 15.256 fC
+   * - ptrim: Q+ and Q- at the chosen codes
+     - 10.037 and 10.064 fC
+     - 10.009 and 9.944 fC
+     - 10.014 and 9.988 fC
+   * - ptrim: worse sign against 10 fC (limit 2 %)
+     - 0.64 %
+     - 0.56 %
+     - 0.14 %
+   * - ptrim iterations
+     - 27,706
+     - 27,212
+     - 29,077
+   * - Trim: residues, high and low (within 3 mV)
+     - -1.43 and 1.58 mV
+     - 0.06 and 0.07 mV
+     - -0.13 and 0.34 mV
+   * - Trim iterations
+     - 41,824
+     - 38,154
+     - 39,460
+
+At ff_hot_low_supply Q+ and Q- split by 3.22 % at the fixed codes, against the plan's
+2 % (``crossing_packet_asymmetry`` in signoff/pending). That crossing's packets are
+8.36 to 8.63 fC at the tt codes, 14 to 16 % below 10 fC. The packet-size trim, which
+sets each sign on its own, brings both signs within 0.64 % of 10 fC at every crossing
+and within 0.66 % of each other, with ``ptrim_ok`` and no double packet during a
+count. The worse sign's Q(0) is 10.98 fC at ff_hot_low_supply, above the 10.5 fC that
+DR27 keeps at code 0. The trim's own rows met at every crossing, with Vth
+from 13.51 mV (ss_cold_low_rc, low threshold) to 20.08 mV (ff_hot_high_rc), so the
+13.5 mV that DR26 sets at slow_cold holds at the cold crossing too, by 0.01 mV.
+
+The make targets ``ramp`` and ``fullscale`` were not run again after the packet levels;
+their sections above describe the channel of their commits.

@@ -42,54 +42,61 @@ parameters taken from block decks at each corner. The logic has its own bench, r
 test and OpenROAD flow (see Logic below). The datasheet (doc/datasheet.rst) lists every
 figure with its source. What is still open stands in `signoff/pending`, which CI prints.
 
-The figures below come from one CI run (`bash .ci/run` on commit 3e4114d in a fresh
+The figures below come from one CI run (`bash .ci/run` on commit b9ef5ab in a fresh
 clone with an empty HOME, 2026-12-21). `signoff run signoff/radmote.toml` ended SIGNOFF
-OPEN, with 16 of its 17 rows and all three planted faults passed, the `packet_trim` row
-open because the packet-size trim is not built yet, and the goals on the vref pin's
-current and the iterations of conv, the packet deck and trim open. `signoff run
-signoff/radmote_core.toml` ended SIGNOFF PASS. The noise of the clocked circuit cannot be
+OPEN, with all 17 of its rows and all three planted faults passed, `packet_trim` among
+them at every corner, and the goals on the vref pin's current and the iterations of conv,
+the packet deck and trim open. `signoff run signoff/radmote_core.toml` ended SIGNOFF
+PASS. Only SIGNOFF PASS is signed off. The noise of the clocked circuit cannot be
 simulated in ngspice, whose devices are silent in transient, so the model's noise figures
-rest on `.noise` estimates of the OTA and the comparators.
+rest on `.noise` estimates of the OTA and the comparators. Every bench but the packet-size
+trim's own loads the fixed packet codes 37 (Q+) and 38 (Q-), the codes nearest 10 fC at
+tt, so its Q differs from 10 fC at the other corners.
 
 | Row of the specification | Limit | Result, worst corner | Source |
 |---|---|---|---|
-| Conversion at tt, +1 nA and -1 nA over 400 cycles | at most 5 % | 1.64 % (+1 nA, count 38 against 37.39) | extracted core, CI |
-| Conversion at every corner | at most 5 % | 2.17 % (slow_cold, +1 nA, count 31 against 31.69) | extracted core, CI; 1.83 % on the schematic (`make conv-schematic`, 2026-12-21, with the earlier packet driver and before the precharge PMOS went to 4.0 um) |
-| Power while converting, tt | at most 200 uW | 38.3 uW, and 11.0 uW of logic from the flow's power report | extracted core, CI |
-| Trim yield, 20 mismatch samples at slow_cold | at least 19 of 20 within 3 mV | 20 of 20, largest residue 1.38 mV | CI |
+| Conversion at tt, +1 nA and -1 nA over 400 cycles | at most 5 % | 0.27 % (-1 nA, count -40 against -39.89) | extracted core, CI |
+| Conversion at every corner | at most 5 % | 1.68 % (fast_hot, -1 nA, count -46 against -46.79) | extracted core, CI; 1.83 % on the schematic (`make conv-schematic`, 2026-12-21, before the packet levels, with the earlier packet driver and before the precharge PMOS went to 4.0 um) |
+| Power while converting, tt | at most 200 uW | 38.4 uW, and 16.0 uW of logic from the flow's power report | extracted core, CI |
+| Trim yield, 20 mismatch samples at slow_cold | at least 19 of 20 within 3 mV | 20 of 20, largest residue 1.67 mV | CI |
 | Trim time from bias start-up | at most 64 cycles | 48.5 cycles (slow_cold) | CI |
-| Leakage into the integrating node, fast_hot | at most 5 pA | 0.19 fA; -8.9 to +3.7 fA over ten mismatch samples (`make leakcheck`, 2026-12-21) | extracted core, CI |
+| Leakage into the integrating node, fast_hot | at most 5 pA | 0.38 fA; -8.9 to +3.7 fA over ten mismatch samples (`make leakcheck`, 2026-12-21, before the packet levels) | extracted core, CI |
 | OTA phase margin, integration and reset | at least 55 deg | 76.8 deg (fast_hot, reset) | extracted core, CI |
 | Bias start-up, 1 us and 1 ms ramps | at most 20 us | 8.9 us (slow_cold, 1 us ramp) | schematic, CI |
 | Bias current after start-up | at least 0.5 uA | 0.77 uA (slow_cold) | schematic, CI |
-| Noise at 100 ms and 1 nA | at most 100 fA | 63.3 fA (slow_cold), 53.5 fA at tt | model, CI |
-| Model against transistors, same 400 cycles at +1 nA and -1 nA | at most 2 counts | 1 (tt and fast_hot at +1 nA, 37 against 38 and 44 against 45), 0 in the other four runs | model and extracted core, conv, CI |
-| Logic bench and reset test | no failure, no unknown output | 0 of 497 checks failed, 0 unknown outputs | Icarus, CI |
-| Flow | no violation, no negative slack at slow and fast with 5 % derate | 0 violations, setup 390.19 ns (slow), hold 0.195 ns (fast) | OpenROAD, CI |
-| Packet-size trim | at most 2 % | not built yet | |
-| Noise floor at zero input (stretch) | at most 40 fA | 54.4 fA (slow_cold), unmet; 45.2 fA at tt | model, CI |
-| Dynamic range against 10 nA (stretch) | at least 100 dB | 105.3 dB (slow_cold) | model, CI |
+| Noise at 100 ms and 1 nA | at most 100 fA | 58.8 fA (slow_cold), 50.2 fA at tt | model, CI |
+| Model against transistors, same 400 cycles at +1 nA and -1 nA | at most 2 counts | 1 (fast_hot, 47 against 48 at +1 nA and -47 against -46 at -1 nA), 0 in the other four runs | model and extracted core, conv, CI |
+| Logic bench and reset test | no failure, no unknown output | 0 of 1,271 checks failed, 0 unknown outputs | Icarus, CI |
+| Flow | no violation, no negative slack at slow and fast with 5 % derate | 0 violations, setup 387.56 ns (slow), hold 0.202 ns (fast) | OpenROAD, CI |
+| Packet-size trim, worse sign against 10 fC | at most 2 % | 0.57 % (tt, codes 38 and 38); 0.30 % at slow_cold (55, 56), 0.45 % at fast_hot (16, 16) | charges from the extracted core at the chosen codes, the counts of the trim from the model, CI; the whole channel with the logic choosing the codes in `make ptrim-channel` |
+| Noise floor at zero input (stretch) | at most 40 fA | 50.0 fA (slow_cold), unmet; 42.2 fA at tt | model, CI |
+| Dynamic range against 10 nA (stretch) | at least 100 dB | 106.0 dB (slow_cold) | model, CI |
 
 The datasheet gives each figure at every corner. The noise floor is the quantization of
 the count itself, about Q/(sqrt(6) T), so the 40 fA stretch row needs a read-out of the
 integrator's residue, which the channel does not have.
 
-Between packets both bottom plates rest at the low level where a +Q packet starts, and
-the packet driver moves them through 60 and 100 kOhm, so a plate steps with a time
-constant of about 4 ns. The packet deck (single packets after an idle cycle and straight
-after a packet of each sign, then double packets, at reltol 2e-5; extracted core, in the
-conv runs of the CI run above) gives a charge of its own in each packet cycle of -0.048,
--0.080 and -0.001 fC at tt, slow_cold and fast_hot, and splits Q+ from Q- by 0.90, 1.28
-and 0.02 %. A packet's charge changes by at most 0.145 % with the packet before it, and
-under 0.5 aC is still to pass the packet switch as it opens. The plan's 2 % split is
-missed at the crossing ss_cold_low_rc (2.17 %) and by one of ten mismatch samples at tt
-(3.17 %), and the vref pin still carries up to 25.6 uA as the packet switch closes
-against a goal of 10 uA. These stand in `signoff/pending` (doc/recorded_runs.rst). The
-conversion rows judge each sign with its own Q, so they are not affected.
+Between packets both bottom plates rest at the low level of a +Q packet, `lo_p`, a tap of
+an 800 kOhm res_high_po ladder from vref to vss, and the packet driver moves them through
+60 and 100 kOhm, so a plate steps with a time constant of about 4 ns. The ladder draws
+0.63 to 0.92 uA from vref over the corners and crossings. The packet deck at the fixed
+codes (single packets after an idle cycle and straight after a packet of each sign, then
+double packets, at reltol 2e-5; extracted core, in the conv runs of the CI run above)
+gives Q+ and Q- of 10.03 and 10.02 fC at tt, 11.72 and 11.76 fC at slow_cold and 8.55
+and 8.44 fC at fast_hot, a charge of its own in each packet cycle of +0.004, -0.021 and
++0.055 fC, and a split of Q+ from Q- of 0.09, 0.35 and 1.28 %. A packet's charge changes
+by at most 0.16 % with the packet before it, and at most 4.4 aC is still to pass the
+packet switch as it opens (slow_cold). At the fixed codes the plan's 2 % split is missed
+at the crossing ff_hot_low_supply (3.22 %) and by one of ten mismatch samples at tt
+(3.17 %); the packet-size trim sets each sign on its own and brings both within 0.64 %
+of 10 fC at the crossings and within 0.81 % over the ten samples. The vref pin still
+carries up to 26.4 uA as the packet switch closes, against a goal of 10 uA. These stand
+in `signoff/pending` (doc/recorded_runs.rst, Packet levels and the packet-size trim).
+The conversion rows judge each sign with its own Q, so they are not affected.
 
 The drawn core measures 49.48 by 95.04 um (4,703 um2) and fits the 50 um channel pitch.
 Its own configuration, signoff/radmote_core.toml, checks DRC, LVS, the capacitance-only
-extraction (450 fF of wiring), the loop row at three corners on the extracted core and a
+extraction (451 fF of wiring), the loop row at three corners on the extracted core and a
 planted layout fault.
 
 ![Layout of radmote_core](doc/radmote_core_layout.png)
@@ -120,28 +127,30 @@ bounds each. From the same CI run:
 
 | Bench | Budget a run | tt | slow_cold | fast_hot | Runs | Total |
 |---|---|---|---|---|---|---|
-| conv, +1 nA and -1 nA, with its packet deck | 150,000 | 345,926 and 348,693 | 333,962 and 329,519 | 372,677 and 368,083 | 6 | 2,098,860 |
-| packet deck, inside conv and model | 10,000 | 21,855 | 21,252 | 22,059 | 9 | (in conv and model) |
-| trim | 20,000 | 38,922 | 43,173, samples 40,535 to 45,765 | 38,180 | 23 | 978,134 |
-| leak | 60,000 | | | 47,274 | 1 | 47,274 |
-| model | 30,000 | 24,624 | 25,287 | 25,575 | 3 | 75,486 |
-| loop, channel and core configurations | 5,000 | 1,309 | 1,386 | 1,260 | 6 | 7,910 |
+| conv, +1 nA and -1 nA, with its packet deck | 150,000 | 362,908 and 350,887 | 352,030 and 340,314 | 386,320 and 373,476 | 6 | 2,165,935 |
+| packet deck, inside conv and model | 10,000 | 24,366 | 23,486 | 24,423 | 9 | (in conv and model) |
+| trim | 20,000 | 39,218 | 43,644, samples 39,723 to 46,577 | 38,240 | 23 | 977,303 |
+| ptrim | 40,000 | 27,259 | 27,677 | 28,389 | 3 | 83,325 |
+| leak | 60,000 | | | 48,940 | 1 | 48,940 |
+| model | 30,000 | 27,109 | 27,489 | 27,900 | 3 | 82,498 |
+| loop, channel and core configurations | 5,000 | 1,309 | 1,386 | 1,267 | 6 | 7,924 |
 | startup, 1 us and 1 ms ramps | 30,000 | 2,014 and 21,831 | 1,984 and 21,755 | 2,135 and 21,856 | 6 | 71,575 |
-| faults: OTA (loop) and noise (model), on the core's schematic | | 1,309 and 27,299 | 1,576 and 26,755 | 1,253 and 27,131 | 6 | 85,323 |
+| faults: OTA (loop) and noise (model) on the core's schematic, each clean and then planted | | 1,646, 1,309, 29,645 and 29,711 | 1,411, 1,720, 29,107 and 28,876 | 1,285, 1,253, 29,131 and 29,351 | 12 | 184,445 |
 
-The whole CI run took 3.36 million Newton iterations, faults included, against the 5
-million it may take. It ran alone on an 8-core machine (load average up to 8, all of it
-its own runs) and took 180 CPU minutes and 29 minutes of wall time, about 3.2 ms an
-iteration with the tests, the build and the flow included. The same project took 1.25 ms
-an iteration on another machine of the same kind (the CI run of commit 970b87b, 87 CPU
-minutes for 4.16 million iterations), so CPU time here is no measure of a run's cost. On
-a 2-core machine of this speed the run would take about 90 minutes, an estimate from the
-CPU time and not a run on such a machine. conv, the packet deck and trim miss their
-iteration budgets and their goals stand in `signoff/pending`. conv and trim pay for the
-comparators' full-swing transitions at every clock edge at the tolerances that the trim
-residues need (doc/design_notes.rst, Run cost), and the packet deck runs at reltol 2e-5,
-because at 1e-4 a packet's charge moved by up to 3 % with the time steps of the cycles
-before it.
+The whole CI run took 3.62 million Newton iterations, faults included, against the 5
+million it may take. It took 277 CPU minutes and 53 minutes of wall time on an 8-core
+machine that also ran three recorded whole-channel runs of one ngspice thread each
+(load average about 11 while the benches ran), so about 4.6 ms an iteration with the
+tests, the build and the flow included. The CI run before the packet-size trim, alone on
+the same kind of machine, took 180 CPU minutes for 3.36 million iterations (3.2 ms an
+iteration), and another machine of the same kind took 1.25 ms an iteration, so CPU time
+is no measure of a run's cost. The whole-channel packet trim (ptrim_channel, about 1.8
+million iterations at tt) would take CI past 5 million and runs outside it as
+`make ptrim-channel`. conv, the packet deck and trim miss their iteration budgets and
+their goals stand in `signoff/pending`. conv and trim pay for the comparators' full-swing
+transitions at every clock edge at the tolerances that the trim residues need
+(doc/design_notes.rst, Run cost), and the packet deck runs at reltol 2e-5, because at
+1e-4 a packet's charge moved by up to 3 % with the time steps of the cycles before it.
 
 ### Logic
 
@@ -183,18 +192,20 @@ no workload is read.
 
 | Figure | Result | Limit |
 |---|---|---|
-| Failed checks of the logic bench | 0 of 497 | 0 |
+| Failed checks of the logic bench | 0 of 1,271 | 0 |
 | Unknown outputs in and after reset | 0 | 0 |
-| Trim time from `bias_ok`, worst of 59 trims | 37.5 cycles | 50 |
+| Trim time from `bias_ok`, worst of the bench's comparator trims | 37.5 cycles | 50 |
+| Packet-size trim time from `ptrim_req`, worst of 56 packet trims (8 more aborted) | 878.5 cycles | 1,000 a sign |
 | Routing DRC, antenna and unrouted nets | 0 | 0 |
-| Setup slack, worst of slow and fast | 390.19 ns (slow) | at least 0 |
-| Hold slack, worst of slow and fast | 0.195 ns (fast) | at least 0 |
-| Logic power at tt | 11.0 uW | 20 uW |
-| Area | 6,197 um2 at 51 % utilization | |
-| CPU time | bench and reset test 8 s, flow 142 s | 5 minutes together |
+| Setup slack, worst of slow and fast | 387.56 ns (slow) | at least 0 |
+| Hold slack, worst of slow and fast | 0.202 ns (fast) | at least 0 |
+| Logic power at tt | 16.0 uW | 20 uW |
+| Area | 11,940 um2 at 47 % utilization | |
+| CPU time | bench and reset test 26 s, flow 430 s | 5 minutes together (unmet) |
 
-These come from the CI run above, and `signoff sim signoff/radmote.toml logic` and
-`... flow` gave the same figures.
+These come from the CI run above. `signoff sim signoff/radmote.toml logic` and `... flow`,
+run alone on 2026-12-21, gave the same figures except CPU times of 34.5 s and 405.2 s.
+The CPU time misses the plan's 5 minutes and stands in `signoff/pending`.
 
 ## Tools
 
