@@ -215,7 +215,11 @@ The codes come from the model, which runs both counts of each sign cycle by cycl
 logic does, with the charges that the packet deck measures at codes 0, 32 and 63 and the
 comparator and OTA noise of the corner. The charges at the chosen codes are measured on
 transistors. The whole channel, with the logic in co-simulation choosing the codes on
-transistors, is a recorded run (``make ptrim-channel``, doc/recorded_runs.rst).
+transistors, is a recorded run (``make ptrim-channel``, doc/recorded_runs.rst): there
+the logic's codes came within one code of the model's at the three corners, and both
+signs within 1.38 % of 10 fC. That run also showed 13 cycles of double packets at
+slow_cold, which the 4 nA reference was chosen to avoid; their cause is not traced
+(Open items).
 
 Characteristics
 ---------------
@@ -528,7 +532,9 @@ the crossings were made with the present design, the other benches at the fixed 
      - Result
    * - Whole channel through one packet-size trim of each sign, the logic choosing the
        codes in co-simulation, at tt, slow_cold and fast_hot
-     - runs at the three corners not finished yet
+     - ``ptrim_ok`` at every corner, codes within one of the model's, both signs within
+       1.38 % of 10 fC (tt; 1.00 % at slow_cold, 0.24 % at fast_hot); 13 cycles of
+       double packets at slow_cold, not traced
    * - Packet-size trim (ptrim bench) over ten mismatch samples at tt
      - all ten trimmed with ``ptrim_ok``, worse sign at most 0.81 % from 10 fC, Q+ and Q-
        at most 1.16 % apart
@@ -598,10 +604,12 @@ The items below are not met yet and stand in signoff/pending:
 * conv takes 340,314 to 386,320 Newton iterations a run, trim 38,240 to 46,577 and the
   packet deck 23,486 to 24,423, against budgets of 150,000, 20,000 and 10,000. CI as a
   whole took 3.62 million iterations, faults included, within its 5 million.
-* The whole-channel packet-size trim (ptrim_channel) costs about 1.8 million iterations
-  a run against its goal of 800,000 and would take CI past its 5 million, so it is a
-  recorded run (``make ptrim-channel``), and its goal of at most one code between the
-  logic's codes and the model's is judged there only.
+* The whole-channel packet-size trim (ptrim_channel) costs 1.82 to 2.05 million
+  iterations a run against its goal of 800,000 and would take CI past its 5 million, so
+  it is a recorded run (``make ptrim-channel``), and its goal of at most one code
+  between the logic's codes and the model's is judged there only (met at the three
+  corners). At slow_cold that run showed 13 cycles of double packets, which the plan
+  does not expect at the 4 nA reference; the cause is not traced.
 * At the fixed codes Q+ and Q- split by up to 3.17 % under mismatch at tt and by 3.22 %
   at the crossing ff_hot_low_supply, against the plan's 2 %. The packet-size trim sets
   each sign on its own, and each count of an untrimmed channel is converted with the

@@ -611,8 +611,9 @@ Channel deck at 4 nA, and the tolerances that keep its packets
   A looser truncation check lets the packets carry 1 to 3 % more charge, which would move
   a trimmed code by one to three. A tighter chgtol restores the charge at reltol 3e-4 but
   takes as many iterations as the decks' own settings, and itl4 at 40 changed nothing on a
-  220 us cut. So the whole-channel trim keeps the decks' settings and costs about
-  1.8 million iterations a run (ptrim_channel in doc/recorded_runs.rst).
+  220 us cut. So the whole-channel trim keeps the decks' settings and costs 1.82 to 2.05
+  million iterations a run over the corners, 1.95 million at tt (doc/recorded_runs.rst,
+  Whole channel through the packet-size trim).
 
 Comparator edges
   The cmpcost bench is the window alone with the real bias, its input walked across both

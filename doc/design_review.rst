@@ -309,7 +309,9 @@ cases through them by hand. No limit was eased.
      - ptrim at every corner (the model's ``doubles`` count during the trim, 0 at all
        three, and ``packet_trim``); the trim bench's ``vth_hi_mv`` and ``vth_lo_mv``,
        13.62 and 13.57 mV at slow_cold and 19.91 and 19.90 mV at fast_hot in the CI run of
-       the README, and 13.51 mV at the crossing ss_cold_low_rc.
+       the README, and 13.51 mV at the crossing ss_cold_low_rc. The whole-channel trim
+       (``make ptrim-channel``) still had ``pkt_2`` high for 13 cycles at slow_cold, cause
+       not traced (``ptrim_channel_doubles`` in signoff/pending).
    * - DR27
      - c = K - N0 went into 6 bits neither clamped nor flagged. A sign at 9.97 fC gives
        N0 = 161 and the code wraps to 63 (Q 40 % low), and no reference gives N0 = 0 and a

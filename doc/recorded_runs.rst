@@ -498,8 +498,80 @@ sim signoff/radmote.toml ptrim_channel --corner C --out
 build/recorded/ptrim_channel_C``, the command that the make target runs for each
 corner:
 
-The three runs, started at 20:58 on 2026-12-21, had not finished after 2 hours and
-25 CPU minutes each; their results are not in yet.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Codes ``ptrim_p`` and ``ptrim_n`` chosen by the logic
+     - 39 and 38
+     - 56 and 56
+     - 16 and 15
+   * - Codes of the model from the same run's ladder deck
+     - 38 and 38
+     - 55 and 56
+     - 16 and 16
+   * - Largest difference, ``code_diff`` (goal 1)
+     - 1
+     - 1
+     - 1
+   * - Q+ and Q- at the logic's codes, short packet deck
+     - 9.862 and 10.018 fC
+     - 9.900 and 10.031 fC
+     - 9.995 and 10.024 fC
+   * - Worse sign against 10 fC (limit 2 %)
+     - 1.38 %
+     - 1.00 %
+     - 0.24 %
+   * - ``ptrim_ok`` after each trim
+     - 1 and 1
+     - 1 and 1
+     - 1 and 1
+   * - ``ptrim_busy`` high, each trim
+     - 834 cycles
+     - 834 cycles
+     - 834 cycles
+   * - Cycles with ``pkt_n`` high in the first trim's phase, ``pkt_p`` in the second's
+     - 296.5 and 295.0
+     - 267.0 and 275.5
+     - 323.5 and 317.0
+   * - Cycles with ``pkt_2`` high, 61 to 1753.5 us
+     - 0
+     - 13
+     - 0
+   * - Newton iterations, channel deck
+     - 1,918,709
+     - 1,790,574
+     - 2,019,540
+   * - Newton iterations, whole bench
+     - 1,946,005
+     - 1,818,260
+     - 2,047,805
+
+The logic trims both signs at every corner with ``ptrim_ok``, and its codes are within
+one code of the model's, which meets the bench's ``code_diff`` goal at all three corners.
+Both signs end within 1.38 % of 10 fC, against the specification's 2 %. The logic's codes
+land one code from the model's on the side of smaller packets at tt and slow_cold (Q+)
+and of larger ones at fast_hot (Q-), which fits the channel deck's packets: at reltol
+1e-4 they carry a few percent more or less charge than the packet deck's
+(doc/design_notes.rst, Packet charge that follows the time step in the channel deck),
+and the model's codes rest on the packet deck. The bench cost 1.82 to 2.05 million
+Newton iterations a run, against its goal of 800,000, and stays outside CI
+(``ptrim_channel_ci`` in signoff/pending). The runs took about 2.5 CPU hours each, side
+by side with each other and with the CI run of the README.
+
+At slow_cold ``pkt_2`` was high for 13 cycles between 61 and 1753.5 us, where DR26
+expects no double packet at 4 nA. The deck integrates ``pkt_2`` over the whole run and
+does not say in which phase the double packets came. Against the reference's charge, the
+first trim's phase counted about 12 fewer ``pkt_n`` cycles than single packets would
+need, so most came there, most likely while Q- was at code 0 (15.42 fC, a step of
+13.2 mV against a threshold of 13.6 mV at that corner). A double packet counts 2 and carries
+about 2 Q(0), so a first count stays close to the charge in units of Q(0), and the logic's
+Q- code there equals the model's. The cause was not traced, and the item stands in
+signoff/pending as ``ptrim_channel_doubles``. The model's trim at the same corner saw no
+double packet.
 
 Packet charges under mismatch at the fixed codes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -68,7 +68,7 @@ tt, so its Q differs from 10 fC at the other corners.
 | Model against transistors, same 400 cycles at +1 nA and -1 nA | at most 2 counts | 1 (fast_hot, 47 against 48 at +1 nA and -47 against -46 at -1 nA), 0 in the other four runs | model and extracted core, conv, CI |
 | Logic bench and reset test | no failure, no unknown output | 0 of 1,271 checks failed, 0 unknown outputs | Icarus, CI |
 | Flow | no violation, no negative slack at slow and fast with 5 % derate | 0 violations, setup 387.56 ns (slow), hold 0.202 ns (fast) | OpenROAD, CI |
-| Packet-size trim, worse sign against 10 fC | at most 2 % | 0.57 % (tt, codes 38 and 38); 0.30 % at slow_cold (55, 56), 0.45 % at fast_hot (16, 16) | charges from the extracted core at the chosen codes, the counts of the trim from the model, CI; the whole channel with the logic choosing the codes in `make ptrim-channel` |
+| Packet-size trim, worse sign against 10 fC | at most 2 % | 0.57 % (tt, codes 38 and 38); 0.30 % at slow_cold (55, 56), 0.45 % at fast_hot (16, 16) | charges from the extracted core at the chosen codes, the counts of the trim from the model, CI; the whole channel with the logic choosing the codes (`make ptrim-channel`, 2026-12-21, extracted core): within one code of the model's and 1.38 % at worst (tt) |
 | Noise floor at zero input (stretch) | at most 40 fA | 50.0 fA (slow_cold), unmet; 42.2 fA at tt | model, CI |
 | Dynamic range against 10 nA (stretch) | at least 100 dB | 106.0 dB (slow_cold) | model, CI |
 
@@ -144,8 +144,8 @@ machine that also ran three recorded whole-channel runs of one ngspice thread ea
 tests, the build and the flow included. The CI run before the packet-size trim, alone on
 the same kind of machine, took 180 CPU minutes for 3.36 million iterations (3.2 ms an
 iteration), and another machine of the same kind took 1.25 ms an iteration, so CPU time
-is no measure of a run's cost. The whole-channel packet trim (ptrim_channel, about 1.8
-million iterations at tt) would take CI past 5 million and runs outside it as
+is no measure of a run's cost. The whole-channel packet trim (ptrim_channel, 1.95
+million iterations at tt in `make ptrim-channel`) would take CI past 5 million and runs outside it as
 `make ptrim-channel`. conv, the packet deck and trim miss their iteration budgets and
 their goals stand in `signoff/pending`. conv and trim pay for the comparators' full-swing
 transitions at every clock edge at the tolerances that the trim residues need
