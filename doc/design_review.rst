@@ -325,7 +325,8 @@ cases through them by hand. No limit was eased.
        25 nA where both counts saturate, without a reference and at 0.05 nA, and with a
        charge of either sign that the code does not scale. ptrim at every corner
        (``packet_trim``, with ``ptrim_ok``); the whole channel with the logic choosing the
-       codes in ``make ptrim-channel`` (doc/recorded_runs.rst, Packet-size trim).
+       codes in ``make ptrim-channel`` (doc/recorded_runs.rst, Packet levels and the
+       packet-size trim).
    * - DR28
      - CI was budgeted in CPU minutes at 4.4 ms an iteration, while the same conv run took
        1.25 ms an iteration on one machine and 2.3 ms on another of the same kind. The

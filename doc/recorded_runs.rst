@@ -551,14 +551,14 @@ corner:
      - 2,047,805
 
 The logic trims both signs at every corner with ``ptrim_ok``, and its codes are within
-one code of the model's, which meets the bench's ``code_diff`` goal at all three corners.
-Both signs end within 1.38 % of 10 fC, against the specification's 2 %. The logic's codes
-land one code from the model's on the side of smaller packets at tt and slow_cold (Q+)
-and of larger ones at fast_hot (Q-), which fits the channel deck's packets: at reltol
-1e-4 they carry a few percent more or less charge than the packet deck's
-(doc/design_notes.rst, Packet charge that follows the time step in the channel deck),
-and the model's codes rest on the packet deck. The bench cost 1.82 to 2.05 million
-Newton iterations a run, against its goal of 800,000, and stays outside CI
+one code of the model's, which meets the bench's ``code_diff`` goal at all three
+corners. Both signs end within 1.38 % of 10 fC, against the specification's 2 %. The
+logic's codes land one code from the model's on the side of smaller packets at tt and
+slow_cold (Q+) and of larger ones at fast_hot (Q-), which the channel deck's packets can
+explain: at reltol 1e-4 they carry a few percent more or less charge than the packet
+deck's (doc/design_notes.rst, Packet charge that follows the time step in the channel
+deck), and the model's codes rest on the packet deck. The bench cost 1.82 to 2.05
+million Newton iterations a run, against its goal of 800,000, and stays outside CI
 (``ptrim_channel_ci`` in signoff/pending). The runs took about 2.5 CPU hours each, side
 by side with each other and with the CI run of the README.
 
@@ -566,12 +566,12 @@ At slow_cold ``pkt_2`` was high for 13 cycles between 61 and 1753.5 us, where DR
 expects no double packet at 4 nA. The deck integrates ``pkt_2`` over the whole run and
 does not say in which phase the double packets came. Against the reference's charge, the
 first trim's phase counted about 12 fewer ``pkt_n`` cycles than single packets would
-need, so most came there, most likely while Q- was at code 0 (15.42 fC, a step of
-13.2 mV against a threshold of 13.6 mV at that corner). A double packet counts 2 and carries
-about 2 Q(0), so a first count stays close to the charge in units of Q(0), and the logic's
-Q- code there equals the model's. The cause was not traced, and the item stands in
-signoff/pending as ``ptrim_channel_doubles``. The model's trim at the same corner saw no
-double packet.
+need, so most came there, most likely while Q- was at code 0 (15.42 fC, a step of 13.2
+mV against a threshold of 13.6 mV at that corner). A double packet counts 2 and carries
+about 2 Q(0), so a first count stays close to the charge in units of Q(0), and the
+logic's Q- code there equals the model's. The cause was not traced, and the item stands
+in signoff/pending as ``ptrim_channel_doubles``. The model's trim at the same corner saw
+no double packet.
 
 Packet charges under mismatch at the fixed codes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

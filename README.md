@@ -144,9 +144,11 @@ machine that also ran three recorded whole-channel runs of one ngspice thread ea
 tests, the build and the flow included. The CI run before the packet-size trim, alone on
 the same kind of machine, took 180 CPU minutes for 3.36 million iterations (3.2 ms an
 iteration), and another machine of the same kind took 1.25 ms an iteration, so CPU time
-is no measure of a run's cost. The whole-channel packet trim (ptrim_channel, 1.95
-million iterations at tt in `make ptrim-channel`) would take CI past 5 million and runs outside it as
-`make ptrim-channel`. conv, the packet deck and trim miss their iteration budgets and
+is no measure of a run's cost. At the 3.2 ms an iteration of that earlier run, a 2-core
+machine would need about 100 minutes for this one, an estimate from the CPU time and not
+a run on such a machine. The whole-channel packet trim (ptrim_channel, 1.95 million
+iterations at tt) would take CI past 5 million and runs outside it as
+`make ptrim-channel` (doc/recorded_runs.rst). conv, the packet deck and trim miss their iteration budgets and
 their goals stand in `signoff/pending`. conv and trim pay for the comparators' full-swing
 transitions at every clock edge at the tolerances that the trim residues need
 (doc/design_notes.rst, Run cost), and the packet deck runs at reltol 2e-5, because at
