@@ -615,6 +615,15 @@ Channel deck at 4 nA, and the tolerances that keep its packets
   million iterations a run over the corners, 1.95 million at tt (doc/recorded_runs.rst,
   Whole channel through the packet-size trim).
 
+Double packets in the whole-channel packet trim at slow_cold (open)
+  ``make ptrim-channel`` at slow_cold had ``pkt_2`` high for 13 cycles, where the 4 nA
+  reference should bring none (DR26). A scratch copy of the conv deck at slow_cold with
+  both codes at 0, +4 nA and ``pkt_2`` saved (extracted core, 2026-12-21, 460,901
+  iterations) had no double packet from 60 to 502 us, so steady operation at code 0 with
+  a positive reference does not make them. The code steps inside the trim, the negative
+  reference at code 0 and the change of sign are not run alone yet. The item stands in
+  signoff/pending.
+
 Comparator edges
   The cmpcost bench is the window alone with the real bias, its input walked across both
   thresholds through 20 kOhm and 1 pF. It costs 532, 529 and 534 Newton iterations a
