@@ -12,7 +12,8 @@ test, Q is 10 fC for both signs at every corner, and a count of 10,000 over 100 
 Every switch that touches the integrating node is a T-switch whose inner PMOS sits in an
 n-well tied to Vref, with its midpoint driven to Vref while it is off, so the inner device
 has neither a drain-source voltage nor a junction bias across it. The leakage into the
-node is under 1 fA at 70 C.
+node is under 1 fA at 70 C without mismatch, and within 9 fA over ten mismatch samples
+(extracted core at fast_hot, leak bench and ``make leakcheck``, in Characteristics).
 
 The channel runs on SKY130 from 1.62 to 1.98 V and from 0 to 70 C. The clock (1 MHz) and
 Vref (0.6 V) come from outside. It trims both comparators against the integrator's reset
@@ -98,7 +99,9 @@ and vdd is above its supply-good level (1.52 to 1.54 V in the start-up runs). Th
 holds the integrator in reset, switches both comparator references to Vref and runs a 5-bit
 successive-approximation search on both comparators at once, four cycles a bit. It
 restores the thresholds, releases the reset and raises ``trim_done``, about 46 to 49
-cycles after the supply ramp ends. From then on the channel converts.
+cycles after the supply ramp ends. From then on the channel converts. The electrode
+current must start after vdd and vref are up. Nothing clamps ``inm`` below vss, so a
+negative current into an unpowered channel drives the node far below ground.
 
 In each cycle the comparators latch the integrator output on the rising edge of ``clk``.
 If the output is below Vref - Vth the logic orders a packet that removes Q from ``inm``
