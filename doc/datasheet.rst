@@ -12,8 +12,9 @@ test, Q is 10 fC for both signs at every corner, and a count of 10,000 over 100 
 Every switch that touches the integrating node is a T-switch whose inner PMOS sits in an
 n-well tied to Vref, with its midpoint driven to Vref while it is off, so the inner device
 has neither a drain-source voltage nor a junction bias across it. The leakage into the
-node is under 1 fA at 70 C without mismatch, and within 9 fA over ten mismatch samples
-(extracted core at fast_hot, leak bench and ``make leakcheck``, in Characteristics).
+node is under 1 fA at 70 C without mismatch and within 9 fA over ten mismatch samples,
+both on the extracted core at fast_hot (the leak bench in CI, and ``make leakcheck`` of
+2026-12-21, run before the packet levels; see Characteristics).
 
 The channel runs on SKY130 from 1.62 to 1.98 V and from 0 to 70 C. The clock (1 MHz) and
 Vref (0.6 V) come from outside. It trims both comparators against the integrator's reset
